@@ -1,0 +1,184 @@
+# ----------------------------------------------------------------------------
+# sparams.py    S-parameter figures of the sparam bench
+# ----------------------------------------------------------------------------
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+import skrf
+
+GHZ = 1e9
+REFERENCE_OHM = 50.0
+
+BAND = (22 * GHZ, 29 * GHZ)
+SWEEP = (1 * GHZ, 80 * GHZ)
+CENTRE = 25.3 * GHZ
+REJECTION_POINTS = {"rejection_10g_db": 10 * GHZ, "rejection_50g_db": 50 * GHZ}
+SPOT = 26 * GHZ
+
+# Widest grid step accepted inside each range. The bench sweeps in 0.1 GHz
+# steps, and a coarser grid could step over a narrow mu dip or band-edge droop.
+BAND_STEP = 0.1 * GHZ
+SWEEP_STEP = 0.5 * GHZ
+
+# Touchstone stores six digits, so 22 GHz may come back a few kHz off.
+EDGE_TOLERANCE = 1e-6
+
+# A zero transmission is reported as -300 dB rather than -inf.
+FLOOR = 1e-15
+
+FIGURES = ("s21_min_db", "s21_min_freq_ghz", "s11_max_db", "s22_max_db",
+           "rejection_10g_db", "rejection_50g_db", "mu_min", "mu_min_freq_ghz",
+           "ripple_db", "s21_26g_db")
+
+
+class SparamError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------------
+
+def _check_cover(freq, low, high, step, name):
+    inside = freq[(freq >= low * (1 - EDGE_TOLERANCE)) & (freq <= high * (1 + EDGE_TOLERANCE))]
+    if freq[0] > low * (1 + EDGE_TOLERANCE) or freq[-1] < high * (1 - EDGE_TOLERANCE):
+        raise SparamError(
+            f"the grid {freq[0] / GHZ:g} to {freq[-1] / GHZ:g} GHz does not cover the {name}, "
+            f"{low / GHZ:g} to {high / GHZ:g} GHz")
+    widest = np.max(np.diff(np.concatenate(([low], inside, [high]))))
+    if widest > step * (1 + 1e-3):
+        raise SparamError(
+            f"the grid has a {widest / GHZ:g} GHz step in the {name}, {low / GHZ:g} to "
+            f"{high / GHZ:g} GHz, where at most {step / GHZ:g} GHz is accepted")
+
+
+def _data_rows(path):
+    count = 0
+    for line in path.read_text(errors="replace").splitlines():
+        text = line.split("!", 1)[0].strip()
+        if text and text[0] not in "#[":
+            count += 1
+    return count
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SparamError(f"{path} does not exist")
+    try:
+        network = skrf.Network(str(path))
+    except Exception as error:
+        raise SparamError(f"cannot read {path} as Touchstone ({type(error).__name__}: {error})")
+
+    if network.nports != 2:
+        raise SparamError(f"{path} holds {network.nports} port(s), a two-port file is needed")
+
+    # A Touchstone 1 reader takes a falling frequency as the start of noise
+    # data and drops the rest without a word, so the rows are counted here.
+    rows = _data_rows(path)
+    if rows != len(network.f):
+        raise SparamError(f"{path} holds {rows} data rows, but only {len(network.f)} were read")
+
+    freq = network.f
+    if len(freq) < 2 or not np.all(np.isfinite(freq)) or np.any(np.diff(freq) <= 0):
+        raise SparamError(f"{path} has no rising frequency grid")
+    if not np.all(np.isfinite(network.s)):
+        raise SparamError(f"{path} holds values that are not finite")
+    if not np.allclose(network.z0, REFERENCE_OHM):
+        raise SparamError(f"{path} is not referred to {REFERENCE_OHM:g} ohm at both ports")
+
+    _check_cover(freq, *SWEEP, SWEEP_STEP, "stability sweep")
+    _check_cover(freq, *BAND, BAND_STEP, "band")
+    return network
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def db(values):
+    return 20 * np.log10(np.maximum(np.abs(values), FLOOR))
+
+
+def edwards_sinsky_mu(s):
+    """Stability factor mu of the load side, shape (f,).
+
+    scikit-rf offers only the Rollet factor, so mu is computed here as
+    (1 - |S11|^2) / (|S22 - conj(S11) Delta| + |S12 S21|).
+    """
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    with np.errstate(divide="ignore"):
+        return (1 - np.abs(s11)**2) / (np.abs(s22 - np.conj(s11) * delta) + np.abs(s12 * s21))
+
+
+def _window(freq, low, high):
+    return (freq >= low * (1 - EDGE_TOLERANCE)) & (freq <= high * (1 + EDGE_TOLERANCE))
+
+
+def figures(network):
+    freq = network.f
+    s = network.s
+    s11_db, s21_db, s22_db = db(s[:, 0, 0]), db(s[:, 1, 0]), db(s[:, 1, 1])
+
+    band = _window(freq, *BAND)
+    band_freq = freq[band]
+    worst = np.argmin(s21_db[band])
+
+    sweep = _window(freq, *SWEEP)
+    mu = edwards_sinsky_mu(s[sweep])
+    least = np.argmin(mu)
+
+    centre_db = np.interp(CENTRE, freq, s21_db)
+    result = {
+        "s21_min_db": s21_db[band][worst],
+        "s21_min_freq_ghz": band_freq[worst] / GHZ,
+        "s11_max_db": np.max(s11_db[band]),
+        "s22_max_db": np.max(s22_db[band]),
+        "mu_min": mu[least],
+        "mu_min_freq_ghz": freq[sweep][least] / GHZ,
+        "ripple_db": np.max(s21_db[band]) - np.min(s21_db[band]),
+        "s21_26g_db": np.interp(SPOT, freq, s21_db),
+    }
+    for name, point in REJECTION_POINTS.items():
+        result[name] = centre_db - np.interp(point, freq, s21_db)
+
+    undefined = [name for name in FIGURES if math.isnan(result[name])]
+    if undefined:
+        raise SparamError(f"{', '.join(undefined)} came out undefined (NaN)")
+    return {name: float(result[name]) for name in FIGURES}
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def default_path():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SparamError("no file given and SIGNOFF_DIR is not set")
+    return Path(folder) / "brand.s2p"
+
+
+def main(argv=None):
+    arguments = sys.argv[1:] if argv is None else list(argv)
+    try:
+        if len(arguments) > 1:
+            raise SparamError("takes at most one argument, the Touchstone file")
+        path = Path(arguments[0]) if arguments else default_path()
+        values = figures(load(path))
+    except SparamError as error:
+        print(f"brand.sparams: {error}", file=sys.stderr)
+        return 1
+
+    for name in FIGURES:
+        value = values[name]
+        print(f"{name} = {value:.4f}" if math.isfinite(value) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

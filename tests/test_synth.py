@@ -1,0 +1,264 @@
+# ----------------------------------------------------------------------------
+# test_synth.py    Line filter synthesis and its generated include
+# ----------------------------------------------------------------------------
+import math
+import re
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from brand import synth
+
+PICO = 1e-12
+FEMTO = 1e-15
+
+
+@pytest.fixture(scope="module")
+def design():
+    spec = synth.FilterSpec()
+    canonical, norton = synth.synthesize(spec)
+    return spec, canonical, norton
+
+
+# ----------------------------------------------------------------------------
+# Butterworth prototype
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", range(1, 10))
+def test_prototype_follows_formula(order):
+    k = np.arange(1, order + 1)
+    expected = list(2 * np.sin((2 * k - 1) * np.pi / (2 * order))) + [1.0]
+    assert synth.butterworth_prototype(order) == pytest.approx(expected, rel=1e-12)
+
+
+# Rows of Table I of "A Compact 77% Fractional Bandwidth CMOS Band-Pass
+# Distributed Amplifier With Mirror-Symmetric Norton Transforms" (IEEE Journal
+# of Solid-State Circuits, 2015). Each row was checked against
+# 2 sin((2k - 1) pi / 2n) and agrees within half of its last digit. The
+# centre entries of rows 6 and 8 are truncated rather than rounded, so those
+# rows are left out.
+TABLE_I = {
+    2: (1.4142, 1.4142, 1.0000),
+    3: (1.0000, 2.0000, 1.0000, 1.0000),
+    4: (0.7654, 1.8478, 1.8478, 0.7654, 1.0000),
+    5: (0.6180, 1.6180, 2.0000, 1.6180, 0.6180, 1.0000),
+    7: (0.4450, 1.2470, 1.8019, 2.0000, 1.8019, 1.2470, 0.4450, 1.0000),
+}
+
+
+@pytest.mark.parametrize("order", sorted(TABLE_I))
+def test_prototype_matches_published_table(order):
+    assert synth.butterworth_prototype(order) == pytest.approx(TABLE_I[order], abs=5e-5)
+
+
+# ----------------------------------------------------------------------------
+# Element values
+# ----------------------------------------------------------------------------
+
+def test_centre_frequency(design):
+    spec, _, _ = design
+    assert spec.f0 == pytest.approx(25.3e9, abs=0.05e9)
+
+
+@pytest.mark.parametrize("name, expected, unit, digits", [
+    ("c1", 265.3, FEMTO, 0.05),
+    ("l1", 149.2, PICO, 0.05),
+    ("l2", 1326.3, PICO, 0.05),
+    ("c2", 29.84, FEMTO, 0.005),
+    ("c3", 265.3, FEMTO, 0.05),
+    ("l3", 149.2, PICO, 0.05),
+])
+def test_canonical_values(design, name, expected, unit, digits):
+    _, canonical, _ = design
+    assert getattr(canonical, name) / unit == pytest.approx(expected, abs=digits)
+
+
+@pytest.mark.parametrize("name, expected, unit, digits", [
+    ("c1", 265.3, FEMTO, 0.05),
+    ("ls", 74.6, PICO, 0.05),
+    ("lp", 74.6, PICO, 0.05),
+    ("lx", 128.5, PICO, 0.05),
+    ("c2", 119.4, FEMTO, 0.05),
+])
+def test_norton_values(design, name, expected, unit, digits):
+    _, _, norton = design
+    assert getattr(norton, name) / unit == pytest.approx(expected, abs=digits)
+
+
+def test_total_inductance(design):
+    _, canonical, norton = design
+    assert canonical.inductance / PICO == pytest.approx(1624.7, abs=0.05)
+    assert norton.inductance / PICO == pytest.approx(555.4, abs=0.05)
+
+
+def test_resonators_tune_to_centre(design):
+    spec, canonical, _ = design
+    target = 1 / spec.omega0**2
+    assert canonical.l1 * canonical.c1 == pytest.approx(target, rel=1e-12)
+    assert canonical.l2 * canonical.c2 == pytest.approx(target, rel=1e-12)
+    assert canonical.l3 * canonical.c3 == pytest.approx(target, rel=1e-12)
+
+
+# ----------------------------------------------------------------------------
+# Responses
+# ----------------------------------------------------------------------------
+
+def test_forms_agree(design):
+    spec, canonical, norton = design
+    freq = np.linspace(5e9, 60e9, 11001)
+    s_canonical = synth.s_parameters(synth.canonical_abcd(canonical, freq), spec.z0)
+    s_norton = synth.s_parameters(synth.norton_abcd(norton, freq), spec.z0)
+
+    difference = synth.db(s_norton[:, 1, 0]) - synth.db(s_canonical[:, 1, 0])
+    assert np.max(np.abs(difference)) < 0.05
+    assert np.max(np.abs(s_norton - s_canonical)) < 1e-9
+
+
+def test_canonical_response_is_the_butterworth_band_pass(design):
+    spec, canonical, _ = design
+    freq = np.array([spec.f_low, spec.f0, spec.f_high])
+    s = synth.s_parameters(synth.canonical_abcd(canonical, freq), spec.z0)
+    assert synth.db(s[:, 1, 0]) == pytest.approx([-10 * math.log10(2), 0.0, -10 * math.log10(2)],
+                                                  abs=1e-9)
+
+
+def test_forms_are_lossless(design):
+    spec, _, norton = design
+    freq = np.linspace(1e9, 90e9, 891)
+    s = synth.s_parameters(synth.norton_abcd(norton, freq), spec.z0)
+    power = np.abs(s[:, 0, 0])**2 + np.abs(s[:, 1, 0])**2
+    assert power == pytest.approx(np.ones_like(power), abs=1e-12)
+
+
+@pytest.mark.parametrize("turns", [2.0, 3.0, 0.5, -2.0])
+def test_norton_identity_holds_for_any_turns_ratio(turns):
+    inductance = 500 * PICO
+    freq = np.linspace(1e9, 60e9, 60)
+    s = 2j * np.pi * freq
+    outer, arm, inner = synth.norton_section(inductance, turns)
+
+    direct = synth.series(s * inductance)
+    transformed = synth.cascade(
+        synth.shunt(1 / (s * outer)),
+        synth.series(s * arm),
+        synth.shunt(1 / (s * inner)),
+        synth.transformer(turns, len(freq)),
+    )
+    assert np.max(np.abs(transformed - direct)) < 1e-9 * np.max(np.abs(direct))
+
+
+# ----------------------------------------------------------------------------
+# Refused inputs
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("arguments, error, words", [
+    ({"f_low": 32e9, "f_high": 20e9}, synth.BandEdgeError, "rising order"),
+    ({"f_low": 0.0}, synth.BandEdgeError, "positive"),
+    ({"f_low": -20e9}, synth.BandEdgeError, "positive"),
+    ({"z0": 0.0}, synth.ImpedanceError, "Z0 must be positive"),
+    ({"z0": -50.0}, synth.ImpedanceError, "Z0 must be positive"),
+    ({"g": (2, 1, 1, 1)}, synth.PrototypeError, "not the Butterworth prototype"),
+    ({"g": (1, 2, 1)}, synth.PrototypeError, "lack the unit load"),
+    ({"g": (1, 2, 1, 2)}, synth.PrototypeError, "lack the unit load"),
+    ({"g": synth.butterworth_prototype(5)}, synth.PrototypeError, "third-order"),
+])
+def test_specification_refused(arguments, error, words):
+    with pytest.raises(error, match=words):
+        synth.FilterSpec(**arguments)
+
+
+def test_unequal_ends_refused(design):
+    spec, canonical, _ = design
+    lopsided = replace(canonical, c3=1.5 * canonical.c1, l3=canonical.l1 / 1.5)
+    with pytest.raises(synth.SymmetryError, match="unequal end values"):
+        synth.norton_values(lopsided, spec.turns)
+
+
+@pytest.mark.parametrize("turns", [1.0, 0.5, -2.0, 0.0])
+def test_turns_ratio_below_window_refused(design, turns):
+    _, canonical, _ = design
+    with pytest.raises(synth.TurnsRatioError, match="turns ratio"):
+        synth.norton_values(canonical, turns)
+
+
+def test_turns_ratio_above_window_makes_lx_negative(design):
+    _, canonical, _ = design
+    lowest, highest = synth.turns_window(canonical)
+    assert (lowest, highest) == pytest.approx((1.0, 1 + 1326.29 / (2 * 149.208)), rel=1e-5)
+    with pytest.raises(synth.NegativeElementError, match="LX comes out negative"):
+        synth.norton_values(canonical, 6.0)
+
+
+def test_wide_band_makes_lx_negative():
+    spec = synth.FilterSpec(f_low=10e9, f_high=60e9)
+    with pytest.raises(synth.NegativeElementError, match="LX comes out negative"):
+        synth.synthesize(spec)
+
+
+def test_negative_element_check_covers_canonical_form(design):
+    _, canonical, _ = design
+    with pytest.raises(synth.NegativeElementError, match="L2 comes out negative"):
+        synth.check_positive(replace(canonical, l2=-canonical.l2))
+
+
+# ----------------------------------------------------------------------------
+# Generated include
+# ----------------------------------------------------------------------------
+
+PARAMETERS = ["synth_f0", "synth_z0", "synth_c1", "synth_ls", "synth_lp", "synth_lx",
+              "synth_c2", "synth_l1", "synth_l2", "synth_c2_canonical"]
+
+
+def test_include_is_up_to_date(design):
+    assert synth.VALUES_FILE.read_text() == synth.render_values(*design)
+
+
+def test_include_check_command(run_module, tmp_path):
+    assert run_module("brand.synth", "--check").returncode == 0
+
+    stale = tmp_path / "brand_values.spice"
+    stale.write_text(synth.VALUES_FILE.read_text().replace("synth_lx", "synth_lx_old"))
+    result = run_module("brand.synth", "--check", "--file", str(stale))
+    assert result.returncode != 0
+    assert "out of date" in result.stderr
+
+    result = run_module("brand.synth", "--check", "--file", str(tmp_path / "missing.spice"))
+    assert result.returncode != 0
+
+
+def test_include_says_it_is_generated():
+    head = "\n".join(synth.VALUES_FILE.read_text().splitlines()[:4])
+    assert "Generated by brand/synth.py" in head
+    assert "do not edit" in head
+    assert "python3 -m brand.synth" in head
+
+
+def test_include_holds_exactly_the_parameters():
+    names = re.findall(r"^\.param\s+(\w+)\s*=", synth.VALUES_FILE.read_text(), re.MULTILINE)
+    assert names == PARAMETERS
+
+
+def test_include_values_in_ngspice(design, run_ngspice, tmp_path):
+    spec, canonical, norton = design
+    expected = {
+        "synth_f0": spec.f0, "synth_z0": spec.z0, "synth_c1": norton.c1,
+        "synth_ls": norton.ls, "synth_lp": norton.lp, "synth_lx": norton.lx,
+        "synth_c2": norton.c2, "synth_l1": canonical.l1, "synth_l2": canonical.l2,
+        "synth_c2_canonical": canonical.c2,
+    }
+
+    lines = ["include value check", f".include {synth.VALUES_FILE}"]
+    for index, name in enumerate(expected):
+        lines += [f"B{index} n{index} 0 V={{{name}}}", f"R{index} n{index} 0 1"]
+    lines += [".control", "set num_threads=1", "op",
+              "print " + " ".join(f"v(n{index})" for index in range(len(expected))),
+              ".endc", ".end"]
+    deck = tmp_path / "values.cir"
+    deck.write_text("\n".join(lines) + "\n")
+
+    log = run_ngspice(deck, tmp_path)
+    printed = dict(re.findall(r"^v\(n(\d+)\)\s*=\s*(\S+)", log, re.MULTILINE))
+    assert len(printed) == len(expected), log
+    for index, (name, value) in enumerate(expected.items()):
+        assert float(printed[str(index)]) == pytest.approx(value, rel=1e-5), name
