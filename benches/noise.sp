@@ -1,0 +1,37 @@
+BRAND noise bench
+* ----------------------------------------------------------------------------
+* noise.sp    Noise figure at 26 GHz from .noise
+* ----------------------------------------------------------------------------
+.include spice/brand_values.spice
+.include spice/brand_coil.spice
+.include spice/brand_bpda.spice
+
+* ----------------------------------------------------------------------------
+* Supply, reference and trim
+* ----------------------------------------------------------------------------
+
+VSUP   sup   0     {vdd}
+LSUP   sup   vdd   0.3n
+RSUP   vdd   vddi  0.05
+BREF   sup   iref  i = 0.5m*(temper+273.15)/300.15
+RREF   sup   iref  50k
+RT1    sup   trim1 1k
+RT0    0     trim0 1k
+
+* ----------------------------------------------------------------------------
+* Source at 290 K and noiseless load
+* ----------------------------------------------------------------------------
+
+VIN    src   0     dc 0 ac 1
+RSRC   src   rfin  50 temp=16.85
+* The load is the next stage, so its own noise is not the amplifier's
+RLOAD  rfout 0     50 noisy=0
+XDUT   rfin rfout iref trim1 trim0 vddi 0 brand_bpda
+
+.control
+set num_threads=1
+noise v(rfout) VIN lin 1 26e9 26e9 1
+setplot noise1
+print all > noise.txt
+.endc
+.end

@@ -1,0 +1,38 @@
+BRAND sparam bench
+* ----------------------------------------------------------------------------
+* sparam.sp    S-parameters of the whole amplifier, 0.5 to 90 GHz
+* ----------------------------------------------------------------------------
+.include spice/brand_values.spice
+.include spice/brand_coil.spice
+.include spice/brand_bpda.spice
+
+* ----------------------------------------------------------------------------
+* Supply, reference and trim
+* ----------------------------------------------------------------------------
+
+* Supply feed of a bonded die, so that the on-chip decoupling is the RF ground
+VSUP   sup   0     {vdd}
+LSUP   sup   vdd   0.3n
+RSUP   vdd   vddi  0.05
+* PTAT reference, 0.5 mA at 27 C, with a finite output resistance
+BREF   sup   iref  i = 0.5m*(temper+273.15)/300.15
+RREF   sup   iref  50k
+* Trim code 2
+RT1    sup   trim1 1k
+RT0    0     trim0 1k
+
+* ----------------------------------------------------------------------------
+* Ports and amplifier
+* ----------------------------------------------------------------------------
+
+V1     rfin  0     dc 0 ac 1 portnum 1 z0 50
+V2     rfout 0     dc 0 ac 0 portnum 2 z0 50
+XDUT   rfin rfout iref trim1 trim0 vddi 0 brand_bpda
+
+.control
+set num_threads=1
+sp lin 896 0.5e9 90e9 0
+let Rbase = 50
+wrs2p brand.s2p
+.endc
+.end

@@ -1,0 +1,94 @@
+* ----------------------------------------------------------------------------
+* brand_bpda.spice    BRAND band-pass distributed amplifier, top level
+* ----------------------------------------------------------------------------
+* Needs brand_values.spice and brand_coil.spice, and the leaf cells
+* brand_cell_a, brand_cell_b, brand_bias, brand_term_in and brand_term_out.
+*
+* Both lines are the dual Norton form of one third-order Butterworth
+* band-pass filter. Cell A senses a1 and drives a2, cell B senses b1 and
+* drives b2, so each path holds one whole filter.
+*
+*  RFIN -Cdc- a1 -LS-+-LX- C2' -LX-+-LS- b1 -Rt1-||- VSS
+*                    LP            LP
+*                   RFG           RFG
+*  VDD  -Rt2- a2 -LS-+-LX- C2' -LX-+-LS- b2 -Rs-Cdc-+- RFOUT
+*                    LP            LP              Rp
+*                   VDD           VDD              VSS
+
+.subckt brand_bpda RFIN RFOUT IREF TRIM1 TRIM0 VDD VSS
++ lp_base=61.0p lp_coll=71.0p ls_coll=74.6p lx_coll=128.5p
++ c2_base=9.5u c2_coll=9.5u rs_w=30u rp_l=0.85u
+
+* ----------------------------------------------------------------------------
+* Base line
+* ----------------------------------------------------------------------------
+
+* DC block, kept large so its reactance stays near its feed inductance
+XCIN   RFIN a1    VSS cap_rfcmim w=30u l=30u wfeed=10u
+
+XLSB1  a1   nb1       brand_coil l={synth_ls}
+XLPB1  nb1  gb1       brand_coil l={lp_base}
+XLXB1  nb1  mb1       brand_coil l={synth_lx}
+XC2B   mb1  mb2   VSS cap_rfcmim w={c2_base} l={c2_base}
+XLXB2  mb2  nb2       brand_coil l={synth_lx}
+XLPB2  nb2  gb2       brand_coil l={lp_base}
+XLSB2  nb2  b1        brand_coil l={synth_ls}
+
+* Own RF grounds keep the two bases DC independent. Each is inductive at
+* 25.3 GHz (about 11 pH), so lp_base is the Norton LP less that part.
+XGB1   gb1  VSS   VSS cap_rfcmim w=40u l=40u wfeed=10u
+XGB2   gb2  VSS   VSS cap_rfcmim w=40u l=40u wfeed=10u
+
+XTIN   b1   VSS       brand_term_in
+
+* ----------------------------------------------------------------------------
+* Collector line
+* ----------------------------------------------------------------------------
+
+XTOUT  a2   VDD       brand_term_out
+
+XLSC1  a2   nc1       brand_coil l={ls_coll}
+XLPC1  nc1  VDD       brand_coil l={lp_coll}
+XLXC1  nc1  mc1       brand_coil l={lx_coll}
+XC2C   mc1  mc2   VSS cap_rfcmim w={c2_coll} l={c2_coll}
+XLXC2  mc2  nc2       brand_coil l={lx_coll}
+XLPC2  nc2  VDD       brand_coil l={lp_coll}
+XLSC2  nc2  b2        brand_coil l={ls_coll}
+
+* Output damping, series and shunt, on either side of the DC block
+XRS    b2   od    VSS rppd w={rs_w} l=0.5u
+XCOUT  od   RFOUT VSS cap_rfcmim w=30u l=30u wfeed=10u
+XRP    RFOUT VSS  VSS rppd w=1u l={rp_l}
+
+* ----------------------------------------------------------------------------
+* Gain cells and bias
+* ----------------------------------------------------------------------------
+
+XA     a1   a2   vb   VSS brand_cell_a
+XB     b1   b2   vb   VSS brand_cell_b
+XBIAS  IREF TRIM1 TRIM0 vb VDD VSS brand_bias
+
+* ----------------------------------------------------------------------------
+* Supply decoupling
+* ----------------------------------------------------------------------------
+
+* Four plates in parallel to keep the feed inductance of the VDD ground low
+XDEC1  VDD  VSS   VSS cap_rfcmim w=40u l=40u wfeed=10u
+XDEC2  VDD  VSS   VSS cap_rfcmim w=40u l=40u wfeed=10u
+XDEC3  VDD  VSS   VSS cap_rfcmim w=40u l=40u wfeed=10u
+XDEC4  VDD  VSS   VSS cap_rfcmim w=40u l=40u wfeed=10u
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads of the blocks not yet drawn
+* ----------------------------------------------------------------------------
+
+CWA1   a1    VSS 5f
+CWA2   a2    VSS 5f
+CWB1   b1    VSS 5f
+CWB2   b2    VSS 5f
+CWVB   vb    VSS 2f
+CWREF  IREF  VSS 2f
+CWT1   TRIM1 VSS 2f
+CWT0   TRIM0 VSS 2f
+
+.ends brand_bpda
