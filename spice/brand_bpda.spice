@@ -34,10 +34,16 @@ XLXB2  mb2  nb2       brand_coil l={synth_lx}
 XLPB2  nb2  gb2       brand_coil l={lp_base}
 XLSB2  nb2  b1        brand_coil l={synth_ls}
 
-* Own RF grounds keep the two bases DC independent. Each is inductive at
-* 25.3 GHz (about 11 pH), so lp_base is the Norton LP less that part.
-XGB1   gb1  VSS   VSS cap_rfcmim w=40u l=40u wfeed=10u
-XGB2   gb2  VSS   VSS cap_rfcmim w=40u l=40u wfeed=10u
+* Own RF grounds keep the two bases DC independent. Four small plates
+* each, because one large plate adds about 1 ohm in series with LP.
+XGB1A  gb1  VSS   VSS cap_rfcmim w=20u l=20u wfeed=10u
+XGB1B  gb1  VSS   VSS cap_rfcmim w=20u l=20u wfeed=10u
+XGB1C  gb1  VSS   VSS cap_rfcmim w=20u l=20u wfeed=10u
+XGB1D  gb1  VSS   VSS cap_rfcmim w=20u l=20u wfeed=10u
+XGB2A  gb2  VSS   VSS cap_rfcmim w=20u l=20u wfeed=10u
+XGB2B  gb2  VSS   VSS cap_rfcmim w=20u l=20u wfeed=10u
+XGB2C  gb2  VSS   VSS cap_rfcmim w=20u l=20u wfeed=10u
+XGB2D  gb2  VSS   VSS cap_rfcmim w=20u l=20u wfeed=10u
 
 XTIN   b1   VSS       brand_term_in
 
@@ -72,11 +78,16 @@ XBIAS  IREF TRIM1 TRIM0 vb VDD VSS brand_bias
 * Supply decoupling
 * ----------------------------------------------------------------------------
 
-* Four plates in parallel to keep the feed inductance of the VDD ground low
-XDEC1  VDD  VSS   VSS cap_rfcmim w=40u l=40u wfeed=10u
-XDEC2  VDD  VSS   VSS cap_rfcmim w=40u l=40u wfeed=10u
-XDEC3  VDD  VSS   VSS cap_rfcmim w=40u l=40u wfeed=10u
-XDEC4  VDD  VSS   VSS cap_rfcmim w=40u l=40u wfeed=10u
+* Small plates in parallel keep the series resistance and feed inductance
+* of the collector line's RF ground low
+XDEC1  VDD  VSS   VSS cap_rfcmim w=20u l=20u wfeed=10u
+XDEC2  VDD  VSS   VSS cap_rfcmim w=20u l=20u wfeed=10u
+XDEC3  VDD  VSS   VSS cap_rfcmim w=20u l=20u wfeed=10u
+XDEC4  VDD  VSS   VSS cap_rfcmim w=20u l=20u wfeed=10u
+XDEC5  VDD  VSS   VSS cap_rfcmim w=20u l=20u wfeed=10u
+XDEC6  VDD  VSS   VSS cap_rfcmim w=20u l=20u wfeed=10u
+XDEC7  VDD  VSS   VSS cap_rfcmim w=20u l=20u wfeed=10u
+XDEC8  VDD  VSS   VSS cap_rfcmim w=20u l=20u wfeed=10u
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads of the blocks not yet drawn

@@ -1,0 +1,148 @@
+BRAND function bench
+* ----------------------------------------------------------------------------
+* function.sp    Gain at 26 GHz after power-up and bias settling
+* ----------------------------------------------------------------------------
+.include spice/brand_values.spice
+.include spice/brand_coil.spice
+.include spice/brand_bpda.spice
+
+* ----------------------------------------------------------------------------
+* Timing and tone
+* ----------------------------------------------------------------------------
+
+* The tone starts late enough for slow_cold, where the reference current is
+* lowest and the bias nets charge slowest. The settling check confirms it.
+.param tramp  = 5n
+.param tstart = 150n
+.param tstop  = 200n
+.param ftone  = 26g
+.param ptone  = -30
+.param nrise  = 10
+.param trise  = {nrise/ftone}
+.param vopen  = {2*sqrt(2*50*1e-3*10**(ptone/10))}
+
+.csparam tstart = {tstart}
+.csparam tstop  = {tstop}
+.csparam ftone  = {ftone}
+.csparam vopen  = {vopen}
+
+* ----------------------------------------------------------------------------
+* Supply, reference and trim
+* ----------------------------------------------------------------------------
+
+* Supply feed of a bonded die, so that the on-chip decoupling is the RF ground
+VSUP   sup   0     pwl(0 0 0.2n 0 {0.2n+tramp} {vdd})
+LSUP   sup   vdd   0.3n
+RSUP   vdd   vddi  0.05
+
+* PTAT reference, 0.5 mA at 27 C, with a finite output resistance. It follows
+* the supply ramp, since a real reference cannot deliver before its supply.
+BREF   sup   iref  i = 0.5m*(temper+273.15)/300.15*min(max(v(sup)/{vdd}, 0), 1)
+RREF   sup   iref  50k
+
+* Trim code 2
+RT1    sup   trim1 1k
+RT0    0     trim0 1k
+
+* ----------------------------------------------------------------------------
+* Tone source, load and amplifier
+* ----------------------------------------------------------------------------
+
+* Raised-cosine envelope over the first periods, so the tone has no step
+BTONE  src   0     v = {vopen}*sin(6.283185307*{ftone}*(time-{tstart}))
++                  *(time < {tstart} ? 0 : time > {tstart+trise} ? 1
++                  : 0.5 - 0.5*cos(3.141592654*(time-{tstart})/{trise}))
+RSRC   src   rfin  50
+ROUT   rfout 0     50
+
+XDUT   rfin rfout iref trim1 trim0 vddi 0 brand_bpda
+
+.options method=trap
+
+.control
+set num_threads=1
+save v(rfout) @q.xdut.xa.xq1.qnpn13g2[ic] @q.xdut.xb.xq1.qnpn13g2[ic]
+
+* ----------------------------------------------------------------------------
+* Transient
+* ----------------------------------------------------------------------------
+
+* The power-up runs under the step limit of tstop/50. The run is stopped 10 ns
+* ahead of the tone and resumed with the limit back at tstep (1 ps), because
+* resume reads the limit again.
+let tfine = tstart - 10n
+set nostepsizelimit
+stop when time gt $&tfine
+tran 1p $&tstop 0 uic
+delete all
+unset nostepsizelimit
+resume
+
+* ----------------------------------------------------------------------------
+* Bias settling
+* ----------------------------------------------------------------------------
+
+* Windows of 130 tone periods, one before the tone and one ending the run. The
+* last one runs under the tone and includes the few tenths of a percent of
+* collector current that the tone rectifies.
+let tpre  = tstart - 130/ftone
+let tlast = tstop - 130/ftone
+meas tran cell_a_pre  avg @q.xdut.xa.xq1.qnpn13g2[ic] from=$&tpre  to=$&tstart
+meas tran cell_b_pre  avg @q.xdut.xb.xq1.qnpn13g2[ic] from=$&tpre  to=$&tstart
+meas tran cell_a_last avg @q.xdut.xa.xq1.qnpn13g2[ic] from=$&tlast to=$&tstop
+meas tran cell_b_last avg @q.xdut.xb.xq1.qnpn13g2[ic] from=$&tlast to=$&tstop
+
+let i_cell_a_ma         = 1e3*cell_a_pre
+let i_cell_b_ma         = 1e3*cell_b_pre
+let i_cell_a_tone_ma    = 1e3*cell_a_last
+let i_cell_b_tone_ma    = 1e3*cell_b_last
+let i_cell_a_settle_pct = 100*abs(cell_a_pre/cell_a_last - 1)
+let i_cell_b_settle_pct = 100*abs(cell_b_pre/cell_b_last - 1)
+let settled             = (i_cell_a_settle_pct lt 1) & (i_cell_b_settle_pct lt 1)
+
+* ----------------------------------------------------------------------------
+* Gain by Fourier component
+* ----------------------------------------------------------------------------
+
+let phase  = 2*pi*ftone*(time - tstart)
+let vout_s = v(rfout)*sin(phase)
+let vout_c = v(rfout)*cos(phase)
+
+* Two windows of 52 periods each, the later one ending the run
+let tw1 = tstop - 104/ftone
+let tw2 = tstop - 52/ftone
+meas tran sine_1   avg vout_s from=$&tw1 to=$&tw2
+meas tran cosine_1 avg vout_c from=$&tw1 to=$&tw2
+meas tran sine_2   avg vout_s from=$&tw2 to=$&tstop
+meas tran cosine_2 avg vout_c from=$&tw2 to=$&tstop
+
+* Reference amplitude is half the open-circuit amplitude, the available power
+let gain_window1_db       = 20*log10(2*sqrt(sine_1^2 + cosine_1^2)/(vopen/2))
+let gain_window2_db       = 20*log10(2*sqrt(sine_2^2 + cosine_2^2)/(vopen/2))
+let gain_windows_delta_db = abs(gain_window2_db - gain_window1_db)
+
+* ----------------------------------------------------------------------------
+* Step check
+* ----------------------------------------------------------------------------
+
+let steps = time[1,length(time)-1] - time[0,length(time)-2]
+let tone  = time[1,length(time)-1] gt tstart
+let tone_step_max_ps = 1e12*vecmax(steps*tone)
+
+* ----------------------------------------------------------------------------
+* Figures
+* ----------------------------------------------------------------------------
+
+print i_cell_a_ma i_cell_b_ma i_cell_a_tone_ma i_cell_b_tone_ma
+print i_cell_a_settle_pct i_cell_b_settle_pct settled
+print gain_window1_db gain_window2_db gain_windows_delta_db tone_step_max_ps
+
+* The gain is not reported unless the bias had settled and both windows agree
+if settled & (gain_windows_delta_db lt 0.1)
+  let gain_26g_db = gain_window2_db
+  print gain_26g_db
+else
+  echo "gain_26g_db withheld: bias not settled or windows disagree"
+end
+.endc
+.end
