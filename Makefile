@@ -12,8 +12,6 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise power function trim cell_y21
 CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 
-XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-
 .PHONY: all setup netlists values typical test pytest signoff trim-corners clean
 
 all: setup typical
@@ -26,10 +24,11 @@ setup: netlists values
 
 netlists: $(NETLISTS)
 
-build/xschem/%.spice: xschem/%.sch xschem/%.sym
+# top_is_subckt only takes effect from --tcl, not from the rcfile
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_subckt 1' \
-		-o build/xschem -N $*.spice $<
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1' \
+		-o $(CURDIR)/build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 
 values:

@@ -15,9 +15,13 @@
 *                    LP            LP              Rp
 *                   VDD           VDD              VSS
 
+* The coil values start from the Norton form in brand_values.spice and are
+* tuned in circuit over tt, slow and fast corners. Each LP is longer than
+* the Norton 74.6 pH because its RF ground is still capacitive at 25.3 GHz.
+* The collector-line LS and LX absorb the cells' output parasitics.
 .subckt brand_bpda RFIN RFOUT IREF TRIM1 TRIM0 VDD VSS
-+ lp_base=61.0p lp_coll=71.0p ls_coll=74.6p lx_coll=128.5p
-+ c2_base=9.5u c2_coll=9.5u rs_w=30u rp_l=0.85u
++ lp_base=85.0p lp_coll=87.5p ls_coll=86.6p lx_coll=124.5p
++ c2_base=8.9u  c2_coll=8.7u  rs_w=30u      rp_l=1.3u
 
 * ----------------------------------------------------------------------------
 * Base line
@@ -51,7 +55,7 @@ XTIN   b1   VSS       brand_term_in
 * Collector line
 * ----------------------------------------------------------------------------
 
-XTOUT  a2   VDD       brand_term_out
+XTOUT  a2   VDD   VSS brand_term_out
 
 XLSC1  a2   nc1       brand_coil l={ls_coll}
 XLPC1  nc1  VDD       brand_coil l={lp_coll}

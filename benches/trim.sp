@@ -1,0 +1,114 @@
+BRAND bias trim steps
+********************************************************************************
+* trim.sp    Cell currents over the four trim codes
+********************************************************************************
+
+.param code = 2
+
+* ------------------------------------------------------------------------------
+* Supply and reference current
+* ------------------------------------------------------------------------------
+vdd     vdd     0       {vdd}
+bref    vdd     iref    i = 0.5m * (temper + 273.15) / 300.15
+rref    vdd     iref    20k
+
+* ------------------------------------------------------------------------------
+* Trim pins, static CMOS levels through the pad wiring
+* ------------------------------------------------------------------------------
+vtrim1  drive1  0       {vdd * floor(code / 2)}
+vtrim0  drive0  0       {vdd * (code - 2 * floor(code / 2))}
+rtrim1  drive1  trim1   1k
+rtrim0  drive0  trim0   1k
+
+* ------------------------------------------------------------------------------
+* Bias block and cells
+* ------------------------------------------------------------------------------
+xbias   iref trim1 trim0 vb vdd 0  brand_bias
+xcella  base_a col_a vb 0          brand_cell_a
+xcellb  base_b col_b vb 0          brand_cell_b
+
+* Collector feeds stand in for the LS and LP coils of the collector line.
+vsensea vdd     feed_a  0
+lfeeda  feed_a  coil_a  150p
+rfeeda  coil_a  col_a   1.6
+vsenseb vdd     feed_b  0
+lfeedb  feed_b  coil_b  150p
+rfeedb  coil_b  col_b   1.6
+
+.control
+set num_threads=1
+option gmin=1e-15
+
+* ------------------------------------------------------------------------------
+* Step the codes
+* ------------------------------------------------------------------------------
+foreach c 0 1 2 3
+  alterparam code = $c
+  reset
+  op
+  let current_a = i(vsensea) * 1000
+  let current_b = i(vsenseb) * 1000
+  let headroom  = v(vdd) - v(iref)
+  let vcb       = min(v(col_a) - v(base_a), v(col_b) - v(base_b))
+  let supply    = -i(vdd) * 1000
+  set ia_$c = "$&current_a"
+  set ib_$c = "$&current_b"
+  set head_$c = "$&headroom"
+  set vcb_$c = "$&vcb"
+  set supply_$c = "$&supply"
+end
+
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+echo "i_cell_a_code0_ma = $ia_0"
+echo "i_cell_a_code1_ma = $ia_1"
+echo "i_cell_a_code2_ma = $ia_2"
+echo "i_cell_a_code3_ma = $ia_3"
+echo "i_cell_b_code0_ma = $ib_0"
+echo "i_cell_b_code1_ma = $ib_1"
+echo "i_cell_b_code2_ma = $ib_2"
+echo "i_cell_b_code3_ma = $ib_3"
+
+let ra0 = $ia_0 / $ia_2
+let ra1 = $ia_1 / $ia_2
+let ra3 = $ia_3 / $ia_2
+let rb0 = $ib_0 / $ib_2
+let rb1 = $ib_1 / $ib_2
+let rb3 = $ib_3 / $ib_2
+let total2 = $ia_2 + $ib_2
+let r0 = ($ia_0 + $ib_0) / total2
+let r1 = ($ia_1 + $ib_1) / total2
+let r2 = total2 / total2
+let r3 = ($ia_3 + $ib_3) / total2
+echo "ratio_code0 = $&r0"
+echo "ratio_code1 = $&r1"
+echo "ratio_code2 = $&r2"
+echo "ratio_code3 = $&r3"
+echo "ratio_cell_a_code0 = $&ra0"
+echo "ratio_cell_a_code1 = $&ra1"
+echo "ratio_cell_a_code3 = $&ra3"
+echo "ratio_cell_b_code0 = $&rb0"
+echo "ratio_cell_b_code1 = $&rb1"
+echo "ratio_cell_b_code3 = $&rb3"
+
+let ea0 = abs(ra0 / 0.84 - 1)
+let ea1 = abs(ra1 / 0.92 - 1)
+let ea3 = abs(ra3 / 1.08 - 1)
+let eb0 = abs(rb0 / 0.84 - 1)
+let eb1 = abs(rb1 / 0.92 - 1)
+let eb3 = abs(rb3 / 1.08 - 1)
+compose errors values $&ea0 $&ea1 $&ea3 $&eb0 $&eb1 $&eb3
+let error_max = vecmax(errors) * 100
+echo "trim_error_max_pct = $&error_max"
+
+compose headrooms values $head_0 $head_1 $head_2 $head_3
+let headroom_min = vecmin(headrooms)
+echo "v_iref_headroom_v = $&headroom_min"
+compose vcbs values $vcb_0 $vcb_1 $vcb_2 $vcb_3
+let vcb_min = vecmin(vcbs)
+echo "vcb_min_v = $&vcb_min"
+echo "supply_current_ma = $supply_2"
+.endc
+
+.end
