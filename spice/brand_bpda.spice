@@ -21,7 +21,7 @@
 * The collector-line LS and LX absorb the cells' output parasitics.
 .subckt brand_bpda RFIN RFOUT IREF TRIM1 TRIM0 VDD VSS
 + lp_base=85.0p lp_coll=87.5p ls_coll=86.6p lx_coll=124.5p
-+ c2_base=8.9u  c2_coll=8.7u  rs_w=30u      rp_l=1.3u
++ c2_base=8.9u  c2_coll=8.7u  rs_w=35u      rp_l=2.2u
 
 * ----------------------------------------------------------------------------
 * Base line
