@@ -65,7 +65,9 @@ XLXC2  mc2  nc2       brand_coil l={lx_coll}
 XLPC2  nc2  VDD       brand_coil l={lp_coll}
 XLSC2  nc2  b2        brand_coil l={ls_coll}
 
-* Output damping, series and shunt, on either side of the DC block
+* Output damping on either side of the DC block. Rs (5.7 ohm) and Rp
+* (640 ohm) keep RFOUT lossy where the lines are reactive, below the band
+* and above it, and hold mu at 1.19 or more at every corner.
 XRS    b2   od    VSS rppd w={rs_w} l=0.5u
 XCOUT  od   RFOUT VSS cap_rfcmim w=30u l=30u wfeed=10u
 XRP    RFOUT VSS  VSS rppd w=1u l={rp_l}

@@ -1,0 +1,85 @@
+BRAND design notes
+==================
+
+Each failure met while building the amplifier is kept here with its cause
+and its fix. Figures name their run. "Tuning run" means an ngspice run of
+the sparam bench's circuit made while sizing, outside ``signoff`` and not
+kept; every figure of the finished design comes from ``signoff``.
+
+1. Amplifier
+------------
+
+1.1 Gain budget short by about 2 dB
+   The first cut, with the cells at 5.5 and 4.9 mA, gave a least S21 of
+   4.9 dB at tt before tuning and about 8 dB after it (tuning runs). The
+   cell bench gives 199 mS of |Y21| at 26 GHz for both cells together at
+   that current (``make cell-y21``, tt), against the 220 mS of the budget,
+   and the Q of 15 costs about 2.4 dB at mid-band (a tuning run with
+   lossless coils gave 12.5 dB against 10 dB). The reference device was
+   cut from Nx 6 to Nx 4, so the cells run at about 6.6 and 5.9 mA, and
+   the supply power at tt rose to 17.4 mW, within the 21 mW limit.
+
+1.2 Lossy RF grounds
+   A single 40 x 40 um cap_rfcmim has about 0.95 ohm of series resistance
+   at 25 GHz. In series with LP (11.9 ohm of reactance) it cuts the leg's
+   Q from 15 to about 7. Each base-line RF ground is now four 20 x 20 um
+   plates, and the VDD decoupling eight.
+
+1.3 Band low at the slow corners
+   The wcs MIM corner adds 10 % of capacitance and moved the band down, so
+   the least S21 at slow_hot fell to 6.4 dB at 29 GHz while tt held 8.9 dB
+   (tuning runs). The pads and the coils were then tuned against tt,
+   slow_cold, slow_hot and fast_cold together, which centres the band and
+   lifted slow_hot to 7.9 dB.
+
+1.4 Damping traded for gain
+   With Rp of 400 ohm, slow_hot still missed 8 dB by 0.1 dB. Rp was raised
+   to 640 ohm and Rs lowered to 5.7 ohm. The least mu over the five corners
+   and the crossing of fast transistors with wcs passives at -40 C fell
+   from 1.29 to 1.19 (tuning runs), above the 1.15 that the damping is
+   sized for.
+
+1.5 Output resistor far from its value
+   The first Rs, an rppd of 10 x 0.5 um, came out near 20 ohm instead of
+   6 ohm, because the rppd contact resistance (35 ohm um at each end)
+   dominates a short, wide resistor. The width is now 35 um.
+
+1.6 Termination body on VDD
+   brand_term_out had only IN and VDD pins, so its rppd bodies were tied
+   to VDD. The block now has a VSS pin for the substrate.
+
+1.7 Missing decoupling goes unseen with an ideal supply
+   With an ideal VDD source the bench shorts the on-chip decoupling, and
+   deleting it changes nothing. Every bench now feeds VDD through 0.3 nH
+   and 0.05 ohm. Without the decoupling, S21 at tt then falls from 9.0 to
+   -6.1 dB (tuning runs). The supply row and the planted fault
+   ``tests/faults/no_decoupling.patch`` keep the case.
+
+2. Bias and trim
+----------------
+
+2.1 Trim span shrinks at the new current
+   After the reference change of 1.1, the trim ratios at tt became 0.860,
+   0.931 and 1.072 against 0.84, 0.92 and 1.08 (``signoff sim trim``, tt),
+   because the cells' effective slope includes re and the self-heating
+   loop, which the resistive step does not follow.
+
+3. Benches and tools
+--------------------
+
+3.1 No pi in parameter expressions
+   ngspice has no ``pi`` inside a ``.param`` expression, so the coil model
+   failed to load. The model uses the number.
+
+3.2 wrs2p writes no file
+   ``wrs2p`` needs the vector ``Rbase``, which ``sp`` does not create. The
+   sparam bench sets it to 50 before writing.
+
+4. Decisions
+------------
+
+4.1 Cell A is the larger cell
+   Swapping the sizes (cell A Nx 8, cell B Nx 10) gave the same gain in a
+   first comparison (9.0 against 9.0 dB at tt, 6.4 against 6.5 dB at
+   slow_hot, tuning runs). Cell A keeps Nx 10 for its lower base
+   resistance, which is the first noise after the 50 ohm source.

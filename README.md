@@ -1,0 +1,81 @@
+# BRAND
+
+BRAND is a band-pass distributed amplifier IP for IHP SG13G2. It gives at
+least 8 dB of gain from 22 to 29 GHz between 50 ohm ports and rejects what
+lies outside that band, as the receive front end of a K-band radar sensor.
+Its base and collector lines are the mirror-symmetric dual Norton form of a
+third-order Butterworth band-pass filter (20 to 32 GHz, centred at
+25.3 GHz), so the 1.33 nH series coil of the canonical form becomes small
+T-sections of coils and MIM capacitors. Two common-emitter npn13G2 cells
+(Nx 10 and Nx 8) are biased from a PTAT reference current by an
+emitter-degenerated mirror with a 2-bit current trim.
+
+```
+ RFIN -Cdc- a1 -LS-+-LX- C2' -LX-+-LS- b1 -Rt1-||- VSS        base line
+            |      LP            LP      |
+            |     RF ground   RF ground  |
+         [cell A]                     [cell B]
+            |                            |
+ VDD -Rt2- a2 -LS-+-LX- C2' -LX-+-LS- b2 -Rs-Cdc-+- RFOUT     collector line
+                  LP            LP               Rp
+                 VDD           VDD              VSS
+ IREF, TRIM1, TRIM0 -> [bias] -> VB -> rhigh into each base
+```
+
+## 1. Results
+
+The table below gives the worst figure over the five corners of
+`signoff/brand.limits.toml` (tt, slow_cold, slow_hot, fast_cold,
+fast_hot), all from one `signoff run signoff/brand.toml` on the schematic
+netlists, with the trim at code 2. Nothing is drawn or extracted yet.
+
+RESULTS_TABLE
+
+Plots of the same run are in `doc/plots` (made by `make plots`):
+S-parameters at tt (`sparam_tt.png`) and S21 over the corners
+(`s21_corners.png`).
+
+Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. The
+run ends `SIGNOFF OPEN` while any row or part stands in
+`signoff/pending`, which lists each one with its reason.
+
+## 2. Use
+
+Two commands do all the set-up and checks.
+
+| Command | Does |
+|---|---|
+| `make` | builds the netlists from the schematics, checks the synthesised values, and prints every bench at tt |
+| `make test` | runs the unit tests and `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+
+Other targets: `make cell-y21` records the cell transadmittance against
+current at every corner in `doc/results/cell_y21.txt`, `make
+trim-corners` prints the trim bench at every corner, and `make plots`
+redraws the plots from the last sign-off run. `python3 -m brand.synth`
+prints the filter synthesis and rewrites `spice/brand_values.spice`.
+
+## 3. Tools
+
+| Tool | Use |
+|---|---|
+| `signoff` | the sign-off command: runs the benches at every corner and holds each figure to its limit |
+| IHP SG13G2 PDK (`$PDK_ROOT/ihp-sg13g2`) | device models and xschem symbols |
+| ngspice 45 | every bench |
+| xschem | netlists of the leaf cells |
+| Python 3.11 with scikit-rf 2.3.0, NumPy, matplotlib 3.11.2 and pytest 9.2.0 | synthesis, measurement, plots and tests |
+| GNU make | the commands above |
+
+`.ci/run` installs the Python packages and the Debian packages it uses,
+checks that the machine tools are on `PATH`, and runs `make test`.
+
+## 4. Contents
+
+| Folder | Holds |
+|---|---|
+| `xschem/` | leaf cells and symbols: `brand_cell_a`, `brand_cell_b`, `brand_bias`, `brand_term_in`, `brand_term_out` |
+| `spice/` | top level `brand_bpda.spice`, coil model, synthesised values (generated) |
+| `benches/` | ngspice testbenches |
+| `brand/` | synthesis, S-parameter and noise figures, plots |
+| `tests/` | unit tests, `tests/cases` for inputs the project writes, `tests/faults` for planted faults |
+| `signoff/` | configuration, the copy of the locked limits, pending list |
+| `doc/` | design review table, design notes, plots, recorded results |
