@@ -51,9 +51,10 @@ kept; every figure of the finished design comes from ``signoff``.
 1.7 Missing decoupling goes unseen with an ideal supply
    With an ideal VDD source the bench shorts the on-chip decoupling, and
    deleting it changes nothing. Every bench now feeds VDD through 0.3 nH
-   and 0.05 ohm. Without the decoupling, S21 at tt then falls from 9.0 to
-   -6.1 dB (tuning runs). The supply row and the planted fault
-   ``tests/faults/no_decoupling.patch`` keep the case.
+   and 0.05 ohm. Without the decoupling, the least S21 at tt then falls
+   from 9.4 to -2.0 dB (``signoff sim sparam``, tt, on a patched copy).
+   The supply row and the planted fault ``tests/faults/no_decoupling.patch``
+   keep the case.
 
 2. Bias and trim
 ----------------
@@ -62,7 +63,25 @@ kept; every figure of the finished design comes from ``signoff``.
    After the reference change of 1.1, the trim ratios at tt became 0.860,
    0.931 and 1.072 against 0.84, 0.92 and 1.08 (``signoff sim trim``, tt),
    because the cells' effective slope includes re and the self-heating
-   loop, which the resistive step does not follow.
+   loop, which the resistive step does not follow. Before that change the
+   hot corners already missed 2 % (2.8 % at slow_hot and fast_hot).
+
+2.2 Base-current compensation half the size needed
+   The cells' base drop grows faster than their current when the code
+   raises it, because of high injection, and steps in proportion to the
+   code made up only half of that. The compensation chain is now 18.2 kohm
+   at code 2 with steps about twice the current step, and the emitter
+   steps are mostly rppd, whose corner moves in the same direction as the
+   HBT corner's re. The worst code now lies 0.65 % from its design value
+   (``signoff run``, fast_hot).
+
+2.3 Reference area error
+   The PDK's npn13G2 mismatch draws one area factor for each instance with
+   10 % sigma, whatever its Nx. The reference is therefore four Nx 1
+   devices with their own ballast, which cuts its share of the cell
+   current spread from 3.9 % to 2.3 % sigma (60 seeds, cell mismatch off,
+   trim bench). The rest, about 7 % sigma, is the cells' own device. The
+   ten fixed seeds of ``signoff run`` keep S21 at 8.74 dB or more at tt.
 
 3. Benches and tools
 --------------------

@@ -107,9 +107,12 @@ run that shows them.
    * - DR-11
      - serious
      - An ideal VDD in the benches shorts the on-chip decoupling, so the
-       collector line's RF ground is never tested. With a 0.3 nH supply feed
-       and the decoupling removed, S21 at tt falls from 9.0 to -6.1 dB and
-       rejection at 10 GHz from 31.7 to 10.4 dB.
+       collector line's RF ground is never tested. With an ideal VDD,
+       deleting the decoupling changes no figure of the sparam bench at tt.
+       With a 0.3 nH supply feed it drops the least S21 from 9.4 to
+       -2.0 dB, rejection at 10 GHz from 32.2 to 11.0 dB and mu from 1.20
+       to 1.03 (``signoff sim sparam``, tt, on a copy with
+       ``tests/faults/no_decoupling.patch``).
      - Every bench feeds VDD through 0.3 nH and 0.05 ohm. The collector
        line's LP is tuned with the decoupling models in place.
      - supply bench, project row ``supply_rf_ground`` (VDD node impedance

@@ -40,32 +40,106 @@ T {VB decoupling 3 pF} -700 -340 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 0 -300 0 0 {name=Q1
 model=npn13G2
 spiceprefix=X
-Nx=4}
+Nx=1}
 N 20 -330 20 -350 {lab=VB}
-C {lab_pin.sym} 20 -350 0 1 {name=l11 sig_type=std_logic lab=VB}
+C {lab_pin.sym} 20 -350 0 1 {name=l101 sig_type=std_logic lab=VB}
 N -20 -300 -40 -300 {lab=BASE}
-C {lab_pin.sym} -40 -300 0 0 {name=l12 sig_type=std_logic lab=BASE}
+C {lab_pin.sym} -40 -300 0 0 {name=l102 sig_type=std_logic lab=BASE}
 N 20 -270 20 -250 {lab=EREF0}
-C {lab_pin.sym} 20 -250 0 1 {name=l13 sig_type=std_logic lab=EREF0}
+C {lab_pin.sym} 20 -250 0 1 {name=l103 sig_type=std_logic lab=EREF0}
 N 20 -300 40 -300 {lab=VSS}
-C {lab_pin.sym} 40 -300 0 1 {name=l14 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 40 -300 0 1 {name=l104 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 20 -190 0 0 {name=R10
-w=80u
-l=3.68u
+w=20u
+l=3.77u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1}
 N 20 -220 20 -240 {lab=EREF0}
-C {lab_pin.sym} 20 -240 0 1 {name=l15 sig_type=std_logic lab=EREF0}
+C {lab_pin.sym} 20 -240 0 1 {name=l105 sig_type=std_logic lab=EREF0}
 N 20 -160 20 -140 {lab=TAP1}
-C {lab_pin.sym} 20 -140 0 1 {name=l16 sig_type=std_logic lab=TAP1}
-T {Reference, Nx 6 with 12.8 ohm ballast
-Sets 5.5 mA in cell A at 27 C with self-heating on.} 0 -420 0 0 0.25 0.25 {}
+C {lab_pin.sym} 20 -140 0 1 {name=l106 sig_type=std_logic lab=TAP1}
+C {sg13g2_pr/npn13G2.sym} 140 -300 0 0 {name=Q2
+model=npn13G2
+spiceprefix=X
+Nx=1}
+N 160 -330 160 -350 {lab=VB}
+C {lab_pin.sym} 160 -350 0 1 {name=l107 sig_type=std_logic lab=VB}
+N 120 -300 100 -300 {lab=BASE}
+C {lab_pin.sym} 100 -300 0 0 {name=l108 sig_type=std_logic lab=BASE}
+N 160 -270 160 -250 {lab=EREF1}
+C {lab_pin.sym} 160 -250 0 1 {name=l109 sig_type=std_logic lab=EREF1}
+N 160 -300 180 -300 {lab=VSS}
+C {lab_pin.sym} 180 -300 0 1 {name=l110 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 160 -190 0 0 {name=R11
+w=20u
+l=3.77u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+N 160 -220 160 -240 {lab=EREF1}
+C {lab_pin.sym} 160 -240 0 1 {name=l111 sig_type=std_logic lab=EREF1}
+N 160 -160 160 -140 {lab=TAP1}
+C {lab_pin.sym} 160 -140 0 1 {name=l112 sig_type=std_logic lab=TAP1}
+C {sg13g2_pr/npn13G2.sym} 280 -300 0 0 {name=Q3
+model=npn13G2
+spiceprefix=X
+Nx=1}
+N 300 -330 300 -350 {lab=VB}
+C {lab_pin.sym} 300 -350 0 1 {name=l113 sig_type=std_logic lab=VB}
+N 260 -300 240 -300 {lab=BASE}
+C {lab_pin.sym} 240 -300 0 0 {name=l114 sig_type=std_logic lab=BASE}
+N 300 -270 300 -250 {lab=EREF2}
+C {lab_pin.sym} 300 -250 0 1 {name=l115 sig_type=std_logic lab=EREF2}
+N 300 -300 320 -300 {lab=VSS}
+C {lab_pin.sym} 320 -300 0 1 {name=l116 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 300 -190 0 0 {name=R12
+w=20u
+l=3.77u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+N 300 -220 300 -240 {lab=EREF2}
+C {lab_pin.sym} 300 -240 0 1 {name=l117 sig_type=std_logic lab=EREF2}
+N 300 -160 300 -140 {lab=TAP1}
+C {lab_pin.sym} 300 -140 0 1 {name=l118 sig_type=std_logic lab=TAP1}
+C {sg13g2_pr/npn13G2.sym} 420 -300 0 0 {name=Q4
+model=npn13G2
+spiceprefix=X
+Nx=1}
+N 440 -330 440 -350 {lab=VB}
+C {lab_pin.sym} 440 -350 0 1 {name=l119 sig_type=std_logic lab=VB}
+N 400 -300 380 -300 {lab=BASE}
+C {lab_pin.sym} 380 -300 0 0 {name=l120 sig_type=std_logic lab=BASE}
+N 440 -270 440 -250 {lab=EREF3}
+C {lab_pin.sym} 440 -250 0 1 {name=l121 sig_type=std_logic lab=EREF3}
+N 440 -300 460 -300 {lab=VSS}
+C {lab_pin.sym} 460 -300 0 1 {name=l122 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 440 -190 0 0 {name=R13
+w=20u
+l=3.77u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+N 440 -220 440 -240 {lab=EREF3}
+C {lab_pin.sym} 440 -240 0 1 {name=l123 sig_type=std_logic lab=EREF3}
+N 440 -160 440 -140 {lab=TAP1}
+C {lab_pin.sym} 440 -140 0 1 {name=l124 sig_type=std_logic lab=TAP1}
+T {Reference, four Nx 1 with 52.5 ohm ballast each
+Sets 6.6 mA in cell A at 27 C with self-heating on. The four instances draw their area
+errors separately, so the reference adds half the spread of a single device to the cells.
+Together they keep the current density of an Nx 4 device.} 0 -480 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} -240 -40 0 0 {name=R22
 w=10u
-l=1.23u
+l=1.59u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -77,7 +151,7 @@ N -240 -10 -240 10 {lab=SEGMENT1}
 C {lab_pin.sym} -240 10 0 1 {name=l18 sig_type=std_logic lab=SEGMENT1}
 C {sg13g2_pr/rsil.sym} -240 80 0 0 {name=R41
 w=10u
-l=44.08u
+l=27.08u
 model=rsil
 body=VSS
 spiceprefix=X
@@ -121,7 +195,7 @@ N -20 80 0 80 {lab=VSS}
 C {lab_pin.sym} 0 80 0 1 {name=l26 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 120 -40 0 0 {name=R20
 w=10u
-l=0.81u
+l=0.905u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -133,7 +207,7 @@ N 120 -10 120 10 {lab=SEGMENT0}
 C {lab_pin.sym} 120 10 0 1 {name=l28 sig_type=std_logic lab=SEGMENT0}
 C {sg13g2_pr/rsil.sym} 120 80 0 0 {name=R40
 w=10u
-l=31.325u
+l=24.56u
 model=rsil
 body=VSS
 spiceprefix=X
@@ -175,10 +249,11 @@ N 340 110 340 130 {lab=VSS}
 C {lab_pin.sym} 340 130 0 1 {name=l35 sig_type=std_logic lab=VSS}
 N 340 80 360 80 {lab=VSS}
 C {lab_pin.sym} 360 80 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {Emitter trim, 8.6 and 16.6 ohm steps
-Each step is a segment with a switched parallel leg. The switch is about 6 % of its leg,
-so its on-resistance spread moves the step little. The rsil part of each segment gives the step
-a positive temperature coefficient that offsets the change of the cells' slope with temperature.} -360 360 0 0 0.25 0.25 {}
+T {Emitter trim, 8.0 and 15.7 ohm steps
+Each step is a segment with a switched parallel leg. The switch is about 5 % of its leg,
+so its on-resistance spread moves the step little. The segments are mostly rppd, because the
+res corner moves rppd by 10 % in the direction of the HBT corner, which sets the cells' slope through re.
+The rsil part gives the step a positive temperature coefficient for the hot corners.} -360 360 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -560 0 0 {name=M5
 model=sg13_hv_pmos
 w=2u
@@ -263,7 +338,7 @@ T {Trim inverters
 The legs conduct at low codes, so their switches take the inverted bits.} 760 -660 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} -300 -300 0 0 {name=R2
 w=1u
-l=8.8u
+l=8.44u
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -275,7 +350,7 @@ N -300 -270 -300 -250 {lab=COMP1}
 C {lab_pin.sym} -300 -250 0 1 {name=l54 sig_type=std_logic lab=COMP1}
 C {sg13g2_pr/rhigh.sym} -300 -160 0 0 {name=R3
 w=1u
-l=0.735u
+l=1.745u
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -287,7 +362,7 @@ N -300 -130 -300 -110 {lab=COMP0}
 C {lab_pin.sym} -300 -110 0 1 {name=l56 sig_type=std_logic lab=COMP0}
 C {sg13g2_pr/rhigh.sym} -300 -20 0 0 {name=R4
 w=1u
-l=1.585u
+l=3.69u
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -337,6 +412,9 @@ N -140 10 -140 30 {lab=BASE}
 C {lab_pin.sym} -140 30 0 1 {name=l65 sig_type=std_logic lab=BASE}
 N -140 -20 -120 -20 {lab=COMP0}
 C {lab_pin.sym} -120 -20 0 1 {name=l66 sig_type=std_logic lab=COMP0}
-T {Base-current compensation, 15 kohm at code 2
-Segments of 0.84, 0.08 and 0.16 of it follow the code linearly.
-PMOS switches, because the segments sit near 0.85 V where an NMOS has no gate drive.} -700 100 0 0 0.25 0.25 {}
+T {Base-current compensation, 18.2 kohm at code 2
+Segments of 12.6, 2.74 and 5.61 kohm follow the code. Each step is about twice the
+current step, because it must follow the change of the cells' base drops, which grow
+faster than the cell current at high injection.
+PMOS switches, because the segments sit near 0.85 V where an NMOS has no gate drive.
+Wider switches load the reference base and worsen the start-up overshoot, so they stay at 100 um.} -700 160 0 0 0.25 0.25 {}
