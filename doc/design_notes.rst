@@ -12,12 +12,14 @@ kept; every figure of the finished design comes from ``signoff``.
 1.1 Gain budget short by about 2 dB
    The first cut, with the cells at 5.5 and 4.9 mA, gave a least S21 of
    4.9 dB at tt before tuning and about 8 dB after it (tuning runs). The
-   cell bench gives 199 mS of |Y21| at 26 GHz for both cells together at
-   that current (``make cell-y21``, tt), against the 220 mS of the budget,
+   cell bench gave 199 mS of |Y21| at 26 GHz for both cells together at
+   that current (cell_y21 bench, tt, first-cut bias), against the 220 mS
+   of the budget,
    and the Q of 15 costs about 2.4 dB at mid-band (a tuning run with
    lossless coils gave 12.5 dB against 10 dB). The reference device was
    cut from Nx 6 to Nx 4, so the cells run at about 6.6 and 5.9 mA, and
-   the supply power at tt rose to 17.4 mW, within the 21 mW limit.
+   the supply power at tt rose to 17.4 mW, within the 21 mW limit. The
+   cells now give 218 mS together (``make cell-y21``, tt).
 
 1.2 Lossy RF grounds
    A single 40 x 40 um cap_rfcmim has about 0.95 ohm of series resistance

@@ -29,7 +29,24 @@ The table below gives the worst figure over the five corners of
 fast_hot), all from one `signoff run signoff/brand.toml` on the schematic
 netlists, with the trim at code 2. Nothing is drawn or extracted yet.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| S21, least from 22 to 29 GHz | at least 8 dB | 8.16 dB | slow_hot | met |
+| S21 over mismatch, 10 fixed seeds | at least 8 dB | 8.74 dB | tt | met |
+| S11, greatest from 22 to 29 GHz | at most -8 dB | -9.28 dB | fast_cold | met |
+| S22, greatest from 22 to 29 GHz | at most -8 dB | -11.42 dB | slow_cold | met |
+| Rejection at 10 GHz | at least 20 dB | 31.4 dB | slow_hot | met |
+| Rejection at 50 GHz | at least 20 dB | 25.7 dB | fast_cold | met |
+| Stability factor mu, 1 to 80 GHz | at least 1.05 | 1.19 | fast_cold | met |
+| Noise figure at 26 GHz | at most 7 dB | 6.89 dB | fast_hot | met |
+| Supply power | at most 21 mW | 17.4 mW | tt | met |
+| Transient gain at 26 GHz, tt | at least 8 dB | 9.41 dB | tt | met |
+| Transient gain at 26 GHz | at least 8 dB | 8.21 dB | slow_hot | met |
+| In-band ripple (stretch) | at most 1.5 dB | 1.07 dB | slow_cold | met |
+| Model S21 against the circuit | at most 1 dB | | | not built, pending |
+| IIP3 of the model (stretch) | at least -10 dBm | | | not built |
+| VDD node impedance at 25.3 GHz (project row) | at most 2 ohm | 1.21 ohm | fast_hot | met |
+| Trim codes against their design values (project row) | at most 2 % | 0.65 % | fast_hot | met |
 
 Plots of the same run are in `doc/plots` (made by `make plots`):
 S-parameters at tt (`sparam_tt.png`) and S21 over the corners
