@@ -16,6 +16,8 @@ BAND = (22 * GHZ, 29 * GHZ)
 SWEEP = (1 * GHZ, 80 * GHZ)
 CENTRE = 25.3 * GHZ
 REJECTION_POINTS = {"rejection_10g_db": 10 * GHZ, "rejection_50g_db": 50 * GHZ}
+# Below the band, where a supply resonance can raise a spur
+BELOW_BAND = (1 * GHZ, 10 * GHZ)
 SPOT = 26 * GHZ
 
 # Widest grid step accepted inside each range. The bench sweeps in 0.1 GHz
@@ -31,7 +33,7 @@ FLOOR = 1e-15
 
 FIGURES = ("s21_min_db", "s21_min_freq_ghz", "s11_max_db", "s22_max_db",
            "rejection_10g_db", "rejection_50g_db", "mu_min", "mu_min_freq_ghz",
-           "ripple_db", "s21_26g_db")
+           "ripple_db", "s21_26g_db", "rejection_below_db", "rejection_below_freq_ghz")
 
 
 class SparamError(ValueError):
@@ -145,6 +147,11 @@ def figures(network):
     }
     for name, point in REJECTION_POINTS.items():
         result[name] = centre_db - np.interp(point, freq, s21_db)
+
+    below = _window(freq, *BELOW_BAND)
+    spur = np.argmax(s21_db[below])
+    result["rejection_below_db"] = centre_db - s21_db[below][spur]
+    result["rejection_below_freq_ghz"] = freq[below][spur] / GHZ
 
     undefined = [name for name in FIGURES if math.isnan(result[name])]
     if undefined:

@@ -20,7 +20,7 @@
 * the Norton 74.6 pH because its RF ground is still capacitive at 25.3 GHz.
 * The collector-line LS and LX absorb the cells' output parasitics.
 .subckt brand_bpda RFIN RFOUT IREF TRIM1 TRIM0 VDD VSS
-+ lp_base=85.0p lp_coll=87.5p ls_coll=86.6p lx_coll=124.5p
++ lp_base=85.0p lp_coll=90.5p ls_coll=86.6p lx_coll=124.5p
 + c2_base=8.9u  c2_coll=8.7u  rs_w=35u      rp_l=2.2u
 
 * ----------------------------------------------------------------------------
@@ -94,6 +94,13 @@ XDEC5  VDD  VSS   VSS cap_rfcmim w=20u l=20u wfeed=10u
 XDEC6  VDD  VSS   VSS cap_rfcmim w=20u l=20u wfeed=10u
 XDEC7  VDD  VSS   VSS cap_rfcmim w=20u l=20u wfeed=10u
 XDEC8  VDD  VSS   VSS cap_rfcmim w=20u l=20u wfeed=10u
+
+* The decoupling resonates with the supply feed near 4 GHz (0.3 nH with
+* 4.8 pF), which gave S21 a +4 dB spur there. An 8 ohm series R with 17 pF
+* damps it at about sqrt(L/C) of the resonance.
+XDMPR  VDD  vdmp  VSS rppd w=25u l=0.5u
+XDMPC1 vdmp VSS   VSS cap_rfcmim w=75u l=75u wfeed=10u
+XDMPC2 vdmp VSS   VSS cap_rfcmim w=75u l=75u wfeed=10u
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads of the blocks not yet drawn

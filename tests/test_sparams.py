@@ -204,6 +204,27 @@ def test_rejection_and_spot_value(tmp_path, freq, shape, rejection_10g, rejectio
     assert values["s21_26g_db"] == pytest.approx(spot, abs=1e-3)
 
 
+@pytest.mark.parametrize("spur_ghz", [2.0, 9.0], ids=["low", "high"])
+def test_rejection_below_band_finds_the_spur(tmp_path, spur_ghz):
+    shape = np.where(GRID < 10.5 * GHZ, -30.0, flat_top_db(GRID)) + 35 * bump(GRID, spur_ghz * GHZ, 0.3 * GHZ)
+    values = figures_of(tmp_path, GRID, two_port(GRID, s21=from_db(shape)))
+    assert values["rejection_below_db"] == pytest.approx(10 - max(shape[(GRID >= GHZ) & (GRID <= 10 * GHZ)]), abs=1e-4)
+    assert values["rejection_below_freq_ghz"] == pytest.approx(spur_ghz, abs=0.05)
+
+
+def test_rejection_below_band_picks_the_larger_of_two_spurs(tmp_path):
+    for first, second, where in ((30, 25, 3.0), (25, 30, 8.0)):
+        floor = np.where(GRID < 10.5 * GHZ, -30.0, flat_top_db(GRID))
+        shape = floor + first * bump(GRID, 3 * GHZ, 0.3 * GHZ) + second * bump(GRID, 8 * GHZ, 0.3 * GHZ)
+        values = figures_of(tmp_path, GRID, two_port(GRID, s21=from_db(shape)))
+        assert values["rejection_below_freq_ghz"] == pytest.approx(where, abs=0.05)
+
+
+def test_rejection_below_band_of_a_flat_gain_is_zero(tmp_path):
+    values = figures_of(tmp_path, GRID, two_port(GRID, s21=from_db(np.full(len(GRID), 6.0))))
+    assert values["rejection_below_db"] == pytest.approx(0, abs=1e-9)
+
+
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------

@@ -51,7 +51,7 @@ N 20 -300 40 -300 {lab=VSS}
 C {lab_pin.sym} 40 -300 0 1 {name=l104 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 20 -190 0 0 {name=R10
 w=20u
-l=3.77u
+l=4.6u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -75,7 +75,7 @@ N 160 -300 180 -300 {lab=VSS}
 C {lab_pin.sym} 180 -300 0 1 {name=l110 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 160 -190 0 0 {name=R11
 w=20u
-l=3.77u
+l=4.6u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -99,7 +99,7 @@ N 300 -300 320 -300 {lab=VSS}
 C {lab_pin.sym} 320 -300 0 1 {name=l116 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 300 -190 0 0 {name=R12
 w=20u
-l=3.77u
+l=4.6u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -123,7 +123,7 @@ N 440 -300 460 -300 {lab=VSS}
 C {lab_pin.sym} 460 -300 0 1 {name=l122 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 440 -190 0 0 {name=R13
 w=20u
-l=3.77u
+l=4.6u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -133,8 +133,8 @@ N 440 -220 440 -240 {lab=EREF3}
 C {lab_pin.sym} 440 -240 0 1 {name=l123 sig_type=std_logic lab=EREF3}
 N 440 -160 440 -140 {lab=TAP1}
 C {lab_pin.sym} 440 -140 0 1 {name=l124 sig_type=std_logic lab=TAP1}
-T {Reference, four Nx 1 with 52.5 ohm ballast each
-Sets 6.6 mA in cell A at 27 C with self-heating on. The four instances draw their area
+T {Reference, four Nx 1 with 63 ohm ballast each
+Sets 6.7 mA in cell A at 27 C with self-heating on. The four instances draw their area
 errors separately, so the reference adds half the spread of a single device to the cells.
 Together they keep the current density of an Nx 4 device.} 0 -480 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} -240 -40 0 0 {name=R22

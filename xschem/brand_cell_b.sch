@@ -23,7 +23,7 @@ N 20 30 20 50 {lab=EMITTER}
 C {lab_pin.sym} 20 50 0 1 {name=l7 sig_type=std_logic lab=EMITTER}
 N 20 0 40 0 {lab=VSS}
 C {lab_pin.sym} 40 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {Nx 8 at 5.9 mA
+T {Nx 8 at 6.0 mA
 Cmu, about 1.7 fF per Nx, closes a loop through both lines, so Nx stays at 10 or less.} 60 -60 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} -160 -80 0 0 {name=R1
 w=1u
@@ -176,8 +176,8 @@ N -290 120 -310 120 {lab=VSS}
 C {lab_pin.sym} -310 120 0 0 {name=l33 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_rfcmim.sym} 260 120 0 0 {name=C2
 model=cap_rfcmim
-w=10.245u
-l=10.245u
+w=9.945u
+l=9.945u
 wfeed=5u
 spiceprefix=X}
 N 260 90 260 70 {lab=OUT}
@@ -186,7 +186,7 @@ N 260 150 260 170 {lab=VSS}
 C {lab_pin.sym} 260 170 0 1 {name=l35 sig_type=std_logic lab=VSS}
 N 230 120 210 120 {lab=VSS}
 C {lab_pin.sym} 210 120 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {Pads 167 fF (IN) and 167 fF (OUT), effective values at 26 GHz
+T {Pads 167 fF (IN) and 157 fF (OUT), effective values at 26 GHz
 First sized to complete C1 = 265.3 fF with the cell capacitance in circuit
 (Miller part included), then trimmed in the whole amplifier over corners,
 where wire loads, the DC-block plate and the coil tuning take the rest.} 200 200 0 0 0.25 0.25 {}
