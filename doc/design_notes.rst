@@ -18,7 +18,7 @@ kept; every figure of the finished design comes from ``signoff``.
    and the Q of 15 costs about 2.4 dB at mid-band (a tuning run with
    lossless coils gave 12.5 dB against 10 dB). The reference device was
    cut from Nx 6 to Nx 4, so the cells run at about 6.7 and 6.0 mA, and
-   the supply power at tt rose to 17.4 mW, within the 21 mW limit. The
+   the supply power at tt rose to 17.7 mW, within the 21 mW limit. The
    cells now give 220 mS together (``make cell-y21``, tt).
 
 1.2 Lossy RF grounds
