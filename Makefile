@@ -11,7 +11,7 @@ export PDK_ROOT PDK
 CELLS   := brand_cell_a brand_cell_b brand_bias brand_term_in brand_term_out
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparam noise power function trim cell_y21
+BENCHES := sparam noise power function supply trim cell_y21
 CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 
 .PHONY: all setup netlists values typical test pytest signoff trim-corners cell-y21 plots clean

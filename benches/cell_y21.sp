@@ -14,7 +14,7 @@ BRAND gain cell admittances
 * ------------------------------------------------------------------------------
 vdd     vdd     0       {vdd}
 bref    vdd     iref    i = scale * 0.5m * (temper + 273.15) / 300.15
-rref    vdd     iref    20k
+rref    vdd     iref    50k
 vtrim1  trim1   0       {vdd}
 vtrim0  trim0   0       0
 

@@ -10,7 +10,7 @@ BRAND bias trim steps
 * ------------------------------------------------------------------------------
 vdd     vdd     0       {vdd}
 bref    vdd     iref    i = 0.5m * (temper + 273.15) / 300.15
-rref    vdd     iref    20k
+rref    vdd     iref    50k
 
 * ------------------------------------------------------------------------------
 * Trim pins, static CMOS levels through the pad wiring

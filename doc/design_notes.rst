@@ -17,9 +17,9 @@ kept; every figure of the finished design comes from ``signoff``.
    of the budget,
    and the Q of 15 costs about 2.4 dB at mid-band (a tuning run with
    lossless coils gave 12.5 dB against 10 dB). The reference device was
-   cut from Nx 6 to Nx 4, so the cells run at about 6.7 and 6.0 mA, and
+   cut from Nx 6 to Nx 4, so the cells run at about 6.4 and 5.7 mA, and
    the supply power at tt rose to 17.7 mW, within the 21 mW limit. The
-   cells now give 220 mS together (``make cell-y21``, tt).
+   cells now give 215 mS together (``make cell-y21``, tt).
 
 1.2 Lossy RF grounds
    A single 40 x 40 um cap_rfcmim has about 0.95 ohm of series resistance

@@ -134,7 +134,7 @@ C {lab_pin.sym} 440 -240 0 1 {name=l123 sig_type=std_logic lab=EREF3}
 N 440 -160 440 -140 {lab=TAP1}
 C {lab_pin.sym} 440 -140 0 1 {name=l124 sig_type=std_logic lab=TAP1}
 T {Reference, four Nx 1 with 63 ohm ballast each
-Sets 6.7 mA in cell A at 27 C with self-heating on. The four instances draw their area
+Sets 6.4 mA in cell A at 27 C with self-heating on. The four instances draw their area
 errors separately, so the reference adds half the spread of a single device to the cells.
 Together they keep the current density of an Nx 4 device.} 0 -480 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} -240 -40 0 0 {name=R22

@@ -23,7 +23,7 @@ N 20 30 20 50 {lab=EMITTER}
 C {lab_pin.sym} 20 50 0 1 {name=l7 sig_type=std_logic lab=EMITTER}
 N 20 0 40 0 {lab=VSS}
 C {lab_pin.sym} 40 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {Nx 8 at 6.0 mA
+T {Nx 8 at 5.7 mA
 Cmu, about 1.7 fF per Nx, closes a loop through both lines, so Nx stays at 10 or less.} 60 -60 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} -160 -80 0 0 {name=R1
 w=1u
