@@ -39,7 +39,11 @@ kept; every figure of the finished design comes from ``signoff``.
    to 640 ohm and Rs lowered to 5.7 ohm. The least mu over the five corners
    and the crossing of fast transistors with wcs passives at -40 C fell
    from 1.29 to 1.19 (tuning runs), above the 1.15 that the damping is
-   sized for.
+   sized for. In the finished design the damping costs 0.87 dB at tt:
+   removing Rp alone gives 9.71 dB and mu 1.05, removing Rs alone 9.97 dB
+   and mu 1.06, and removing both 10.26 dB and mu 1.02, against 9.39 dB
+   and mu 1.20 with both (``signoff sim sparam``, tt, on copies with the
+   resistor deleted or shorted).
 
 1.5 Output resistor far from its value
    The first Rs, an rppd of 10 x 0.5 um, came out near 20 ohm instead of

@@ -63,7 +63,8 @@ The first review found ten faults, listed here in the order of the plan.
      - The RFOUT damping costs about 0.7 dB in band and was missing from the
        gain table.
      - Damping counted in the gain budget.
-     - sparam at tt with and without Rs and Rp (design notes, section 1).
+     - sparam at tt with and without Rs and Rp: 0.87 dB in band, mu 1.20
+       against 1.02 (design notes, 1.4).
    * - DR-7
      - moderate
      - The gain table's line items did not add up, and the binding case is
