@@ -78,8 +78,8 @@ kept; every figure of the finished design comes from ``signoff``.
    code made up only half of that. The compensation chain is now 18.2 kohm
    at code 2 with steps about twice the current step, and the emitter
    steps are mostly rppd, whose corner moves in the same direction as the
-   HBT corner's re. The worst code now lies 0.65 % from its design value
-   (``signoff run``, fast_hot).
+   HBT corner's re. The worst code now lies 0.85 % from its design value
+   (``signoff run``, fast_cold).
 
 2.3 Reference area error
    The PDK's npn13G2 mismatch draws one area factor for each instance with
