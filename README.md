@@ -29,24 +29,25 @@ The table below gives the worst figure over the five corners of
 fast_hot), all from one `signoff run signoff/brand.toml` on the schematic
 netlists, with the trim at code 2. Nothing is drawn or extracted yet.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| S21, least from 22 to 29 GHz | at least 8 dB | 8.16 dB | slow_hot | met |
-| S21 over mismatch, 10 fixed seeds | at least 8 dB | 8.74 dB | tt | met |
-| S11, greatest from 22 to 29 GHz | at most -8 dB | -9.28 dB | fast_cold | met |
-| S22, greatest from 22 to 29 GHz | at most -8 dB | -11.42 dB | slow_cold | met |
-| Rejection at 10 GHz | at least 20 dB | 31.4 dB | slow_hot | met |
-| Rejection at 50 GHz | at least 20 dB | 25.7 dB | fast_cold | met |
-| Stability factor mu, 1 to 80 GHz | at least 1.05 | 1.19 | fast_cold | met |
-| Noise figure at 26 GHz | at most 7 dB | 6.89 dB | fast_hot | met |
-| Supply power | at most 21 mW | 17.4 mW | tt | met |
-| Transient gain at 26 GHz, tt | at least 8 dB | 9.41 dB | tt | met |
-| Transient gain at 26 GHz | at least 8 dB | 8.21 dB | slow_hot | met |
-| In-band ripple (stretch) | at most 1.5 dB | 1.07 dB | slow_cold | met |
-| Model S21 against the circuit | at most 1 dB | | | not built, pending |
-| IIP3 of the model (stretch) | at least -10 dBm | | | not built |
-| VDD node impedance at 25.3 GHz (project row) | at most 2 ohm | 1.21 ohm | fast_hot | met |
-| Trim codes against their design values (project row) | at most 2 % | 0.65 % | fast_hot | met |
+| Row | Limit | Worst | Where | Run | Status |
+|---|---|---|---|---|---|
+| S21, least from 22 to 29 GHz | at least 8 dB | 8.12 dB | slow_hot | signoff run, schematic | met |
+| S21 over mismatch, 10 fixed seeds | at least 8 dB | 8.70 dB | tt | signoff run, schematic | met |
+| S11, greatest from 22 to 29 GHz | at most -8 dB | -9.58 dB | fast_cold | signoff run, schematic | met |
+| S22, greatest from 22 to 29 GHz | at most -8 dB | -12.15 dB | slow_cold | signoff run, schematic | met |
+| Rejection at 10 GHz | at least 20 dB | 32.0 dB | slow_hot | signoff run, schematic | met |
+| Rejection at 50 GHz | at least 20 dB | 25.1 dB | fast_cold | signoff run, schematic | met |
+| Stability factor mu, 1 to 80 GHz | at least 1.05 | 1.20 | slow_hot | signoff run, schematic | met |
+| Noise figure at 26 GHz | at most 7 dB | 6.89 dB | fast_hot | signoff run, schematic | met |
+| Supply power | at most 21 mW | 17.7 mW | tt | signoff run, schematic | met |
+| Transient gain at 26 GHz, tt | at least 8 dB | 9.39 dB | tt | signoff run, schematic | met |
+| Transient gain at 26 GHz | at least 8 dB | 8.17 dB | slow_hot | signoff run, schematic | met |
+| In-band ripple (stretch) | at most 1.5 dB | 1.15 dB | slow_cold | signoff run, schematic | met |
+| Model S21 against the circuit | at most 1 dB | | | | not built, pending |
+| IIP3 of the model (stretch) | at least -10 dBm | | | | not built |
+| VDD node impedance at 25.3 GHz (project row) | at most 2 ohm | 1.22 ohm | fast_hot | signoff run, schematic | met |
+| Rejection below the band, 1 to 10 GHz (project row) | at least 15 dB | 20.0 dB | fast_hot | signoff run, schematic | met |
+| Trim codes against their design values (project row) | at most 2 % | 0.85 % | fast_cold | signoff run, schematic | met |
 
 Plots of the same run are in `doc/plots` (made by `make plots`):
 S-parameters at tt (`sparam_tt.png`) and S21 over the corners
