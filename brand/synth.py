@@ -212,8 +212,10 @@ def canonical_values(spec):
     bandwidth, omega0, z0 = spec.bandwidth, spec.omega0, spec.z0
 
     # The shunt coils are taken as Z0 BW / (g w0^2), so that each resonates
-    # with its capacitor at w0. The paper prints g in the numerator of (6) and
-    # (8), which gives the same value only for g = 1.
+    # with its capacitor at w0. Equations (6) and (8) of "A Compact 77%
+    # Fractional Bandwidth CMOS Band-Pass Distributed Amplifier With
+    # Mirror-Symmetric Norton Transforms" (Section II) put g in the
+    # numerator, which gives the same value only for g = 1.
     canonical = CanonicalFilter(
         c1=g1 / (bandwidth * z0),
         l1=bandwidth * z0 / (g1 * omega0**2),
