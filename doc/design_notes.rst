@@ -23,7 +23,7 @@ kept; every figure of the finished design comes from ``signoff``.
 
 1.2 Lossy RF grounds
    A single 40 x 40 um cap_rfcmim has about 0.95 ohm of series resistance
-   at 25 GHz. In series with LP (11.9 ohm of reactance) it cuts the leg's
+   at 25 GHz (an AC run of the PDK model alone). In series with LP (11.9 ohm of reactance) it cuts the leg's
    Q from 15 to about 7. Each base-line RF ground is now four 20 x 20 um
    plates, and the VDD decoupling eight.
 
@@ -47,7 +47,7 @@ kept; every figure of the finished design comes from ``signoff``.
 
 1.5 Output resistor far from its value
    The first Rs, an rppd of 10 x 0.5 um, came out near 20 ohm instead of
-   6 ohm, because the rppd contact resistance (35 ohm um at each end)
+   6 ohm (a DC run of the PDK model alone), because the rppd contact resistance (35 ohm um at each end)
    dominates a short, wide resistor. The width is now 35 um.
 
 1.6 Termination body on VDD
