@@ -85,8 +85,8 @@ kept; every figure of the finished design comes from ``signoff``.
    The PDK's npn13G2 mismatch draws one area factor for each instance with
    10 % sigma, whatever its Nx. The reference is therefore four Nx 1
    devices with their own ballast, which cuts its share of the cell
-   current spread from 3.9 % to 2.3 % sigma (60 seeds, cell mismatch off,
-   trim bench). The rest, about 7 % sigma, is the cells' own device. The
+   current spread from 3.9 % to 2.3 % sigma (exploratory runs of the trim
+   circuit with 60 seeds and the cells' mismatch off, not kept). The rest, about 7 % sigma, is the cells' own device. The
    ten fixed seeds of ``signoff run`` keep S21 at 8.74 dB or more at tt.
 
 3. Benches and tools
@@ -100,11 +100,29 @@ kept; every figure of the finished design comes from ``signoff``.
    ``wrs2p`` needs the vector ``Rbase``, which ``sp`` does not create. The
    sparam bench sets it to 50 before writing.
 
+3.3 xschem netlist options
+   ``top_is_subckt`` takes effect only from ``--tcl``, not from the
+   rcfile, and ``lvs_netlist`` writes the npn13G2 as ``m=Nx``. A pin whose
+   direction differs between the schematic and its symbol makes xschem
+   exit with code 10. The PDK's MOS symbols print no junction areas, so
+   each MOS instance carries a format override with as, ad, ps and pd.
+
+3.4 Cells given as netlists
+   With the cells under the ``netlist`` key, every row stopped with "has
+   no schematic". The xschem netlists are given under ``schematic``.
+
+3.5 Step control in the function bench
+   Forcing a breakpoint every 1 ps with a pulse source cut the gain by
+   0.06 to 0.15 dB, and Gear at 1 ps read 0.085 dB low against a 0.5 ps
+   reference (exploratory runs, not kept). The bench stops before the
+   tone and resumes at a 1 ps step limit with trapezoidal integration,
+   and prints the largest step it took during the tone.
+
 4. Decisions
 ------------
 
 4.1 Cell A is the larger cell
    Swapping the sizes (cell A Nx 8, cell B Nx 10) gave the same gain in a
    first comparison (9.0 against 9.0 dB at tt, 6.4 against 6.5 dB at
-   slow_hot, tuning runs). Cell A keeps Nx 10 for its lower base
+   slow_hot, tuning runs with first-cut cells and bias). Cell A keeps Nx 10 for its lower base
    resistance, which is the first noise after the 50 ohm source.

@@ -61,29 +61,22 @@ def test_centre_frequency(design):
     assert spec.f0 == pytest.approx(25.3e9, abs=0.05e9)
 
 
-@pytest.mark.parametrize("name, expected, unit, digits", [
-    ("c1", 265.3, FEMTO, 0.05),
-    ("l1", 149.2, PICO, 0.05),
-    ("l2", 1326.3, PICO, 0.05),
-    ("c2", 29.84, FEMTO, 0.005),
-    ("c3", 265.3, FEMTO, 0.05),
-    ("l3", 149.2, PICO, 0.05),
-])
-def test_canonical_values(design, name, expected, unit, digits):
-    _, canonical, _ = design
-    assert getattr(canonical, name) / unit == pytest.approx(expected, abs=digits)
-
-
-@pytest.mark.parametrize("name, expected, unit, digits", [
-    ("c1", 265.3, FEMTO, 0.05),
-    ("ls", 74.6, PICO, 0.05),
-    ("lp", 74.6, PICO, 0.05),
-    ("lx", 128.5, PICO, 0.05),
-    ("c2", 119.4, FEMTO, 0.05),
-])
-def test_norton_values(design, name, expected, unit, digits):
-    _, _, norton = design
-    assert getattr(norton, name) / unit == pytest.approx(expected, abs=digits)
+@pytest.mark.parametrize("form, name, expected, unit, digits", [
+    (1, "c1", 265.3, FEMTO, 0.05),
+    (1, "l1", 149.2, PICO, 0.05),
+    (1, "l2", 1326.3, PICO, 0.05),
+    (1, "c2", 29.84, FEMTO, 0.005),
+    (1, "c3", 265.3, FEMTO, 0.05),
+    (1, "l3", 149.2, PICO, 0.05),
+    (2, "c1", 265.3, FEMTO, 0.05),
+    (2, "ls", 74.6, PICO, 0.05),
+    (2, "lp", 74.6, PICO, 0.05),
+    (2, "lx", 128.5, PICO, 0.05),
+    (2, "c2", 119.4, FEMTO, 0.05),
+], ids=lambda value: value if isinstance(value, str) else None)
+def test_element_values(design, form, name, expected, unit, digits):
+    # form 1 is the canonical filter, form 2 the Norton form
+    assert getattr(design[form], name) / unit == pytest.approx(expected, abs=digits)
 
 
 def test_total_inductance(design):

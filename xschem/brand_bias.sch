@@ -25,7 +25,8 @@ N -300 -590 -300 -610 {lab=IREF}
 C {lab_pin.sym} -300 -610 0 1 {name=l7 sig_type=std_logic lab=IREF}
 N -300 -530 -300 -510 {lab=VB}
 C {lab_pin.sym} -300 -510 0 1 {name=l8 sig_type=std_logic lab=VB}
-T {Pin feed} -260 -640 0 0 0.25 0.25 {}
+T {Pin feed 20 ohm, drops 10 mV at 0.5 mA
+Keeps VB a net of its own, apart from the pin wiring.} -260 -640 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} -460 -420 0 0 {name=C1
 model=cap_cmim
 w=44.7u
