@@ -10,11 +10,16 @@ export PDK_ROOT PDK
 
 CELLS   := brand_cell_a brand_cell_b brand_bias brand_term_in brand_term_out
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# Blocks that layout/brand_layout.py draws, and their GDS
+DRAWN   :=
+GDS     := $(DRAWN:%=build/gds/%.gds)
+# Project files that configurations include are no configurations themselves
+INCLUDED := signoff/corners.toml signoff/library.toml
+CONFIGS := $(filter-out %.limits.toml $(INCLUDED),$(wildcard signoff/*.toml))
 BENCHES := sparam noise power function supply trim cell_y21
 CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 
-.PHONY: all setup netlists values typical test pytest signoff trim-corners cell-y21 plots clean
+.PHONY: all setup netlists layout values typical test pytest signoff trim-corners cell-y21 plots clean
 
 all: setup typical
 
@@ -22,9 +27,16 @@ all: setup typical
 # Set-up
 # ----------------------------------------------------------------------------
 
-setup: netlists values
+setup: netlists layout values
 
 netlists: $(NETLISTS)
+
+layout: $(GDS)
+
+# One KLayout run a block, so that a failing block names itself
+build/gds/%.gds: layout/brand_layout.py
+	@mkdir -p build/gds
+	BRAND_CELLS=$* KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz -r $<
 
 # top_is_subckt only takes effect from --tcl, not from the rcfile
 build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc

@@ -3,7 +3,10 @@ BRAND gain cell admittances
 * cell_y21.sp    Cell transadmittance and pad sizing figures
 ********************************************************************************
 
+.include spice/brand_coil.spice
+
 .param scale = 1
+.param le_cell = 3p
 .param drive_base = 1
 .param drive_collector = 0
 .param source_ohm = 1m
@@ -22,8 +25,12 @@ vtrim0  trim0   0       0
 * Bias and cells
 * ------------------------------------------------------------------------------
 xbias   iref trim1 trim0 vb vdd 0  brand_bias
-xcella  base_a col_a vb 0          brand_cell_a
-xcellb  base_b col_b vb 0          brand_cell_b
+xcella  base_a col_a vb ea 0       brand_cell_a
+xcellb  base_b col_b vb eb 0       brand_cell_b
+
+* Emitter returns as the top level carries them
+xlea    ea      0       brand_coil l={le_cell}
+xleb    eb      0       brand_coil l={le_cell}
 
 * ------------------------------------------------------------------------------
 * Ports: DC feed by choke, AC through blocks and a set resistance

@@ -61,7 +61,7 @@ XDUT   rfin rfout iref trim1 trim0 vddi 0 brand_bpda
 
 .control
 set num_threads=1
-save v(rfout) @q.xdut.xa.xq1.qnpn13g2[ic] @q.xdut.xb.xq1.qnpn13g2[ic]
+save v(rfout) i(l.xdut.xlea.l1) i(l.xdut.xleb.l1)
 
 * ----------------------------------------------------------------------------
 * Transient
@@ -87,10 +87,10 @@ resume
 * collector current that the tone rectifies.
 let tpre  = tstart - 130/ftone
 let tlast = tstop - 130/ftone
-meas tran cell_a_pre  avg @q.xdut.xa.xq1.qnpn13g2[ic] from=$&tpre  to=$&tstart
-meas tran cell_b_pre  avg @q.xdut.xb.xq1.qnpn13g2[ic] from=$&tpre  to=$&tstart
-meas tran cell_a_last avg @q.xdut.xa.xq1.qnpn13g2[ic] from=$&tlast to=$&tstop
-meas tran cell_b_last avg @q.xdut.xb.xq1.qnpn13g2[ic] from=$&tlast to=$&tstop
+meas tran cell_a_pre  avg i(l.xdut.xlea.l1) from=$&tpre  to=$&tstart
+meas tran cell_b_pre  avg i(l.xdut.xleb.l1) from=$&tpre  to=$&tstart
+meas tran cell_a_last avg i(l.xdut.xlea.l1) from=$&tlast to=$&tstop
+meas tran cell_b_last avg i(l.xdut.xleb.l1) from=$&tlast to=$&tstop
 
 let i_cell_a_ma         = 1e3*cell_a_pre
 let i_cell_b_ma         = 1e3*cell_b_pre

@@ -39,7 +39,7 @@ XDUT   rfin rfout iref trim1 trim0 vddi 0 brand_bpda
 
 .control
 set num_threads=1
-save i(vsup) @q.xdut.xa.xq1.qnpn13g2[ic] @q.xdut.xb.xq1.qnpn13g2[ic]
+save i(vsup) i(l.xdut.xlea.l1) i(l.xdut.xleb.l1)
 
 * ----------------------------------------------------------------------------
 * Transient
@@ -53,8 +53,8 @@ tran 20p 200n 0 50p uic
 
 meas tran supply_early avg i(vsup)                      from=150n to=175n
 meas tran supply_late  avg i(vsup)                      from=175n to=200n
-meas tran cell_a_late  avg @q.xdut.xa.xq1.qnpn13g2[ic] from=175n to=200n
-meas tran cell_b_late  avg @q.xdut.xb.xq1.qnpn13g2[ic] from=175n to=200n
+meas tran cell_a_late  avg i(l.xdut.xlea.l1) from=175n to=200n
+meas tran cell_b_late  avg i(l.xdut.xleb.l1) from=175n to=200n
 
 let supply_current_ma = -1e3*supply_late
 let supply_power_mw   = vsupply*supply_current_ma

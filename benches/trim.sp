@@ -24,8 +24,8 @@ rtrim0  drive0  trim0   1k
 * Bias block and cells
 * ------------------------------------------------------------------------------
 xbias   iref trim1 trim0 vb vdd 0  brand_bias
-xcella  base_a col_a vb 0          brand_cell_a
-xcellb  base_b col_b vb 0          brand_cell_b
+xcella  base_a col_a vb 0 0        brand_cell_a
+xcellb  base_b col_b vb 0 0        brand_cell_b
 
 * Collector feeds stand in for the LS and LP coils of the collector line.
 vsensea vdd     feed_a  0

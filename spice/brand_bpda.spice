@@ -24,6 +24,7 @@
 .subckt brand_bpda RFIN RFOUT IREF TRIM1 TRIM0 VDD VSS
 + lp_base=85.0p lp_coll=90.5p ls_coll=86.6p lx_coll=124.5p
 + c2_base=8.9u  c2_coll=8.7u  rs_w=35u      rp_l=2.2u
++ le_cell=3p
 
 * ----------------------------------------------------------------------------
 * Base line
@@ -78,8 +79,12 @@ XRP    RFOUT VSS  VSS rppd w=1u l={rp_l}
 * Gain cells and bias
 * ----------------------------------------------------------------------------
 
-XA     a1   a2   vb   VSS brand_cell_a
-XB     b1   b2   vb   VSS brand_cell_b
+XA     a1   a2   vb   ea   VSS brand_cell_a
+XB     b1   b2   vb   eb   VSS brand_cell_b
+
+* Emitter return of each cell, estimated from its drawn plane
+XLEA   ea   VSS       brand_coil l={le_cell}
+XLEB   eb   VSS       brand_coil l={le_cell}
 XBIAS  IREF TRIM1 TRIM0 vb VDD VSS brand_bias
 
 * ----------------------------------------------------------------------------
