@@ -24,7 +24,7 @@
 .subckt brand_bpda RFIN RFOUT IREF TRIM1 TRIM0 VDD VSS
 + lp_base=85.0p lp_coll=90.5p ls_coll=86.6p lx_coll=124.5p
 + c2_base=8.9u  c2_coll=8.7u  rs_w=35u      rp_l=2.2u
-+ le_cell=3p
++ ls_base={synth_ls} lx_base={synth_lx} le_cell=3p
 
 * ----------------------------------------------------------------------------
 * Base line
@@ -33,13 +33,13 @@
 * DC block, 1.35 pF, whose reactance nearly cancels its feed inductance
 XCIN   RFIN a1    VSS cap_rfcmim w=30u l=30u wfeed=10u
 
-XLSB1  a1   nb1       brand_coil l={synth_ls}
+XLSB1  a1   nb1       brand_coil l={ls_base}
 XLPB1  nb1  gb1       brand_coil l={lp_base}
-XLXB1  nb1  mb1       brand_coil l={synth_lx}
+XLXB1  nb1  mb1       brand_coil l={lx_base}
 XC2B   mb1  mb2   VSS cap_rfcmim w={c2_base} l={c2_base}
-XLXB2  mb2  nb2       brand_coil l={synth_lx}
+XLXB2  mb2  nb2       brand_coil l={lx_base}
 XLPB2  nb2  gb2       brand_coil l={lp_base}
-XLSB2  nb2  b1        brand_coil l={synth_ls}
+XLSB2  nb2  b1        brand_coil l={ls_base}
 
 * Own RF grounds keep the two bases DC independent. Four small plates
 * each, because one large plate adds about 1 ohm in series with LP.
