@@ -8,9 +8,14 @@ BRAND bias trim steps
 * ------------------------------------------------------------------------------
 * Supply and reference current
 * ------------------------------------------------------------------------------
+* The bias block and the reference source have supplies of their own, so that
+* the supply step below moves the bias block alone and leaves IREF and the
+* cells' collectors where they are.
 vdd     vdd     0       {vdd}
-bref    vdd     iref    i = 0.5m * (temper + 273.15) / 300.15
-rref    vdd     iref    50k
+vddbias vddbias 0       {vdd}
+vsupref supref  0       {vdd}
+bref    supref  iref    i = 0.5m * (temper + 273.15) / 300.15
+rref    supref  iref    50k
 
 * ------------------------------------------------------------------------------
 * Trim pins, static CMOS levels through the pad wiring
@@ -23,7 +28,7 @@ rtrim0  drive0  trim0   1k
 * ------------------------------------------------------------------------------
 * Bias block and cells
 * ------------------------------------------------------------------------------
-xbias   iref trim1 trim0 vb vdd 0  brand_bias
+xbias   iref trim1 trim0 vb vddbias 0 brand_bias
 xcella  base_a col_a vb 0 0        brand_cell_a
 xcellb  base_b col_b vb 0 0        brand_cell_b
 
@@ -48,14 +53,51 @@ foreach c 0 1 2 3
   op
   let current_a = i(vsensea) * 1000
   let current_b = i(vsenseb) * 1000
-  let headroom  = v(vdd) - v(iref)
+  let headroom  = v(vddbias) - v(iref)
   let vcb       = min(v(col_a) - v(base_a), v(col_b) - v(base_b))
-  let supply    = -i(vdd) * 1000
+  let supply    = -(i(vdd) + i(vddbias) + i(vsupref)) * 1000
   set ia_$c = "$&current_a"
   set ib_$c = "$&current_b"
   set head_$c = "$&headroom"
   set vcb_$c = "$&vcb"
   set supply_$c = "$&supply"
+end
+
+* ------------------------------------------------------------------------------
+* Supply step at code 3
+* ------------------------------------------------------------------------------
+* VB and IREF stay put while the bias block's supply falls, so the whole drop
+* lands on the drains of the mirror outputs. The first 50 mV gives the slope
+* while they are saturated, and the drop that costs 2 % of cell A's current
+* marks the edge of saturation.
+alterparam code = 3
+reset
+op
+let current_top = i(vsensea)
+let supply_top  = v(vddbias)
+set current_top = "$&current_top"
+set supply_top  = "$&supply_top"
+set margin      = 0.4
+set found       = 0
+set fall_last   = 0
+set drop_last   = 0
+foreach drop 0.01 0.02 0.03 0.04 0.05 0.06 0.07 0.08 0.09 0.10 0.11 0.12 0.13 0.14 0.15 0.16 0.17 0.18 0.19 0.20 0.21 0.22 0.23 0.24 0.25 0.26 0.27 0.28 0.29 0.30 0.31 0.32 0.33 0.34 0.35 0.36 0.37 0.38 0.39 0.40
+  if $found = 0
+    let supply_low = $supply_top - $drop
+    alter vddbias = $&supply_low
+    op
+    let fall = 100 * (1 - i(vsensea) / $current_top)
+    if $drop = 0.05
+      set slope = "$&fall"
+    end
+    if fall > 2
+      let crossing = $drop_last + 0.01 * (2 - $fall_last) / (fall - $fall_last)
+      set margin = "$&crossing"
+      set found = 1
+    end
+    set fall_last = "$&fall"
+    set drop_last = $drop
+  end
 end
 
 * ------------------------------------------------------------------------------
@@ -109,6 +151,8 @@ compose vcbs values $vcb_0 $vcb_1 $vcb_2 $vcb_3
 let vcb_min = vecmin(vcbs)
 echo "vcb_min_v = $&vcb_min"
 echo "supply_current_ma = $supply_2"
+echo "mirror_fall_50mv_pct = $slope"
+echo "mirror_vdd_margin_v = $margin"
 .endc
 
 .end
