@@ -54,9 +54,9 @@ C {lab_pin.sym} 200 -620 0 0 {name=l7 sig_type=std_logic lab=PGATE}
 N 260 -620 280 -620 {lab=VDD}
 C {lab_pin.sym} 280 -620 0 1 {name=l8 sig_type=std_logic lab=VDD}
 T {PMOS mirror, 16 and 80 fingers 20/1
-The ratio of 5 lifts the trimmed current to the reference, 1.31 mA at code 2 and 27 C.
-Wide enough to stay near weak inversion, so VDD less VB keeps about 0.2 V above vdsat
-at slow_cold and the gate leaves the NMOS outputs about 0.4 V of drain voltage.} -360 -820 0 0 0.25 0.25 {}
+The ratio of 5 lifts the trimmed current to the reference, 1.25 mA at code 2 and 27 C.
+Wide enough to run near weak inversion, so VDD less VB stays 0.25 V above vdsat at
+slow_cold, code 3, and the gate leaves the NMOS outputs 0.39 V of drain voltage.} -360 -820 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -380 -280 0 0 {name=M1
 model=sg13_hv_nmos
 w=400u
@@ -238,18 +238,18 @@ N 740 -280 720 -280 {lab=REFBASE}
 C {lab_pin.sym} 720 -280 0 0 {name=l43 sig_type=std_logic lab=REFBASE}
 N 780 -280 800 -280 {lab=VSS}
 C {lab_pin.sym} 800 -280 0 1 {name=l44 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 900 -280 0 0 {name=Q2
+C {sg13g2_pr/npn13G2.sym} 980 -280 0 0 {name=Q2
 model=npn13G2
 spiceprefix=X
 Nx=1}
-N 920 -310 920 -330 {lab=VB}
-C {lab_pin.sym} 920 -330 0 1 {name=l45 sig_type=std_logic lab=VB}
-N 920 -250 920 -230 {lab=EMITTER2}
-C {lab_pin.sym} 920 -230 0 1 {name=l46 sig_type=std_logic lab=EMITTER2}
-N 880 -280 860 -280 {lab=REFBASE}
-C {lab_pin.sym} 860 -280 0 0 {name=l47 sig_type=std_logic lab=REFBASE}
-N 920 -280 940 -280 {lab=VSS}
-C {lab_pin.sym} 940 -280 0 1 {name=l48 sig_type=std_logic lab=VSS}
+N 1000 -310 1000 -330 {lab=VB}
+C {lab_pin.sym} 1000 -330 0 1 {name=l45 sig_type=std_logic lab=VB}
+N 1000 -250 1000 -230 {lab=EMITTER2}
+C {lab_pin.sym} 1000 -230 0 1 {name=l46 sig_type=std_logic lab=EMITTER2}
+N 960 -280 940 -280 {lab=REFBASE}
+C {lab_pin.sym} 940 -280 0 0 {name=l47 sig_type=std_logic lab=REFBASE}
+N 1000 -280 1020 -280 {lab=VSS}
+C {lab_pin.sym} 1020 -280 0 1 {name=l48 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 780 -140 0 0 {name=R1
 w=20u
 l=0.5u
@@ -262,7 +262,7 @@ N 780 -170 780 -190 {lab=EMITTER1}
 C {lab_pin.sym} 780 -190 0 1 {name=l49 sig_type=std_logic lab=EMITTER1}
 N 780 -110 780 -90 {lab=VSS}
 C {lab_pin.sym} 780 -90 0 1 {name=l50 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 920 -140 0 0 {name=R2
+C {sg13g2_pr/rppd.sym} 1000 -140 0 0 {name=R2
 w=20u
 l=0.5u
 model=rppd
@@ -270,15 +270,15 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-N 920 -170 920 -190 {lab=EMITTER2}
-C {lab_pin.sym} 920 -190 0 1 {name=l51 sig_type=std_logic lab=EMITTER2}
-N 920 -110 920 -90 {lab=VSS}
-C {lab_pin.sym} 920 -90 0 1 {name=l52 sig_type=std_logic lab=VSS}
+N 1000 -170 1000 -190 {lab=EMITTER2}
+C {lab_pin.sym} 1000 -190 0 1 {name=l51 sig_type=std_logic lab=EMITTER2}
+N 1000 -110 1000 -90 {lab=VSS}
+C {lab_pin.sym} 1000 -90 0 1 {name=l52 sig_type=std_logic lab=VSS}
 T {Reference, two Nx 1 units with 10 ohm ballast each
-Same unit, ballast and current as a cell unit (0.64 mA at 27 C), so the cells follow
-by device ratio and not by the sheet resistance. Two instances average the area draw
-to about 7 % sigma, which both cells share.} 700 -60 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 1120 -620 0 0 {name=R3
+Same unit, ballast and density as a cell unit (0.62 against 0.65 mA at 27 C, the rest
+is the cells' higher Vce), so the cells follow by device ratio and not by the sheet
+resistance. Two instances average the area draw to about 7 % sigma, common to both cells.} 700 -60 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 1300 -640 0 0 {name=R3
 w=1u
 l=0.845u
 model=rhigh
@@ -286,11 +286,11 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-N 1120 -650 1120 -670 {lab=VB}
-C {lab_pin.sym} 1120 -670 0 1 {name=l53 sig_type=std_logic lab=VB}
-N 1120 -590 1120 -570 {lab=FEED1}
-C {lab_pin.sym} 1120 -570 0 1 {name=l54 sig_type=std_logic lab=FEED1}
-C {sg13g2_pr/rhigh.sym} 1120 -500 0 0 {name=R4
+N 1300 -670 1300 -690 {lab=VB}
+C {lab_pin.sym} 1300 -690 0 1 {name=l53 sig_type=std_logic lab=VB}
+N 1300 -610 1300 -590 {lab=FEED1}
+C {lab_pin.sym} 1300 -590 0 1 {name=l54 sig_type=std_logic lab=FEED1}
+C {sg13g2_pr/rhigh.sym} 1300 -500 0 0 {name=R4
 w=1u
 l=0.845u
 model=rhigh
@@ -298,11 +298,11 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-N 1120 -530 1120 -550 {lab=FEED1}
-C {lab_pin.sym} 1120 -550 0 1 {name=l55 sig_type=std_logic lab=FEED1}
-N 1120 -470 1120 -450 {lab=FEED2}
-C {lab_pin.sym} 1120 -450 0 1 {name=l56 sig_type=std_logic lab=FEED2}
-C {sg13g2_pr/rhigh.sym} 1120 -380 0 0 {name=R5
+N 1300 -530 1300 -550 {lab=FEED1}
+C {lab_pin.sym} 1300 -550 0 1 {name=l55 sig_type=std_logic lab=FEED1}
+N 1300 -470 1300 -450 {lab=FEED2}
+C {lab_pin.sym} 1300 -450 0 1 {name=l56 sig_type=std_logic lab=FEED2}
+C {sg13g2_pr/rhigh.sym} 1300 -360 0 0 {name=R5
 w=1u
 l=0.845u
 model=rhigh
@@ -310,11 +310,11 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-N 1120 -410 1120 -430 {lab=FEED2}
-C {lab_pin.sym} 1120 -430 0 1 {name=l57 sig_type=std_logic lab=FEED2}
-N 1120 -350 1120 -330 {lab=FEED3}
-C {lab_pin.sym} 1120 -330 0 1 {name=l58 sig_type=std_logic lab=FEED3}
-C {sg13g2_pr/rhigh.sym} 1120 -260 0 0 {name=R6
+N 1300 -390 1300 -410 {lab=FEED2}
+C {lab_pin.sym} 1300 -410 0 1 {name=l57 sig_type=std_logic lab=FEED2}
+N 1300 -330 1300 -310 {lab=FEED3}
+C {lab_pin.sym} 1300 -310 0 1 {name=l58 sig_type=std_logic lab=FEED3}
+C {sg13g2_pr/rhigh.sym} 1300 -220 0 0 {name=R6
 w=1u
 l=0.845u
 model=rhigh
@@ -322,11 +322,11 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-N 1120 -290 1120 -310 {lab=FEED3}
-C {lab_pin.sym} 1120 -310 0 1 {name=l59 sig_type=std_logic lab=FEED3}
-N 1120 -230 1120 -210 {lab=FEED4}
-C {lab_pin.sym} 1120 -210 0 1 {name=l60 sig_type=std_logic lab=FEED4}
-C {sg13g2_pr/rhigh.sym} 1120 -140 0 0 {name=R7
+N 1300 -250 1300 -270 {lab=FEED3}
+C {lab_pin.sym} 1300 -270 0 1 {name=l59 sig_type=std_logic lab=FEED3}
+N 1300 -190 1300 -170 {lab=FEED4}
+C {lab_pin.sym} 1300 -170 0 1 {name=l60 sig_type=std_logic lab=FEED4}
+C {sg13g2_pr/rhigh.sym} 1300 -80 0 0 {name=R7
 w=1u
 l=0.845u
 model=rhigh
@@ -334,13 +334,13 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-N 1120 -170 1120 -190 {lab=FEED4}
-C {lab_pin.sym} 1120 -190 0 1 {name=l61 sig_type=std_logic lab=FEED4}
-N 1120 -110 1120 -90 {lab=REFBASE}
-C {lab_pin.sym} 1120 -90 0 1 {name=l62 sig_type=std_logic lab=REFBASE}
+N 1300 -110 1300 -130 {lab=FEED4}
+C {lab_pin.sym} 1300 -130 0 1 {name=l61 sig_type=std_logic lab=FEED4}
+N 1300 -50 1300 -30 {lab=REFBASE}
+C {lab_pin.sym} 1300 -30 0 1 {name=l62 sig_type=std_logic lab=REFBASE}
 T {Base feed 7.05 kohm, five segments of cell A's 1.41 kohm feed
 Half the 14.1 kohm unit feed, so the base current of two units drops what one cell
-unit's does, at every resistor corner and at every code.} 1180 -420 0 0 0.25 0.25 {}
+unit's does, at every resistor corner and at every code.} 700 -560 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 560 -620 0 0 {name=C1
 model=cap_cmim
 w=44.7u
