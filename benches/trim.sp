@@ -69,7 +69,8 @@ end
 * VB and IREF stay put while the bias block's supply falls, so the whole drop
 * lands on the drains of the mirror outputs. The first 50 mV gives the slope
 * while they are saturated, and the drop that costs 2 % of cell A's current
-* marks the edge of saturation.
+* marks the edge of saturation. A search that finds no such drop reports 0.4 V,
+* the end of its steps.
 alterparam code = 3
 reset
 op
@@ -77,6 +78,13 @@ let current_top = i(vsensea)
 let supply_top  = v(vddbias)
 set current_top = "$&current_top"
 set supply_top  = "$&supply_top"
+
+let supply_low = $supply_top - 0.05
+alter vddbias = $&supply_low
+op
+let fall = 100 * (1 - i(vsensea) / $current_top)
+set slope = "$&fall"
+
 set margin      = 0.4
 set found       = 0
 set fall_last   = 0
@@ -87,9 +95,6 @@ foreach drop 0.01 0.02 0.03 0.04 0.05 0.06 0.07 0.08 0.09 0.10 0.11 0.12 0.13 0.
     alter vddbias = $&supply_low
     op
     let fall = 100 * (1 - i(vsensea) / $current_top)
-    if $drop = 0.05
-      set slope = "$&fall"
-    end
     if fall > 2
       let crossing = $drop_last + 0.01 * (2 - $fall_last) / (fall - $fall_last)
       set margin = "$&crossing"
