@@ -126,3 +126,113 @@ run that shows them.
      - Each drawn block gets a configuration of kind analog, and the
        amplifier benches take the extracted netlists of the drawn blocks.
      - Stage 2. Listed in ``signoff/pending`` until the layouts exist.
+
+3. Findings of the first-stage runs and of the revised plan
+------------------------------------------------------------
+
+The first stage was run as it landed, at the five corners, at the crossings
+of the ranges and over fifty mismatch seeds, and the revised plan was read
+once more against those runs. The nine findings below changed the bias, the
+cells and the sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-13
+     - serious
+     - Slow devices with fast passives at 105 C and 1.33 V gave S21
+       6.47 dB, NF 7.76 dB and a transient gain of 6.55 dB, and at -40 C
+       S21 7.05 dB and a trim error of 2.18 %. The reference ran at a fifth
+       of the cells' current density, so the cell current followed the
+       sheet resistance of the on-chip resistors (cell A 6.53 mA there
+       against 7.34 mA at slow_hot).
+     - Reference units identical to the cells' units and at their density,
+       the trim as switched mirror fingers, the filters re-tuned over the
+       corners and crossings together, and every failing crossing kept as a
+       corner of ``signoff/crossings.toml``.
+     - trim bench and project row ``trim`` at every corner,
+       ``make crossings`` (``doc/results/crossings.txt``), and the rows of
+       ``signoff/crossings.toml`` in CI.
+   * - DR-14
+     - serious
+     - Fifty seeds at tt gave S21 a mean of 9.30 dB, a sigma of 0.39 dB and
+       one sample at 7.72 dB, while the ten locked seeds passed on their
+       draw. The kit draws one area factor of 10 % sigma for each npn13G2
+       instance, and each cell was one instance.
+     - Each cell is a row of Nx 1 instances with a ballast of its own. A
+       project row holds fifty seeds at tt as mean less three sigma.
+     - project row ``s21_mismatch_50``, and ``make mismatch``
+       (``doc/results/mismatch.txt``, two hundred seeds at tt and slow_hot).
+   * - DR-15
+     - serious
+     - The kit's npn13G2 PCell draws multi-emitter devices that its DRC deck
+       refuses, and the fixed cell in ``sg13g2_pr.gds`` is Nx 1, so a cell
+       drawn as one Nx 10 device could pass neither DRC nor LVS.
+     - The schematic is the array that is drawn, one instance a unit.
+     - DRC and LVS in ``signoff/brand_cell_a.toml`` and
+       ``signoff/brand_cell_b.toml``.
+   * - DR-16
+     - moderate
+     - The first cut held only 0.12 dB of S21 at slow_hot, 0.11 dB of NF at
+       fast_hot and 0.17 dB of transient gain at slow_hot, before any
+       extracted capacitance.
+     - The schematic is tuned for at least 0.5 dB on S21 and NF at every
+       corner and kept crossing before drawing, and the pads are re-sized
+       from the extracted capacitance. Where the margin is short, the design
+       notes give it.
+     - ``signoff run`` on the extracted core at every corner and crossing,
+       design notes Section 5.
+   * - DR-17
+     - serious
+     - With IREF at 0.5 mA, equal density leaves one reference unit, so no
+       trim of switched units fits, and every other split either costs
+       power, Cmu or gain.
+     - IREF is scaled by an hv MOS mirror to two reference units at the
+       cells' density, with the trim as 21, 23, 25 and 27 unit fingers of
+       the NMOS mirror. The base-current compensation follows the code
+       without switches.
+     - trim bench at every corner and crossing, power row at tt.
+   * - DR-18
+     - serious
+     - One reference unit's area draw moves both cells together by about
+       7 % sigma, so S21 would spread by about 0.46 dB sigma at tt.
+     - Two reference units, with their draw budgeted as a common term.
+     - ``make mismatch``, fifty seeds at tt with the reference's mismatch
+       on and off.
+   * - DR-19
+     - serious
+     - Only the amplifier configuration would get the layout keys, so the
+       crossings would keep simulating the schematic cells after drawing,
+       with the pads re-sized for the extracted core.
+     - One project file, ``signoff/library.toml``, carries the cells, the
+       schematics and the layout keys, and both amplifier configurations
+       include it.
+     - the run folders of ``signoff run signoff/crossings.toml``, whose
+       ``cells.spice`` holds the extracted blocks.
+   * - DR-20
+     - serious
+     - A row of ten units is about 70 um long, and 10 pH in an emitter
+       return fed from one end costs about 1.1 dB of S21, 2.7 dB if shared
+       with the pads. A C-only extraction cannot see it.
+     - Each cell's emitter return is a multi-metal plane fed from the middle
+       of the row and brought out on its own pin VE. The pads return to VSS
+       apart. The remaining inductance, estimated from the drawn plane, is
+       a coil between VE and VSS in the top level.
+     - cell_y21 and sparam at tt and slow_hot with and without the coil
+       (design notes Section 5).
+   * - DR-21
+     - moderate
+     - The planned block rows could not fail on a slip that LVS passes. A
+       C-only extraction changes no DC figure, and a port held by a source
+       hides its shunt capacitance.
+     - Each drawn block holds a row that its layout moves: the cells' input
+       and output capacitance in circuit, the bias block's code-2 current
+       with resistance extracted, and the terminations' real part at 22 and
+       29 GHz.
+     - the configurations of kind analog, and the planted layout fault.

@@ -251,7 +251,7 @@ C {lab_pin.sym} 940 -280 0 0 {name=l47 sig_type=std_logic lab=REFBASE}
 N 1000 -280 1020 -280 {lab=VSS}
 C {lab_pin.sym} 1020 -280 0 1 {name=l48 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 780 -140 0 0 {name=R1
-w=20u
+w=40u
 l=0.5u
 model=rppd
 body=VSS
@@ -263,7 +263,7 @@ C {lab_pin.sym} 780 -190 0 1 {name=l49 sig_type=std_logic lab=EMITTER1}
 N 780 -110 780 -90 {lab=VSS}
 C {lab_pin.sym} 780 -90 0 1 {name=l50 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 1000 -140 0 0 {name=R2
-w=20u
+w=40u
 l=0.5u
 model=rppd
 body=VSS
@@ -274,7 +274,7 @@ N 1000 -170 1000 -190 {lab=EMITTER2}
 C {lab_pin.sym} 1000 -190 0 1 {name=l51 sig_type=std_logic lab=EMITTER2}
 N 1000 -110 1000 -90 {lab=VSS}
 C {lab_pin.sym} 1000 -90 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {Reference, two Nx 1 units with 10 ohm ballast each
+T {Reference, two Nx 1 units with 5 ohm ballast each
 Same unit, ballast and density as a cell unit (0.62 against 0.65 mA at 27 C, the rest
 is the cells' higher Vce), so the cells follow by device ratio and not by the sheet
 resistance. Two instances average the area draw to about 7 % sigma, common to both cells.} 700 -60 0 0 0.25 0.25 {}

@@ -25,7 +25,7 @@ C {lab_pin.sym} 20 50 0 1 {name=l12 sig_type=std_logic lab=E1}
 N 20 0 40 0 {lab=VSS}
 C {lab_pin.sym} 40 0 0 1 {name=l13 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 20 160 0 0 {name=R1
-w=20u
+w=40u
 l=0.5u
 model=rppd
 body=VSS
@@ -49,7 +49,7 @@ C {lab_pin.sym} 160 50 0 1 {name=l18 sig_type=std_logic lab=E2}
 N 160 0 180 0 {lab=VSS}
 C {lab_pin.sym} 180 0 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 160 160 0 0 {name=R2
-w=20u
+w=40u
 l=0.5u
 model=rppd
 body=VSS
@@ -73,7 +73,7 @@ C {lab_pin.sym} 300 50 0 1 {name=l24 sig_type=std_logic lab=E3}
 N 300 0 320 0 {lab=VSS}
 C {lab_pin.sym} 320 0 0 1 {name=l25 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 300 160 0 0 {name=R3
-w=20u
+w=40u
 l=0.5u
 model=rppd
 body=VSS
@@ -97,7 +97,7 @@ C {lab_pin.sym} 440 50 0 1 {name=l30 sig_type=std_logic lab=E4}
 N 440 0 460 0 {lab=VSS}
 C {lab_pin.sym} 460 0 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 440 160 0 0 {name=R4
-w=20u
+w=40u
 l=0.5u
 model=rppd
 body=VSS
@@ -121,7 +121,7 @@ C {lab_pin.sym} 580 50 0 1 {name=l36 sig_type=std_logic lab=E5}
 N 580 0 600 0 {lab=VSS}
 C {lab_pin.sym} 600 0 0 1 {name=l37 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 580 160 0 0 {name=R5
-w=20u
+w=40u
 l=0.5u
 model=rppd
 body=VSS
@@ -145,7 +145,7 @@ C {lab_pin.sym} 720 50 0 1 {name=l42 sig_type=std_logic lab=E6}
 N 720 0 740 0 {lab=VSS}
 C {lab_pin.sym} 740 0 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 720 160 0 0 {name=R6
-w=20u
+w=40u
 l=0.5u
 model=rppd
 body=VSS
@@ -169,7 +169,7 @@ C {lab_pin.sym} 860 50 0 1 {name=l48 sig_type=std_logic lab=E7}
 N 860 0 880 0 {lab=VSS}
 C {lab_pin.sym} 880 0 0 1 {name=l49 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 860 160 0 0 {name=R7
-w=20u
+w=40u
 l=0.5u
 model=rppd
 body=VSS
@@ -193,7 +193,7 @@ C {lab_pin.sym} 1000 50 0 1 {name=l54 sig_type=std_logic lab=E8}
 N 1000 0 1020 0 {lab=VSS}
 C {lab_pin.sym} 1020 0 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 1000 160 0 0 {name=R8
-w=20u
+w=40u
 l=0.5u
 model=rppd
 body=VSS
@@ -217,7 +217,7 @@ C {lab_pin.sym} 1140 50 0 1 {name=l60 sig_type=std_logic lab=E9}
 N 1140 0 1160 0 {lab=VSS}
 C {lab_pin.sym} 1160 0 0 1 {name=l61 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 1140 160 0 0 {name=R9
-w=20u
+w=40u
 l=0.5u
 model=rppd
 body=VSS
@@ -241,7 +241,7 @@ C {lab_pin.sym} 1280 50 0 1 {name=l66 sig_type=std_logic lab=E10}
 N 1280 0 1300 0 {lab=VSS}
 C {lab_pin.sym} 1300 0 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 1280 160 0 0 {name=R10
-w=20u
+w=40u
 l=0.5u
 model=rppd
 body=VSS
@@ -291,7 +291,7 @@ C {lab_pin.sym} -350 320 0 0 {name=l77 sig_type=std_logic lab=VSS}
 T {Ten npn13G2 Nx 1 units, 0.64 mA each at 27 C
 One instance per unit, so that each draws its own area error.
 Cmu, about 1.7 fF per unit, closes a loop through both lines, so the row stays at ten.} -400 -240 0 0 0.25 0.25 {}
-T {Ballast 20 x 0.5 um rppd, 10 ohm per unit, unbypassed
+T {Ballast 40 x 0.5 um rppd, 5 ohm per unit, unbypassed
 The same segment as each reference unit, so the current follows device ratio.} 0 240 0 0 0.25 0.25 {}
 T {Base feed 1.41 kohm, a tenth of the unit feed
 Keeps the base node time constant within 15 ns at slow_cold.} -420 -200 0 0 0.25 0.25 {}
