@@ -136,19 +136,19 @@ def strip_inductance(length, width, thickness):
 # ----------------------------------------------------------------------------
 
 # Pads (plate side, feed width, um)
-CELL_A_PAD_IN   = 9.635
-CELL_A_PAD_OUT  = 10.045
-CELL_B_PAD_IN   = 10.255
-CELL_B_PAD_OUT  = 9.945
+CELL_A_PAD_IN   = 9.500
+CELL_A_PAD_OUT  = 9.260
+CELL_B_PAD_IN   = 9.275
+CELL_B_PAD_OUT  = 8.165
 PAD_FEED        = 5.0
 
 # Devices and resistors (um)
 CELL_A_UNITS    = 10
 CELL_B_UNITS    = 9
 CELL_A_FEED_L   = 0.845
-CELL_B_FEED_L   = 0.951
+CELL_B_FEED_L   = 0.95
 FEED_W          = 1.0
-BALLAST_W       = 20.0
+BALLAST_W       = 40.0
 BALLAST_L       = 0.5
 UNIT_PITCH      = 7.1
 
@@ -158,12 +158,13 @@ COLLECTOR_BUS   = (0.8, 4.2)
 BASE_BUS        = (-4.6, -3.2)
 BOTTOM_TAP      = (-6.8, -5.8)
 IN_RAIL         = (-9.6, -8.0)
-TOP_TAP         = (26.2, 27.2)
-VE_TAB_TOP      = 28.6
+TOP_TAP         = (BALLAST_Y + BALLAST_W + 1.2, BALLAST_Y + BALLAST_W + 2.2)
+VE_TAB_TOP      = BALLAST_Y + BALLAST_W + 3.6
 
 # Metal thickness of the emitter plane from the bottom of Metal3 to the top
 # of Metal5, for the inductance estimate (um)
 PLANE_THICKNESS = 2.6
+PLANE_GAP       = 1.0
 
 
 def draw_pad(top, size, x, y, mirror):
@@ -222,12 +223,21 @@ def draw_gain_cell(top, units, feed_length, pad_in, pad_out):
         cuts(top, "Via1", x + 0.38 + 0.055, BALLAST_Y + 0.1, x + 0.68 - 0.055, BALLAST_Y + BALLAST_W - 0.1, 0.19, 0.22)
         cuts(top, "Via2", x + 0.33 + 0.06, BALLAST_Y + 0.1, x + 0.73 - 0.06, BALLAST_Y + BALLAST_W - 0.1, 0.19, 0.22)
 
-    # Emitter return plane, fed from the middle of its upper edge
+    # Emitter return plane, fed from the middle of its upper edge. Metal over
+    # 30 um wide needs slits, so the plane is two strips along the row, joined
+    # at every ballast tap, which leaves no 30 um square of solid metal.
     plane = (row_left + 0.5, BALLAST_Y - 0.4, row_right - 0.5, BALLAST_Y + BALLAST_W + 0.4)
+    middle = snap((plane[1] + plane[3]) / 2)
+    strips = ((plane[0], plane[1], plane[2], middle - PLANE_GAP / 2),
+              (plane[0], middle + PLANE_GAP / 2, plane[2], plane[3]))
     for metal in ("Metal3", "Metal4", "Metal5"):
-        rect(top, metal, *plane)
+        for strip in strips:
+            rect(top, metal, *strip)
+        for x in columns:
+            rect(top, metal, x - 0.47, middle - PLANE_GAP / 2, x + 1.53, middle + PLANE_GAP / 2)
     for cut in ("Via3", "Via4"):
-        cuts(top, cut, plane[0] + 0.2, plane[1] + 0.2, plane[2] - 0.2, plane[3] - 0.2, 0.19, 0.22, pitch=1.0)
+        for strip in strips:
+            cuts(top, cut, strip[0] + 0.2, strip[1] + 0.2, strip[2] - 0.2, strip[3] - 0.2, 0.19, 0.22, pitch=1.0)
     tab = (-3.0, plane[3], 3.0, VE_TAB_TOP)
     via_stack(top, "Metal3", "Metal5", *tab, pitch=1.0)
     label(top, "Metal5", "VE", tab[0], VE_TAB_TOP - 1.0, tab[2], VE_TAB_TOP)
@@ -326,8 +336,8 @@ def draw_bias(layout, top):
 # ----------------------------------------------------------------------------
 
 # Bar lengths in um, as in the schematics
-TERM_IN_BAR_LENGTH  = 3.965
-TERM_OUT_BAR_LENGTH = 3.755
+TERM_IN_BAR_LENGTH  = 5.395
+TERM_OUT_BAR_LENGTH = 4.290
 
 TERM_BAR_WIDTH   = 10.0     # each rppd bar
 TERM_BAR_GAP     = 2.0      # between the two bodies

@@ -22,9 +22,10 @@
 * comes out at 126 fF (base) and 120 fF (collector) at 26 GHz, against the
 * Norton 119.4 fF.
 .subckt brand_bpda RFIN RFOUT IREF TRIM1 TRIM0 VDD VSS
-+ lp_base=85.0p lp_coll=90.5p ls_coll=86.6p lx_coll=124.5p
-+ c2_base=8.9u  c2_coll=8.7u  rs_w=35u      rp_l=2.2u
-+ ls_base={synth_ls} lx_base={synth_lx} le_cell=3p
++ lp_base=103.3p lp_coll=105.7p ls_coll=74.1p lx_coll=127.7p
++ ls_base=72.5p  lx_base=146.1p
++ c2_base=9.045u c2_coll=9.260u rs_w=33.5u rp_l=2.37u
++ le_a=2.0p     le_b=1.7p
 
 * ----------------------------------------------------------------------------
 * Base line
@@ -83,8 +84,8 @@ XA     a1   a2   vb   ea   VSS brand_cell_a
 XB     b1   b2   vb   eb   VSS brand_cell_b
 
 * Emitter return of each cell, estimated from its drawn plane
-XLEA   ea   VSS       brand_coil l={le_cell}
-XLEB   eb   VSS       brand_coil l={le_cell}
+XLEA   ea   VSS       brand_coil l={le_a}
+XLEB   eb   VSS       brand_coil l={le_b}
 XBIAS  IREF TRIM1 TRIM0 vb VDD VSS brand_bias
 
 * ----------------------------------------------------------------------------
@@ -113,10 +114,6 @@ XDMPC2 vdmp VSS   VSS cap_rfcmim w=75u l=75u wfeed=10u
 * Estimated wire loads of the blocks not yet drawn
 * ----------------------------------------------------------------------------
 
-CWA1   a1    VSS 5f
-CWA2   a2    VSS 5f
-CWB1   b1    VSS 5f
-CWB2   b2    VSS 5f
 CWVB   vb    VSS 2f
 CWREF  IREF  VSS 2f
 CWT1   TRIM1 VSS 2f

@@ -230,7 +230,7 @@ N 1140 190 1140 210 {lab=VE}
 C {lab_pin.sym} 1140 210 0 1 {name=l63 sig_type=std_logic lab=VE}
 C {sg13g2_pr/rhigh.sym} -160 -80 0 0 {name=R10
 w=1u
-l=0.951u
+l=0.95u
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -242,8 +242,8 @@ N -160 -50 -160 -30 {lab=IN}
 C {lab_pin.sym} -160 -30 0 1 {name=l65 sig_type=std_logic lab=IN}
 C {sg13g2_pr/cap_rfcmim.sym} -300 120 0 0 {name=C1
 model=cap_rfcmim
-w=10.255u
-l=10.255u
+w=9.275u
+l=9.275u
 wfeed=5u
 spiceprefix=X}
 N -300 90 -300 70 {lab=IN}
@@ -254,8 +254,8 @@ N -330 120 -350 120 {lab=VSS}
 C {lab_pin.sym} -350 120 0 0 {name=l68 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_rfcmim.sym} -300 320 0 0 {name=C2
 model=cap_rfcmim
-w=9.945u
-l=9.945u
+w=8.165u
+l=8.165u
 wfeed=5u
 spiceprefix=X}
 N -300 290 -300 270 {lab=OUT}
