@@ -126,3 +126,86 @@ kept; every figure of the finished design comes from ``signoff``.
    first comparison (9.0 against 9.0 dB at tt, 6.4 against 6.5 dB at
    slow_hot, tuning runs with first-cut cells and bias). Cell A keeps Nx 10 for its lower base
    resistance, which is the first noise after the 50 ohm source.
+
+5. Bias by device ratio
+-----------------------
+
+5.1 Cell current followed the resistor corner
+   The first reference ran at a fifth of the cells' current density, so
+   about 42 mV of its Vbe difference stood across the ballast and trim
+   resistors, and the cell current followed their sheet resistance. Cell A
+   ran at 6.53 mA with slow devices and fast passives at 105 C against
+   7.34 mA at slow_hot. The reference is now two units identical to a
+   cell unit (npn13G2 Nx 1 with the same rppd ballast), at the same unit
+   current, diode-connected through five segments of cell A's base feed.
+   IREF is scaled to them by an hv MOS mirror, and the trim is 21, 23, 25
+   or 27 NMOS unit fingers. The resistor corner alone now moves the code-2
+   current of either cell by at most 0.97 % (trim bench, schematic, at
+   slow_cold, slow_hot, fast_cold, fast_hot and the two MOS crossings, with
+   res and cap flipped in a scratch configuration, not kept).
+
+5.2 Mirror compressed the trim span
+   With 4/1 NMOS and 15/1 PMOS fingers the mirror ratio at code 0 came out
+   at 0.846 at slow_hot and the worst trim error at 1.24 %, because the PMOS
+   gate falls by about 44 mV from code 0 to code 3 and a short hv NMOS at
+   0.4 V of drain voltage loses about a fifth of its current per volt. The
+   NMOS fingers are now 8/2 and the PMOS fingers 20/1, which brought the
+   worst code to 0.87 % (trim bench, schematic, over the five corners and
+   eight crossings).
+
+5.3 Saturation figure read the cells
+   Stepping the common VDD to find the mirror's saturation edge moved the
+   cells' own Vce and the IREF source's 50 kohm more than the mirror. The
+   trim bench now feeds the bias block and the IREF source from supplies of
+   their own, so that the step moves only the mirror's output drains
+   (figures ``mirror_vdd_margin_v`` and ``mirror_fall_50mv_pct``).
+
+6. Layout
+---------
+
+6.1 Ballast vias missing
+   A via column exactly one via wide failed its own width test by rounding,
+   so no vias were drawn and four ballasts were open at both ends in LVS.
+   The test now carries a tolerance.
+
+6.2 Shapes off the grid
+   Pad origins at half a plate side (4.8175 um) and centred via arrays fell
+   off the 5 nm grid, and DRC flagged every layer. Pad origins and via grids
+   are snapped to 5 nm, and so is the rhigh length of cell B's feed
+   (0.95 um, within the 1 % that LVS allows of the 0.951 um first sized).
+
+6.3 Via arrays and device pitch
+   Via1 to Via4 arrays larger than 3 x 3 need 0.29 um spacing, and stacks
+   that overlapped broke V2.a, V2.b and M3.c1. At a 7.0 um pitch the pSD
+   rings of neighbouring npn13G2 cells stood 0.30 um apart against 0.31 um
+   (pSD.b), so the unit pitch is 7.1 um.
+
+6.4 Emitter plane too wide for the slit rule
+   With the ballast at 40 um the emitter plane grew to 40.8 um and broke
+   Slt.c on Metal3 to Metal5 (30 um without a slit). The plane is now two
+   strips along the row with a 1 um gap, joined at every ballast tap, which
+   leaves no 30 um square of solid metal and keeps the current path along
+   the row.
+
+6.5 Guard rings of the pads
+   The cap_rfcmim guard ring is open where the minus feed leaves the plate,
+   so Metal5 steps down to the ring on both sides of that gap. In
+   brand_term_in the ring is also closed on Metal1 on the minus side.
+
+6.6 One deck a drawn block
+   A deck may instantiate only the cells of its own configuration, so every
+   drawn block has a bench deck of its own, and a row limited to some
+   corners needs a reason of three words or more.
+
+6.7 Another kit's macros
+   With PDK set to another kit in the shell, ``make layout`` loaded that
+   kit's KLayout macros, because the Makefile takes PDK from the
+   environment. CI sets PDK to ihp-sg13g2.
+
+6.8 rppd body counted twice
+   Magic extracts each rppd body as a floating node with 3.6 to 3.8 fF to
+   VSS and about 0.9 fF to each end, while the kit's rppd model already
+   carries the body capacitance (about 4.6 fF at the IN pin of a
+   termination in the schematic). The body capacitance therefore appears
+   twice in the extracted netlists, about 1.5 fF of the 12 fF at a
+   termination's IN. It is left as extracted.
