@@ -11,7 +11,7 @@ export PDK_ROOT PDK
 CELLS   := brand_cell_a brand_cell_b brand_bias brand_term_in brand_term_out
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 # Blocks that layout/brand_layout.py draws, and their GDS
-DRAWN   := brand_term_in brand_term_out
+DRAWN   := brand_bias brand_term_in brand_term_out
 GDS     := $(DRAWN:%=build/gds/%.gds)
 # Project files that configurations include are no configurations themselves
 INCLUDED := signoff/corners.toml signoff/library.toml

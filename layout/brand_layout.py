@@ -22,10 +22,6 @@ def draw_cell_b(layout, top):
     raise NotImplementedError("brand_cell_b is not drawn yet")
 
 
-def draw_bias(layout, top):
-    raise NotImplementedError("brand_bias is not drawn yet")
-
-
 # ----------------------------------------------------------------------------
 # Terminations
 # ----------------------------------------------------------------------------
@@ -174,6 +170,476 @@ def draw_term_out(layout, top):
     term_strap(top, "TopMetal1", -TERM_STRAP_REACH + 1.5, edge)
     term_label(top, "TopMetal1", "VDD", TERM_MIDDLE, edge + 1.0)
     term_label(top, "Metal1", "VSS", x1 + TERM_RING_WIDTH / 2, (y1 + y2) / 2)
+
+
+# ----------------------------------------------------------------------------
+# Bias
+# ----------------------------------------------------------------------------
+
+# Devices as in xschem/brand_bias.sch (fingers, and finger sizes in um)
+BIAS_PMOS_L          = 1.0
+BIAS_PMOS_FINGER     = 20.0
+BIAS_PMOS_DIODE      = 16       # M9
+BIAS_PMOS_OUTPUT     = 80       # M10, in two halves either side of M9
+BIAS_MIRROR_L        = 2.0
+BIAS_MIRROR_FINGER   = 8.0
+BIAS_MIRROR_DIODE    = 50       # M1
+BIAS_MIRROR_FIXED    = 21       # M3
+BIAS_MIRROR_TRIM0    = 2        # M5
+BIAS_MIRROR_TRIM1    = 4        # M7
+BIAS_SWITCH_L        = 0.45     # M2, M4, M6 and M8 have the fingers of M1, M3, M5 and M7
+BIAS_SWITCH_FINGER   = 4.0
+BIAS_UNITS           = 2        # Q1, Q2
+BIAS_BALLAST_W       = 20.0
+BIAS_BALLAST_L       = 0.5
+BIAS_FEED_SEGMENTS   = 5
+BIAS_FEED_W          = 1.0
+BIAS_FEED_L          = 0.845
+BIAS_CAP_SIZE        = 44.7
+
+# Rows, as the y of each channel's lower edge (um)
+BIAS_SWITCH_Y        = 46.5
+BIAS_MIRROR_Y        = 55.0
+BIAS_PMOS_Y          = 71.5
+BIAS_TAP_ROWS        = (52.2, 65.5)
+BIAS_RING_BOTTOM     = -6.8
+BIAS_CAP_Y           = -4.0
+
+# Columns (um)
+BIAS_ROW_LEFT        = 6.0
+BIAS_DEVICE_GAP      = 1.0
+BIAS_VDD_STRAP       = (2.5, 4.5)
+BIAS_CAP_GAP         = 3.0
+BIAS_SPINE_WIDTH     = 6.0
+BIAS_FEED_PITCH      = 2.5
+BIAS_FEED_TO_UNITS   = 10.6     # last feed segment to the first dummy's centre
+BIAS_UNIT_PITCH      = 7.05     # the units' pSD 0.35 um apart (pSD.b); filling the gap hides the npn from Magic
+BIAS_PGATE_STRAPS    = (85.0, 105.0, 118.0)
+BIAS_SOURCE_STRAPS   = 8.0      # most spacing of the switch drain straps
+
+# Metal2 tracks above each row's channel edge: net to (y1, y2)
+BIAS_PMOS_TRACKS = {
+    "PGATE": (-0.65, 1.0),
+    "VB":    (1.6, 4.0),
+    "VDD":   (17.6, 22.4),
+}
+BIAS_MIRROR_TRACKS = {
+    "SOURCE3": (1.9, 2.4),
+    "SOURCE2": (3.0, 3.5),
+    "SOURCE1": (4.1, 4.6),
+    "SOURCE0": (5.2, 5.7),
+    "PGATE":   (6.3, 6.8),
+    "IREF":    (7.4, 8.65),
+}
+BIAS_SWITCH_TRACKS = {
+    "VSS":     (0.2, 1.6),
+    "SOURCE0": (2.4, 3.8),
+    "SOURCE1": (2.4, 3.8),
+    "SOURCE2": (2.4, 3.8),
+    "SOURCE3": (2.4, 3.8),
+}
+
+# Switch gate rails below the switch row, and the rail of each group
+BIAS_SWITCH_GATES = {
+    "VDD":   (-1.4, -1.0),
+    "TRIM0": (-2.1, -1.7),
+    "TRIM1": (-2.8, -2.4),
+}
+BIAS_SWITCH_GATE_OF = {"SOURCE0": "VDD", "SOURCE1": "VDD", "SOURCE2": "TRIM0", "SOURCE3": "TRIM1"}
+
+# Reference row, relative to the unit centres (um)
+BIAS_BALLAST_Y       = 5.0
+BIAS_BASE_BUS        = (-4.6, -3.2)
+BIAS_COLLECTOR_BUS   = (-1.6, 4.4)
+BIAS_NPN_TOP_TAP     = (26.2, 27.2)
+BIAS_FEED_Y          = -3.0
+
+BIAS_LAYERS = {
+    "GatPoly":     (5, 0),
+    "Cont":        (6, 0),
+    "Metal1":      (8, 0),
+    "Metal2":      (10, 0),
+    "Via1":        (19, 0),
+    "Via2":        (29, 0),
+    "Metal3":      (30, 0),
+    "NWell":       (31, 0),
+    "ThickGateOx": (44, 0),
+    "Via3":        (49, 0),
+    "Metal4":      (50, 0),
+    "Via4":        (66, 0),
+    "Metal5":      (67, 0),
+    "TopVia1":     (125, 0),
+    "TopMetal1":   (126, 0),
+}
+BIAS_METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+
+# Cut above each metal: name, size, space, margin inside the metals. The
+# space is the one that arrays of more than three rows and columns need.
+BIAS_CUTS = {
+    "Metal1": ("Via1",    0.19, 0.29, 0.06),
+    "Metal2": ("Via2",    0.19, 0.29, 0.06),
+    "Metal3": ("Via3",    0.19, 0.29, 0.06),
+    "Metal4": ("Via4",    0.19, 0.29, 0.06),
+    "Metal5": ("TopVia1", 0.42, 0.42, 0.42),
+}
+BIAS_FIXED_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                                "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
+
+
+def bias_grid(value):
+    return round(value / 0.005) * 0.005
+
+
+def bias_rect(top, layer, x1, y1, x2, y2):
+    index = top.layout().layer(*BIAS_LAYERS[layer])
+    box = pya.DBox(bias_grid(min(x1, x2)), bias_grid(min(y1, y2)), bias_grid(max(x1, x2)), bias_grid(max(y1, y2)))
+    top.shapes(index).insert(box)
+
+
+def bias_cuts(top, cut, x1, y1, x2, y2, size, space):
+    """Square cuts on a grid centred in the box."""
+    pitch = size + space
+    if x2 - x1 < size - 1e-6 or y2 - y1 < size - 1e-6:
+        return
+    columns = int((x2 - x1 - size) / pitch + 1e-6) + 1
+    rows = int((y2 - y1 - size) / pitch + 1e-6) + 1
+    x0 = bias_grid((x1 + x2 - (columns - 1) * pitch - size) / 2)
+    y0 = bias_grid((y1 + y2 - (rows - 1) * pitch - size) / 2)
+    for i in range(columns):
+        for j in range(rows):
+            bias_rect(top, cut, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
+
+
+def bias_via(top, metal, x1, y1, x2, y2):
+    """Cuts from metal to the metal above, inside the box."""
+    cut, size, space, margin = BIAS_CUTS[metal]
+    bias_cuts(top, cut, x1 + margin, y1 + margin, x2 - margin, y2 - margin, size, space)
+
+
+def bias_stack(top, bottom, upper, x1, y1, x2, y2):
+    levels = BIAS_METALS[BIAS_METALS.index(bottom):BIAS_METALS.index(upper) + 1]
+    for metal in levels:
+        bias_rect(top, metal, x1, y1, x2, y2)
+    for metal in levels[:-1]:
+        bias_via(top, metal, x1, y1, x2, y2)
+
+
+def bias_label(top, layer, text, x, y):
+    number, _ = BIAS_LAYERS[layer]
+    top.shapes(top.layout().layer(number, 25)).insert(pya.DText(text, bias_grid(x), bias_grid(y)))
+
+
+def bias_place(top, name, params, x, y, rotation=0):
+    cell = top.layout().create_cell(name, "SG13_dev", params)
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, False, bias_grid(x), bias_grid(y))))
+    return cell
+
+
+def bias_fixed(layout, name):
+    found = layout.cell(name)
+    if found is None:
+        library = pya.Layout()
+        library.read(BIAS_FIXED_CELLS)
+        found = layout.create_cell(name)
+        found.copy_tree(library.cell(name))
+    return found
+
+
+def bias_boxes(cell, layer):
+    layout = cell.layout()
+    region = pya.Region(cell.begin_shapes_rec(layout.layer(*layer)))
+    return sorted((box.bbox().to_dtype(layout.dbu) for box in region.merged().each()), key=lambda box: box.left)
+
+
+def bias_mos_row(top, kind, length, finger, x, y, groups, tracks, gate_below, centres=None):
+    """One PCell a group (fingers, source net, drain net), left to right from x
+    or centred on the given x.
+
+    Every source and drain strip is widened for Via1 and dropped to its net's
+    Metal2 track. Each group gets a contacted poly strap along its gate end.
+    Returns the Activ span of every group.
+    """
+    spans = []
+    for index, (fingers, source, drain) in enumerate(groups):
+        cell = top.layout().create_cell(kind, "SG13_dev", {"w": fingers * finger * 1e-6, "l": length * 1e-6, "ng": fingers})
+        activ = bias_boxes(cell, (1, 0))[0]
+        if centres:
+            x = bias_grid(centres[index] - activ.width() / 2)
+        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(0, False, x, y)))
+        strips = bias_boxes(cell, (8, 0))
+        gates = bias_boxes(cell, (5, 0))
+        for index, strip in enumerate(strips):
+            middle = x + strip.center().x
+            y1, y2 = tracks[source if index % 2 == 0 else drain]
+            bias_rect(top, "Metal1", middle - 0.155, y, middle + 0.155, y + finger)
+            centre = y + (max(y1, 0.0) + min(y2, finger)) / 2
+            bias_rect(top, "Via1", middle - 0.095, centre - 0.095, middle + 0.095, centre + 0.095)
+
+        # Gate strap, its contacts centred on each finger
+        edge, sign = (y, -1) if gate_below else (y + finger, 1)
+        left, right = x + gates[0].left, x + gates[-1].right
+        bias_rect(top, "GatPoly", left, edge + sign * 0.10, right, edge + sign * 0.80)
+        for gate in gates:
+            middle = x + gate.center().x
+            bias_rect(top, "Cont", middle - 0.08, edge + sign * 0.37, middle + 0.08, edge + sign * 0.53)
+        spans.append((x + activ.left, x + activ.right))
+        x += activ.right + BIAS_DEVICE_GAP
+    return spans
+
+
+def bias_gate_strap(top, x1, x2, edge, gate_below, vias=True):
+    """Metal1 over the contacted poly straps, with Via1 up to the gate net's Metal2."""
+    sign = -1 if gate_below else 1
+    y1, y2 = edge + sign * 0.30, edge + sign * 0.60
+    bias_rect(top, "Metal1", x1, y1, x2, y2)
+    if vias:
+        bias_cuts(top, "Via1", x1 + 0.1, min(y1, y2) + 0.055, x2 - 0.1, max(y1, y2) - 0.055, 0.19, 0.8)
+    return min(y1, y2), max(y1, y2)
+
+
+def bias_rails(top, tracks, nets, x1, x2, y):
+    for net in nets:
+        y1, y2 = tracks[net]
+        bias_rect(top, "Metal2", x1, y + y1, x2, y + y2)
+
+
+def bias_ptap(top, x1, y1, x2, y2):
+    bias_place(top, "ptap1", {"w": (x2 - x1) * 1e-6, "l": (y2 - y1) * 1e-6}, x1, y1)
+
+
+def bias_mirror_groups():
+    """M1, M3, M5 and M7 fingers mirrored about the row centre, odd ones in the middle."""
+    devices = [
+        (BIAS_MIRROR_DIODE, "SOURCE0", "IREF"),
+        (BIAS_MIRROR_FIXED, "SOURCE1", "PGATE"),
+        (BIAS_MIRROR_TRIM1, "SOURCE3", "PGATE"),
+        (BIAS_MIRROR_TRIM0, "SOURCE2", "PGATE"),
+    ]
+    half = [(count // 2, source, drain) for count, source, drain in devices if count // 2]
+    odd = [(1, source, drain) for count, source, drain in devices if count % 2]
+    trim = [group for group in half if group[1] == "SOURCE2"]
+    middle = trim + odd + trim if odd else []
+    outer = [group for group in half if not (odd and group[1] == "SOURCE2")]
+    return outer + middle + outer[::-1]
+
+
+def bias_reference(top, x0):
+    """Dummy, units and dummy at BIAS_UNIT_PITCH, npn centres at y = 0.
+
+    Returns the row's outer x span and the base bus.
+    """
+    layout = top.layout()
+    npn = bias_fixed(layout, "npn13G2")
+    columns = [x0 + k * BIAS_UNIT_PITCH for k in range(BIAS_UNITS + 2)]
+    row_left, row_right = columns[0] - 3.5, columns[-1] + 3.5
+    top_y = BIAS_BALLAST_Y + BIAS_BALLAST_W
+
+    for k, x in enumerate(columns):
+        dummy = k in (0, len(columns) - 1)
+        top.insert(pya.DCellInstArray(npn.cell_index(), pya.DTrans(bias_grid(x), 0)))
+        bias_place(top, "rppd", {"w": BIAS_BALLAST_W * 1e-6, "l": BIAS_BALLAST_L * 1e-6, "b": 0},
+                   x + BIAS_BALLAST_L / 2, BIAS_BALLAST_Y, rotation=1)
+
+        # Emitter up to its ballast, ballast into the VSS plane
+        bias_rect(top, "Metal2", x - 0.925, -0.5, x - 0.15, top_y)
+        bias_cuts(top, "Via1", x - 0.625, BIAS_BALLAST_Y + 0.1, x - 0.435, top_y - 0.1, 0.19, 0.22)
+        bias_rect(top, "Metal2", x + 0.33, BIAS_BALLAST_Y, x + 0.73, top_y)
+        bias_cuts(top, "Via1", x + 0.435, BIAS_BALLAST_Y + 0.1, x + 0.625, top_y - 0.1, 0.19, 0.22)
+        bias_cuts(top, "Via2", x + 0.39, BIAS_BALLAST_Y + 0.1, x + 0.67, top_y - 0.1, 0.19, 0.22)
+
+        if dummy:
+            # Every terminal on VSS, so that LVS drops the dummy
+            bias_cuts(top, "Via2", x - 0.865, BIAS_BALLAST_Y + 0.1, x - 0.21, top_y - 0.1, 0.19, 0.22)
+            side = row_left - 1.5 if k == 0 else row_right + 1.5
+            bias_rect(top, "Metal1", side, 1.01, x, 1.25)
+            bias_rect(top, "Metal1", side, -1.26, x, -1.02)
+        else:
+            bias_rect(top, "Metal1", x - 0.9, BIAS_BASE_BUS[1] - 0.1, x + 0.9, -1.02)
+            bias_rect(top, "Metal1", x + 0.5, 1.01, x + 2.45, 2.95)
+            bias_stack(top, "Metal1", "TopMetal1", x + 0.95, 1.25, x + 2.45, 2.95)
+
+    # Base bus on Metal1 and Metal2
+    bus = (columns[1] - 0.9, BIAS_BASE_BUS[0], columns[-2] + 0.9, BIAS_BASE_BUS[1])
+    bias_rect(top, "Metal1", *bus)
+    bias_rect(top, "Metal2", *bus)
+    bias_via(top, "Metal1", *bus)
+
+    # VSS plane over the ballast, tied to the side columns
+    bias_rect(top, "Metal3", row_left - 1.6, BIAS_BALLAST_Y - 0.4, row_right + 1.6, top_y + 0.4)
+    length = BIAS_NPN_TOP_TAP[0] - 0.6 - (BIAS_RING_BOTTOM + 1.6)
+    for x in (row_left - 1.6, row_right + 0.6):
+        bias_ptap(top, x, BIAS_RING_BOTTOM + 1.6, x + 1.0, BIAS_RING_BOTTOM + 1.6 + length)
+        bias_rect(top, "Metal1", x + 0.08, BIAS_RING_BOTTOM + 0.5, x + 0.92, BIAS_NPN_TOP_TAP[1] - 0.5)
+        bias_stack(top, "Metal1", "Metal3", x, BIAS_BALLAST_Y, x + 1.0, top_y)
+    bias_ptap(top, row_left - 1.0, BIAS_NPN_TOP_TAP[0], row_right + 1.0, BIAS_NPN_TOP_TAP[1])
+    bias_rect(top, "Metal1", row_left - 1.52, BIAS_NPN_TOP_TAP[0] + 0.08, row_right + 1.52, BIAS_NPN_TOP_TAP[1] - 0.08)
+
+    # The pin sits on the plane, so that the units' emitter return is the VSS that VB is measured from
+    bias_label(top, "Metal3", "VSS", (columns[0] + columns[-1]) / 2, top_y)
+    return row_left - 1.6, row_right + 1.6, bus
+
+
+def bias_feed(top, x0):
+    """rhigh segments side by side, VB at the top of the first, REFBASE at the bottom of the last."""
+    params = {"w": BIAS_FEED_W * 1e-6, "l": BIAS_FEED_L * 1e-6, "b": 0}
+    y, length = BIAS_FEED_Y, BIAS_FEED_L
+    lower = (y - 0.41, y - 0.15)
+    upper = (y + length + 0.15, y + length + 0.41)
+    xs = [x0 + k * BIAS_FEED_PITCH for k in range(BIAS_FEED_SEGMENTS)]
+    for x in xs:
+        bias_place(top, "rhigh", params, x, y)
+    for k in range(BIAS_FEED_SEGMENTS - 1):
+        y1, y2 = lower if k % 2 == 0 else upper
+        bias_rect(top, "Metal1", xs[k] + 0.02, y1, xs[k + 1] + 0.98, y2)
+    return xs, lower, upper
+
+
+def bias_ring(top, x1, y1, x2, y2):
+    """ptap ring with its outer edge on the box, corners bridged on Metal1."""
+    bias_ptap(top, x1, y1, x1 + 1.0, y2)
+    bias_ptap(top, x2 - 1.0, y1, x2, y2)
+    for y in (y1, y2 - 1.0):
+        bias_ptap(top, x1 + 1.6, y, x2 - 1.6, y + 1.0)
+        bias_rect(top, "Metal1", x1 + 0.08, y + 0.08, x2 - 0.08, y + 0.92)
+
+
+def bias_tap_row(top, x1, x2, y):
+    bias_ptap(top, x1 + 1.6, y, x2 - 1.6, y + 1.0)
+    bias_rect(top, "Metal1", x1 + 0.08, y + 0.08, x2 - 0.08, y + 0.92)
+
+
+def draw_bias(layout, top):
+    left = BIAS_ROW_LEFT
+
+    # Mirror row in common centroid, gates on IREF
+    mirror_groups = bias_mirror_groups()
+    y = BIAS_MIRROR_Y
+    mirror = bias_mos_row(top, "nmosHV", BIAS_MIRROR_L, BIAS_MIRROR_FINGER, left, y,
+                          mirror_groups, BIAS_MIRROR_TRACKS, gate_below=False)
+    mirror_left, mirror_right = mirror[0][0], mirror[-1][1]
+    ring_right = mirror_right + 3.0
+    bias_gate_strap(top, mirror_left, mirror_right, y + BIAS_MIRROR_FINGER, False)
+    bias_rails(top, BIAS_MIRROR_TRACKS, BIAS_MIRROR_TRACKS, mirror_left, mirror_right, y)
+    iref = BIAS_MIRROR_TRACKS["IREF"]
+    bias_label(top, "Metal2", "IREF", mirror_left + 1.0, y + sum(iref) / 2)
+
+    # Switches, each group centred under its mirror group, gates on VDD or a trim pin
+    switch_groups = [(count, "VSS", source) for count, source, _ in mirror_groups]
+    y = BIAS_SWITCH_Y
+    switches = bias_mos_row(top, "nmosHV", BIAS_SWITCH_L, BIAS_SWITCH_FINGER, left, y, switch_groups,
+                            BIAS_SWITCH_TRACKS, gate_below=True, centres=[sum(span) / 2 for span in mirror])
+    vss = BIAS_SWITCH_TRACKS["VSS"]
+    bias_rect(top, "Metal2", 0.1, y + vss[0], ring_right - 0.1, y + vss[1])
+    for x in (0.1, ring_right - 0.9):
+        bias_via(top, "Metal1", x, y + vss[0], x + 0.8, y + vss[1])
+    for (x1, x2), (_, _, net) in zip(switches, switch_groups):
+        bias_rect(top, "Metal2", x1, y + BIAS_SWITCH_TRACKS[net][0], x2, y + BIAS_SWITCH_TRACKS[net][1])
+        gate = bias_gate_strap(top, x1, x2, y, True, vias=False)
+        rail = BIAS_SWITCH_GATES[BIAS_SWITCH_GATE_OF[net]]
+        middle = (x1 + x2) / 2
+        bias_rect(top, "Metal1", middle - 0.2, y + rail[0], middle + 0.2, gate[1])
+        bias_rect(top, "Via1", middle - 0.095, y + sum(rail) / 2 - 0.095, middle + 0.095, y + sum(rail) / 2 + 0.095)
+    for net, (y1, y2) in BIAS_SWITCH_GATES.items():
+        start = BIAS_VDD_STRAP[0] if net == "VDD" else left - 0.5
+        bias_rect(top, "Metal2", start, y + y1, mirror_right, y + y2)
+        if net != "VDD":
+            bias_label(top, "Metal2", net, left, y + (y1 + y2) / 2)
+    rail = BIAS_SWITCH_GATES["VDD"]
+    bias_stack(top, "Metal2", "Metal3", BIAS_VDD_STRAP[0], y + rail[0], BIAS_VDD_STRAP[1], y + rail[1])
+
+    # VSS from the switch sources up to the tap row, between the groups
+    for (_, right), (next_left, _) in zip(switches, switches[1:]):
+        middle = (right + next_left) / 2
+        bias_rect(top, "Metal2", middle - 0.3, y + vss[0], middle + 0.3, BIAS_TAP_ROWS[0] + 0.92)
+        bias_via(top, "Metal1", middle - 0.3, BIAS_TAP_ROWS[0], middle + 0.3, BIAS_TAP_ROWS[0] + 1.0)
+
+    # Switch drains up to the mirror's source rails
+    for (x1, x2), (_, _, net) in zip(switches, switch_groups):
+        count = max(1, int((x2 - x1) / BIAS_SOURCE_STRAPS))
+        for k in range(count):
+            middle = x1 + (k + 0.5) * (x2 - x1) / count
+            lower = BIAS_SWITCH_Y + BIAS_SWITCH_TRACKS[net][0]
+            upper = BIAS_MIRROR_Y + BIAS_MIRROR_TRACKS[net][1]
+            bias_rect(top, "Metal3", middle - 0.3, lower, middle + 0.3, upper)
+            bias_via(top, "Metal2", middle - 0.3, lower, middle + 0.3, BIAS_SWITCH_Y + BIAS_SWITCH_TRACKS[net][1])
+            bias_via(top, "Metal2", middle - 0.3, BIAS_MIRROR_Y + BIAS_MIRROR_TRACKS[net][0], middle + 0.3, upper)
+
+    # PMOS mirror, M10 halves either side of M9
+    half = BIAS_PMOS_OUTPUT // 2
+    pmos_groups = [(half, "VDD", "VB"), (BIAS_PMOS_DIODE, "VDD", "PGATE"), (BIAS_PMOS_OUTPUT - half, "VDD", "VB")]
+    y = BIAS_PMOS_Y
+    pmos = bias_mos_row(top, "pmosHV", BIAS_PMOS_L, BIAS_PMOS_FINGER, left, y,
+                        pmos_groups, BIAS_PMOS_TRACKS, gate_below=True)
+    pmos_left, pmos_right = pmos[0][0], pmos[-1][1]
+    bias_gate_strap(top, pmos_left, pmos_right, y, True)
+    bias_rails(top, BIAS_PMOS_TRACKS, ("PGATE", "VB"), pmos_left, pmos_right, y)
+    vdd = BIAS_PMOS_TRACKS["VDD"]
+    bias_rect(top, "Metal2", BIAS_VDD_STRAP[0], y + vdd[0], pmos_right, y + vdd[1])
+    bias_stack(top, "Metal2", "Metal3", BIAS_VDD_STRAP[0], y + vdd[0], BIAS_VDD_STRAP[1], y + vdd[1])
+    bias_rect(top, "Metal3", BIAS_VDD_STRAP[0], BIAS_SWITCH_Y + BIAS_SWITCH_GATES["VDD"][0], BIAS_VDD_STRAP[1], y + vdd[1])
+    bias_label(top, "Metal2", "VDD", (pmos_left + pmos_right) / 2, y + vdd[1] - 0.5)
+
+    # NWell tied to VDD along the top of the PMOS
+    tap_y = y + BIAS_PMOS_FINGER + 1.2
+    bias_place(top, "ntap1", {"w": (pmos_right - pmos_left) * 1e-6, "l": 1e-6}, pmos_left, tap_y)
+    bias_via(top, "Metal1", pmos_left + 0.3, tap_y + 0.03, pmos_right - 0.3, tap_y + 0.97)
+
+    # A second row under the gates, since no PMOS channel may lie 20 um from a tie (LU.a)
+    low_y = y - 2.3
+    bias_place(top, "ntap1", {"w": (pmos_right - BIAS_VDD_STRAP[0] - 0.1) * 1e-6, "l": 1e-6}, BIAS_VDD_STRAP[0] + 0.1, low_y)
+    bias_stack(top, "Metal1", "Metal3", BIAS_VDD_STRAP[0] + 0.1, low_y + 0.03, BIAS_VDD_STRAP[1], low_y + 0.97)
+    bias_rect(top, "NWell", BIAS_VDD_STRAP[0] - 0.3, low_y - 0.45, pmos_right + 1.2, tap_y + 1.8)
+
+    # Thick oxide over each MOS row
+    bias_rect(top, "ThickGateOx", switches[0][0] - 0.7, BIAS_SWITCH_Y - 1.0, switches[-1][1] + 0.7, BIAS_SWITCH_Y + BIAS_SWITCH_FINGER + 0.6)
+    bias_rect(top, "ThickGateOx", left - 0.7, BIAS_MIRROR_Y - 0.6, mirror_right + 0.7, BIAS_MIRROR_Y + BIAS_MIRROR_FINGER + 1.0)
+    bias_rect(top, "ThickGateOx", left - 0.7, y - 1.0, pmos_right + 0.7, y + BIAS_PMOS_FINGER + 0.7)
+
+    # PGATE from the mirror drains to the PMOS gates
+    for x in BIAS_PGATE_STRAPS:
+        lower = BIAS_MIRROR_Y + BIAS_MIRROR_TRACKS["PGATE"][0]
+        upper = BIAS_PMOS_Y + BIAS_PMOS_TRACKS["PGATE"][1]
+        bias_rect(top, "Metal3", x - 0.5, lower, x + 0.5, upper)
+        bias_via(top, "Metal2", x - 0.5, lower, x + 0.5, BIAS_MIRROR_Y + BIAS_MIRROR_TRACKS["PGATE"][1])
+        bias_via(top, "Metal2", x - 0.5, BIAS_PMOS_Y + BIAS_PMOS_TRACKS["PGATE"][0], x + 0.5, upper)
+
+    # VB decoupling below the switches, bottom plate to the ring
+    cap_x = left
+    size = BIAS_CAP_SIZE
+    bias_place(top, "cmim", {"w": size * 1e-6, "l": size * 1e-6}, cap_x, BIAS_CAP_Y)
+    bias_rect(top, "Metal5", cap_x + 10.0, BIAS_RING_BOTTOM + 0.1, cap_x + size - 10.0, BIAS_CAP_Y)
+    bias_stack(top, "Metal1", "Metal5", cap_x + 10.0, BIAS_RING_BOTTOM + 0.1, cap_x + size - 10.0, BIAS_RING_BOTTOM + 0.9)
+
+    # Base feed and reference units right of the capacitor
+    spine = (cap_x + size + BIAS_CAP_GAP, cap_x + size + BIAS_CAP_GAP + BIAS_SPINE_WIDTH)
+    feeds, lower, upper = bias_feed(top, spine[0] + 1.0)
+    bus = bias_reference(top, feeds[-1] + BIAS_FEED_TO_UNITS)[2]
+
+    # REFBASE from the last segment to the base bus
+    last = feeds[-1]
+    bias_rect(top, "Metal2", last + 0.02, BIAS_BASE_BUS[0], bus[0] + 1.0, lower[1] + 0.05)
+    bias_rect(top, "Via1", last + 0.405, lower[0] + 0.035, last + 0.595, lower[0] + 0.225)
+
+    # VB: first segment, capacitor plate, PMOS drains and units on one TopMetal1 spine
+    first = feeds[0]
+    bias_rect(top, "Metal1", first + 0.02, upper[1] - 0.05, first + 0.98, -1.3)
+    bias_stack(top, "Metal1", "TopMetal1", first - 0.7, -1.3, first + 1.7, 1.1)
+    vb = BIAS_PMOS_TRACKS["VB"]
+    bias_stack(top, "Metal2", "TopMetal1", spine[0] + 0.5, BIAS_PMOS_Y + vb[0], spine[1] - 0.5, BIAS_PMOS_Y + vb[1])
+    bias_rect(top, "TopMetal1", spine[0], BIAS_COLLECTOR_BUS[0], spine[1], BIAS_PMOS_Y + vb[1])
+    bias_rect(top, "TopMetal1", cap_x + size - 1.0, 5.0, spine[0] + 0.5, 35.0)
+
+    # Ring and the rows between the MOS rows
+    ring_top = BIAS_PMOS_Y + BIAS_PMOS_FINGER + 5.5
+    bias_ring(top, 0.0, BIAS_RING_BOTTOM, ring_right, ring_top)
+    for tap in BIAS_TAP_ROWS:
+        bias_tap_row(top, 0.0, ring_right, tap)
+
+    # VB leaves at the right edge on the collector bus
+    bias_rect(top, "TopMetal1", spine[0], BIAS_COLLECTOR_BUS[0], ring_right, BIAS_COLLECTOR_BUS[1])
+    bias_label(top, "TopMetal1", "VB", ring_right - 2.0, sum(BIAS_COLLECTOR_BUS) / 2)
+    size = top.dbbox()
+    print(f"brand_bias: {size.width():.1f} x {size.height():.1f} um")
 
 
 BLOCKS = {
