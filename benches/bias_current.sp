@@ -17,7 +17,7 @@ xdut    iref trim1 trim0 vb vdd 0  brand_bias
 * Replica of one cell unit, collector sensed at VDD
 vsense  vdd     collector  0
 xq      collector base emitter 0  npn13G2 Nx=1
-xballast emitter 0 0            rppd w=20u l=0.5u m=1 b=0
+xballast emitter 0 0            rppd w=40u l=0.5u m=1 b=0
 
 * Unit feed of 14.1 kohm, ten segments of cell A's feed
 xfeed1  vb      feed1   0       rhigh w=1u l=0.845u m=1 b=0

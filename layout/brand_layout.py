@@ -136,10 +136,10 @@ def strip_inductance(length, width, thickness):
 # ----------------------------------------------------------------------------
 
 # Pads (plate side, feed width, um)
-CELL_A_PAD_IN   = 9.500
-CELL_A_PAD_OUT  = 9.260
-CELL_B_PAD_IN   = 9.275
-CELL_B_PAD_OUT  = 8.165
+CELL_A_PAD_IN   = 8.295
+CELL_A_PAD_OUT  = 8.765
+CELL_B_PAD_IN   = 8.430
+CELL_B_PAD_OUT  = 7.445
 PAD_FEED        = 5.0
 
 # Devices and resistors (um)
@@ -332,8 +332,8 @@ def draw_cell_b(layout, top):
 # ----------------------------------------------------------------------------
 
 # Bar lengths in um, as in the schematics
-TERM_IN_BAR_LENGTH  = 5.395
-TERM_OUT_BAR_LENGTH = 4.290
+TERM_IN_BAR_LENGTH  = 5.415
+TERM_OUT_BAR_LENGTH = 4.045
 
 TERM_BAR_WIDTH   = 10.0     # each rppd bar
 TERM_BAR_GAP     = 2.0      # between the two bodies
@@ -495,7 +495,7 @@ BIAS_MIRROR_TRIM1    = 4        # M7
 BIAS_SWITCH_L        = 0.45     # M2, M4, M6 and M8 have the fingers of M1, M3, M5 and M7
 BIAS_SWITCH_FINGER   = 4.0
 BIAS_UNITS           = 2        # Q1, Q2
-BIAS_BALLAST_W       = 20.0
+BIAS_BALLAST_W       = 40.0
 BIAS_BALLAST_L       = 0.5
 BIAS_FEED_SEGMENTS   = 5
 BIAS_FEED_W          = 1.0
@@ -503,10 +503,10 @@ BIAS_FEED_L          = 0.845
 BIAS_CAP_SIZE        = 44.7
 
 # Rows, as the y of each channel's lower edge (um)
-BIAS_SWITCH_Y        = 46.5
-BIAS_MIRROR_Y        = 55.0
-BIAS_PMOS_Y          = 71.5
-BIAS_TAP_ROWS        = (52.2, 65.5)
+BIAS_SWITCH_Y        = 66.5
+BIAS_MIRROR_Y        = 75.0
+BIAS_PMOS_Y          = 91.5
+BIAS_TAP_ROWS        = (72.2, 85.5)
 BIAS_RING_BOTTOM     = -6.8
 BIAS_CAP_Y           = -4.0
 
@@ -519,7 +519,7 @@ BIAS_SPINE_WIDTH     = 6.0
 BIAS_FEED_PITCH      = 2.5
 BIAS_FEED_TO_UNITS   = 10.6     # last feed segment to the first dummy's centre
 BIAS_UNIT_PITCH      = 7.05     # the units' pSD 0.35 um apart (pSD.b); filling the gap hides the npn from Magic
-BIAS_PGATE_STRAPS    = (85.0, 105.0, 118.0)
+BIAS_PGATE_STRAPS    = (105.0, 125.0, 138.0)
 BIAS_SOURCE_STRAPS   = 8.0      # most spacing of the switch drain straps
 
 # Metal2 tracks above each row's channel edge: net to (y1, y2)
@@ -556,7 +556,7 @@ BIAS_SWITCH_GATE_OF = {"SOURCE0": "VDD", "SOURCE1": "VDD", "SOURCE2": "TRIM0", "
 BIAS_BALLAST_Y       = 5.0
 BIAS_BASE_BUS        = (-4.6, -3.2)
 BIAS_COLLECTOR_BUS   = (-1.6, 4.4)
-BIAS_NPN_TOP_TAP     = (26.2, 27.2)
+BIAS_NPN_TOP_TAP     = (BIAS_BALLAST_Y + BIAS_BALLAST_W + 1.2, BIAS_BALLAST_Y + BIAS_BALLAST_W + 2.2)
 BIAS_FEED_Y          = -3.0
 
 BIAS_LAYERS = {
@@ -769,8 +769,13 @@ def bias_reference(top, x0):
     bias_rect(top, "Metal2", *bus)
     bias_via(top, "Metal1", *bus)
 
-    # VSS plane over the ballast, tied to the side columns
-    bias_rect(top, "Metal3", row_left - 1.6, BIAS_BALLAST_Y - 0.4, row_right + 1.6, top_y + 0.4)
+    # VSS plane over the ballast, tied to the side columns. It is two strips
+    # joined at every ballast tap, because metal over 30 um wide needs slits.
+    middle = snap((BIAS_BALLAST_Y + top_y) / 2)
+    bias_rect(top, "Metal3", row_left - 1.6, BIAS_BALLAST_Y - 0.4, row_right + 1.6, middle - 0.5)
+    bias_rect(top, "Metal3", row_left - 1.6, middle + 0.5, row_right + 1.6, top_y + 0.4)
+    for x in columns:
+        bias_rect(top, "Metal3", x - 1.0, middle - 0.5, x + 1.53, middle + 0.5)
     length = BIAS_NPN_TOP_TAP[0] - 0.6 - (BIAS_RING_BOTTOM + 1.6)
     for x in (row_left - 1.6, row_right + 0.6):
         bias_ptap(top, x, BIAS_RING_BOTTOM + 1.6, x + 1.0, BIAS_RING_BOTTOM + 1.6 + length)

@@ -22,10 +22,10 @@
 * comes out at 126 fF (base) and 120 fF (collector) at 26 GHz, against the
 * Norton 119.4 fF.
 .subckt brand_bpda RFIN RFOUT IREF TRIM1 TRIM0 VDD VSS
-+ lp_base=103.3p lp_coll=105.7p ls_coll=74.1p lx_coll=127.7p
-+ ls_base=72.5p  lx_base=146.1p
-+ c2_base=9.045u c2_coll=9.260u rs_w=33.5u rp_l=2.37u
-+ le_a=2.0p     le_b=1.7p
++ lp_base=102.6p lp_coll=109.3p ls_coll=76.3p lx_coll=125.6p
++ ls_base=71.8p  lx_base=149.6p
++ c2_base=9.080u c2_coll=9.310u rs_w=34.7u rp_l=2.45u
++ le_a=3p       le_b=3p
 
 * ----------------------------------------------------------------------------
 * Base line
@@ -83,7 +83,9 @@ XRP    RFOUT VSS  VSS rppd w=1u l={rp_l}
 XA     a1   a2   vb   ea   VSS brand_cell_a
 XB     b1   b2   vb   eb   VSS brand_cell_b
 
-* Emitter return of each cell, estimated from its drawn plane
+* Emitter return of each cell: its drawn plane (2.0 and 1.7 pH, as the layout
+* script estimates them) and the strap from VE to the VSS grid, sized to make
+* 3 pH in all. Each pH less costs about 0.1 of mu at the stability crossing.
 XLEA   ea   VSS       brand_coil l={le_a}
 XLEB   eb   VSS       brand_coil l={le_b}
 XBIAS  IREF TRIM1 TRIM0 vb VDD VSS brand_bias
@@ -109,14 +111,5 @@ XDEC8  VDD  VSS   VSS cap_rfcmim w=20u l=20u wfeed=10u
 XDMPR  VDD  vdmp  VSS rppd w=25u l=0.5u
 XDMPC1 vdmp VSS   VSS cap_rfcmim w=75u l=75u wfeed=10u
 XDMPC2 vdmp VSS   VSS cap_rfcmim w=75u l=75u wfeed=10u
-
-* ----------------------------------------------------------------------------
-* Estimated wire loads of the blocks not yet drawn
-* ----------------------------------------------------------------------------
-
-CWVB   vb    VSS 2f
-CWREF  IREF  VSS 2f
-CWT1   TRIM1 VSS 2f
-CWT0   TRIM0 VSS 2f
 
 .ends brand_bpda

@@ -266,8 +266,8 @@ N -160 -50 -160 -30 {lab=IN}
 C {lab_pin.sym} -160 -30 0 1 {name=l71 sig_type=std_logic lab=IN}
 C {sg13g2_pr/cap_rfcmim.sym} -300 120 0 0 {name=C1
 model=cap_rfcmim
-w=9.500u
-l=9.500u
+w=8.295u
+l=8.295u
 wfeed=5u
 spiceprefix=X}
 N -300 90 -300 70 {lab=IN}
@@ -278,8 +278,8 @@ N -330 120 -350 120 {lab=VSS}
 C {lab_pin.sym} -350 120 0 0 {name=l74 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_rfcmim.sym} -300 320 0 0 {name=C2
 model=cap_rfcmim
-w=9.260u
-l=9.260u
+w=8.765u
+l=8.765u
 wfeed=5u
 spiceprefix=X}
 N -300 290 -300 270 {lab=OUT}

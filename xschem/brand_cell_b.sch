@@ -242,8 +242,8 @@ N -160 -50 -160 -30 {lab=IN}
 C {lab_pin.sym} -160 -30 0 1 {name=l65 sig_type=std_logic lab=IN}
 C {sg13g2_pr/cap_rfcmim.sym} -300 120 0 0 {name=C1
 model=cap_rfcmim
-w=9.275u
-l=9.275u
+w=8.430u
+l=8.430u
 wfeed=5u
 spiceprefix=X}
 N -300 90 -300 70 {lab=IN}
@@ -254,8 +254,8 @@ N -330 120 -350 120 {lab=VSS}
 C {lab_pin.sym} -350 120 0 0 {name=l68 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_rfcmim.sym} -300 320 0 0 {name=C2
 model=cap_rfcmim
-w=8.165u
-l=8.165u
+w=7.445u
+l=7.445u
 wfeed=5u
 spiceprefix=X}
 N -300 290 -300 270 {lab=OUT}

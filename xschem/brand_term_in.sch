@@ -11,7 +11,7 @@ C {iopin.sym} -380 -380 0 0 {name=p1 lab=IN}
 C {iopin.sym} -380 -350 0 0 {name=p2 lab=VSS}
 C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=R1
 w=10u
-l=5.395u
+l=5.415u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -23,7 +23,7 @@ N 0 -70 0 -50 {lab=GROUND}
 C {lab_pin.sym} 0 -50 0 1 {name=l4 sig_type=std_logic lab=GROUND}
 C {sg13g2_pr/rppd.sym} 60 -100 0 0 {name=R2
 w=10u
-l=5.395u
+l=5.415u
 model=rppd
 body=VSS
 spiceprefix=X

@@ -12,7 +12,7 @@ C {iopin.sym} -380 -350 0 0 {name=p2 lab=VDD}
 C {iopin.sym} -380 -320 0 0 {name=p3 lab=VSS}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1
 w=10u
-l=4.290u
+l=4.045u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -24,7 +24,7 @@ N 0 30 0 50 {lab=IN}
 C {lab_pin.sym} 0 50 0 1 {name=l4 sig_type=std_logic lab=IN}
 C {sg13g2_pr/rppd.sym} 60 0 0 0 {name=R2
 w=10u
-l=4.290u
+l=4.045u
 model=rppd
 body=VSS
 spiceprefix=X
