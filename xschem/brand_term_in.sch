@@ -33,9 +33,9 @@ N 60 -130 60 -150 {lab=IN}
 C {lab_pin.sym} 60 -150 0 1 {name=l5 sig_type=std_logic lab=IN}
 N 60 -70 60 -50 {lab=GROUND}
 C {lab_pin.sym} 60 -50 0 1 {name=l6 sig_type=std_logic lab=GROUND}
-T {Rt1 2 x 110 ohm = 55 ohm
-In parallel with cell B's own input loss (507 ohm, collector shorted)
-it gives 50 ohm at 25.3 GHz, RF ground included.} 120 -160 0 0 0.25 0.25 {}
+T {Rt1 2 x 148 ohm = 74 ohm
+Set above 50 ohm in the whole amplifier over corners and crossings, because its
+noise current reaches both cells in phase near the centre. S11 stays below -9 dB.} 120 -160 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_rfcmim.sym} 0 100 0 0 {name=C1
 model=cap_rfcmim
 w=36u

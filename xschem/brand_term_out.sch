@@ -34,6 +34,6 @@ N 60 -30 60 -50 {lab=VDD}
 C {lab_pin.sym} 60 -50 0 1 {name=l5 sig_type=std_logic lab=VDD}
 N 60 30 60 50 {lab=IN}
 C {lab_pin.sym} 60 50 0 1 {name=l6 sig_type=std_logic lab=IN}
-T {Rt2 2 x 104.6 ohm = 52.3 ohm
-In parallel with cell A's own output resistance (1.15 kohm, base shorted)
-it gives 50 ohm.} 120 -60 0 0 0.25 0.25 {}
+T {Rt2 2 x 112 ohm = 56 ohm
+In parallel with cell A's own output resistance (about 1.5 kohm, base shorted)
+it gives about 54 ohm, set in the whole amplifier over corners and crossings.} 120 -60 0 0 0.25 0.25 {}
