@@ -65,6 +65,10 @@ kept; every figure of the finished design comes from ``signoff``.
 2. Bias and trim
 ----------------
 
+The first bias below, a reference at a fifth of the cells' density with an
+emitter-resistor trim, was replaced by the bias by device ratio of
+Section 5.
+
 2.1 Trim span shrinks at the new current
    After the reference change of 1.1, the trim ratios at tt became 0.860,
    0.931 and 1.072 against 0.84, 0.92 and 1.08 (``signoff sim trim``, tt),
@@ -209,3 +213,87 @@ kept; every figure of the finished design comes from ``signoff``.
    termination in the schematic). The body capacitance therefore appears
    twice in the extracted netlists, about 1.5 fF of the 12 fF at a
    termination's IN. It is left as extracted.
+
+7. Arrays, tuning and margins
+-----------------------------
+
+7.1 Single-instance cells spread by their own draw
+   The kit's npn13G2 draws one area factor of 10 % sigma for each instance,
+   so a cell of one Nx 10 instance spread S21 by 0.39 dB sigma at tt. Each
+   cell is now a row of Nx 1 units with a ballast each (ten in cell A, nine
+   in cell B), which is also the only form that the kit's fixed npn13G2
+   layout can draw.
+
+7.2 Ballast cost gain
+   At 10 ohm a unit (rppd 20 x 0.5 um) the ballast took about 18 % of each
+   unit's transconductance. Since the reference now runs at the cells'
+   density, the ballast no longer sets the mirror accuracy, and it was
+   halved to 5 ohm (rppd 40 x 0.5 um) in the cells and the reference alike.
+   The least S21 rose by 0.44 dB at tt and 0.34 dB at slow_hot (tuning
+   runs). A further halving gave 0.07 dB more at the binding crossing and
+   was not taken. The thermal loop gain of a unit stays near 0.5 at
+   5 ohm.
+
+7.3 The resistor corner moves the gain by about 1 dB
+   With slow devices at 105 C, the bcs resistor corner alone took the
+   least S21 from 9.3 to 8.2 dB, and the bcs capacitor corner alone to
+   8.9 dB (tuning runs). Rt1 sets the voltage at cell B's input (b1),
+   so its 10 % spread moves cell B's share by about 0.7 dB. Rt1 was raised
+   to 74 ohm in the tuning over all corners and crossings, which also
+   takes its noise down, while S11 stays below -9.4 dB.
+
+7.4 Drawn emitter return left mu short
+   With the emitter return of the drawn plane alone (2.0 pH in cell A,
+   1.7 pH in cell B, as the layout script estimates them) mu fell to
+   1.01 at the crossing of fast devices with slow passives at -40 C. The
+   emitter inductance adds a real part to the cell's input that damps the
+   Cmu loop. Measured on a copy with both coils set alike (``signoff sim
+   sparam``, crossings configuration, extracted core):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Emitter return
+        - mu, fast devices, slow passives, -40 C
+        - S21, slow devices, fast passives, 105 C
+      * - 0 pH
+        - 0.822
+        - 8.53 dB
+      * - 2 pH
+        - 1.006
+        - 8.29 dB
+      * - 3 pH
+        - 1.100
+        - 8.18 dB
+      * - 4 pH
+        - 1.189
+        - 8.06 dB
+
+   Each cell's return is therefore set to 3 pH, the drawn plane and a
+   strap from VE to the VSS grid of the top level.
+
+7.5 Cost of the emitter return
+   With the 3 pH returns against none (``signoff sim``, extracted core, on
+   a copy with the coils set to 0.001 pH), the least S21 falls from 10.89
+   to 10.46 dB at tt and from 9.44 to 8.89 dB at slow_hot. The cell_y21
+   bench sees only 226.4 against 224.9 mS of |Y21| at tt and 199.6 against
+   198.5 mS at slow_hot, because the cost is the loading of the base line,
+   not the transconductance.
+
+7.6 Mixed extraction skewed the mirror
+   With the bias block extracted with resistance and the cells with
+   capacitance only, the reference's emitter straps (3.2 ohm each, as
+   Magic lumps them) had no counterpart in the cells, and the cell currents
+   rose by 4 %, to 20.8 mW at tt (``signoff sim power``). The amplifier
+   configurations now extract every block with capacitance only, which
+   gives 20.09 mW, and the bias block's own configuration holds its
+   current with resistance extracted. Extracting the cells with resistance
+   too gave 19.98 mW but made the sparam bench 14 times slower.
+
+7.7 Pads re-sized from the extraction
+   Extraction adds 33.5 and 28.7 fF at cell A's input and output and 31.5
+   and 26.9 fF at cell B's (cell_cap benches, tt). The pads were re-sized
+   with the extracted blocks in place, and the tuning of coils, C2',
+   terminations and damping was repeated over the five corners and six
+   crossings at once (tuning runs). The plates are now 8.295 and 8.765 um
+   in cell A and 8.430 and 7.445 um in cell B.

@@ -4,8 +4,7 @@ BRAND design review
 The plan was reviewed against the specification before design work began,
 and a second reading of the plan followed. Each finding below was worked as
 a concrete case, and the plan was fixed where the case held. The table
-gives the severity, the fix and the run that covers each one. A run marked
-*stage 2* belongs to the corner and layout stage and has not been made yet.
+gives the severity, the fix and the run that covers each one.
 
 1. Findings of the first review
 -------------------------------
@@ -27,16 +26,17 @@ The first review found ten faults, listed here in the order of the plan.
        under 1 ohm of emitter ballast fits before S21 falls below 8 dB.
      - Ballast under 1 ohm, cells at 5 to 8 mA, mirror ratio set by device
        ratio and matching with self-heating on.
-     - ``make cell-y21`` (|Y21| at 26 GHz against current), sparam at tt.
-       Corners in stage 2.
+     - ``make cell-y21`` (|Y21| at 26 GHz against current), sparam at
+       every corner in ``signoff run``.
    * - DR-2
      - serious
      - The base-collector capacitance of each cell closes a loop through
        both lines. Nx 16 gives mu 0.88, and fast_cold with Nx 10 gives 0.97.
      - Cells Nx 10 or less, terminations sized on the cell's own loss,
        RFOUT damping sized for mu of 1.15 over the sweep.
-     - sparam (mu_min and its frequency) at every corner in ``signoff run``.
-       The stability crossing run in stage 2.
+     - sparam (mu_min and its frequency) at every corner in ``signoff run``,
+       and the row ``mu`` of ``signoff/crossings.toml`` at the stability
+       crossing.
    * - DR-3
      - serious
      - Pads sized from the short-circuit input capacitance miss the Miller
@@ -49,8 +49,8 @@ The first review found ten faults, listed here in the order of the plan.
        crossing of slow transistors with bcs passives at 105 C reaches
        7.4 dB.
      - Per-corner noise budget with rb from the model and resistors hot.
-     - noise at every corner, with each device's share. The hot crossing
-       in stage 2.
+     - noise at every corner, with each device's share, and the row ``nf``
+       of ``signoff/crossings.toml`` at the hot crossing.
    * - DR-5
      - serious
      - At slow_cold the bias settles slowly, and a tone measured early sees
@@ -125,7 +125,9 @@ run that shows them.
        error would never reach a binding row.
      - Each drawn block gets a configuration of kind analog, and the
        amplifier benches take the extracted netlists of the drawn blocks.
-     - Stage 2. Listed in ``signoff/pending`` until the layouts exist.
+     - ``signoff/brand_cell_a.toml`` and the four other configurations of
+       kind analog, and the layout keys in ``signoff/library.toml``, which
+       both amplifier configurations include.
 
 3. Findings of the first-stage runs and of the revised plan
 ------------------------------------------------------------
@@ -187,7 +189,7 @@ cells and the sign-off.
        from the extracted capacitance. Where the margin is short, the design
        notes give it.
      - ``signoff run`` on the extracted core at every corner and crossing,
-       design notes Section 5.
+       design notes Section 7.
    * - DR-17
      - serious
      - With IREF at 0.5 mA, equal density leaves one reference unit, so no
@@ -225,7 +227,7 @@ cells and the sign-off.
        apart. The remaining inductance, estimated from the drawn plane, is
        a coil between VE and VSS in the top level.
      - cell_y21 and sparam at tt and slow_hot with and without the coil
-       (design notes Section 5).
+       (design notes Section 7).
    * - DR-21
      - moderate
      - The planned block rows could not fail on a slip that LVS passes. A

@@ -17,6 +17,10 @@ FIXED_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/l
 # ----------------------------------------------------------------------------
 
 LAYERS = {
+    "GatPoly":     (5, 0),
+    "Cont":        (6, 0),
+    "NWell":       (31, 0),
+    "ThickGateOx": (44, 0),
     "Metal1":    (8, 0),
     "Via1":      (19, 0),
     "Metal2":    (10, 0),
@@ -31,7 +35,8 @@ LAYERS = {
     "TopVia2":   (133, 0),
     "TopMetal2": (134, 0),
 }
-PIN_PURPOSE = 2
+PIN_PURPOSE  = 2
+TEXT_PURPOSE = 25
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 
@@ -59,7 +64,8 @@ def layer(layout, name, purpose=0):
 
 
 def rect(cell, name, x1, y1, x2, y2):
-    cell.shapes(layer(cell.layout(), name)).insert(pya.DBox(x1, y1, x2, y2))
+    box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+    cell.shapes(layer(cell.layout(), name)).insert(box)
 
 
 def cuts(cell, name, x1, y1, x2, y2, size, space, pitch=None):
@@ -85,9 +91,14 @@ def via_stack(cell, bottom, top, x1, y1, x2, y2, pitch=None):
     for metal in levels:
         rect(cell, metal, x1, y1, x2, y2)
     for metal in levels[:-1]:
-        cut, size, space, below, above = CUTS[metal]
-        margin = max(below, above)
-        cuts(cell, cut, x1 + margin, y1 + margin, x2 - margin, y2 - margin, size, space, pitch)
+        via(cell, metal, x1, y1, x2, y2, pitch)
+
+
+def via(cell, metal, x1, y1, x2, y2, pitch=None):
+    """Cuts from metal to the metal above, inside the box."""
+    cut, size, space, below, above = CUTS[metal]
+    margin = max(below, above)
+    cuts(cell, cut, x1 + margin, y1 + margin, x2 - margin, y2 - margin, size, space, pitch)
 
 
 def label(cell, name, text, x1, y1, x2, y2):
@@ -97,8 +108,20 @@ def label(cell, name, text, x1, y1, x2, y2):
     cell.shapes(pin).insert(pya.DText(text, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
 
 
+def text(cell, name, text, x, y):
+    """A port named by a text on its metal."""
+    cell.shapes(layer(cell.layout(), name, TEXT_PURPOSE)).insert(pya.DText(text, snap(x), snap(y)))
+
+
 def place(top, cell, x, y, angle=0):
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1, angle, False, x, y)))
+
+
+def device(top, name, params, x, y, rotation=0):
+    """A PCell placed on the grid, turned by quarter turns."""
+    cell = pcell(top.layout(), name, **params)
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, False, snap(x), snap(y))))
+    return cell
 
 
 def pcell(layout, name, **params):
@@ -349,32 +372,11 @@ TERM_CAP_FRAME   = 5.6      # rfcmim guard frame beyond the plate
 TERM_CAP_SPACE   = 1.0      # resistor ring to the capacitor frame
 TERM_M1_INSET    = 0.08     # ptap1 Metal1 inside its Activ
 
-TERM_LAYERS = {
-    "Metal1":    8,
-    "Metal5":    67,
-    "TopMetal1": 126,
-    "TopMetal2": 134,
-}
 TERM_MIDDLE = TERM_BAR_WIDTH + TERM_BAR_GAP / 2
 
 
-def term_rect(top, layer, x1, y1, x2, y2):
-    index = top.layout().layer(TERM_LAYERS[layer], 0)
-    top.shapes(index).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def term_label(top, layer, text, x, y):
-    index = top.layout().layer(TERM_LAYERS[layer], 25)
-    top.shapes(index).insert(pya.DText(text, x, y))
-
-
-def term_place(top, name, params, x, y, rotation=0):
-    cell = top.layout().create_cell(name, "SG13_dev", params)
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, False, x, y)))
-
-
 def term_via_stack(top, top_layer, x, y, columns, rows, top_columns):
-    term_place(top, "via_stack", {
+    device(top, "via_stack", {
         "b_layer":     "Metal1",
         "t_layer":     top_layer,
         "vn_columns":  columns,
@@ -391,27 +393,27 @@ def term_ptap_ring(top, x1, y1, x2, y2):
     width, gap, inset = TERM_RING_WIDTH, TERM_RING_GAP, TERM_M1_INSET
     side   = {"w": width * 1e-6, "l": (y2 - y1 + 2 * width) * 1e-6}
     across = {"w": (x2 - x1 - 2 * gap) * 1e-6, "l": width * 1e-6}
-    term_place(top, "ptap1", side, x1 - width, y1 - width)
-    term_place(top, "ptap1", side, x2, y1 - width)
-    term_place(top, "ptap1", across, x1 + gap, y1 - width)
-    term_place(top, "ptap1", across, x1 + gap, y2)
+    device(top, "ptap1", side, x1 - width, y1 - width)
+    device(top, "ptap1", side, x2, y1 - width)
+    device(top, "ptap1", across, x1 + gap, y1 - width)
+    device(top, "ptap1", across, x1 + gap, y2)
 
     # Corner bridges
     for y in (y1 - width, y2):
-        term_rect(top, "Metal1", x1 - width + inset, y + inset, x1 + gap + 0.5, y + width - inset)
-        term_rect(top, "Metal1", x2 - gap - 0.5, y + inset, x2 + width - inset, y + width - inset)
+        rect(top, "Metal1", x1 - width + inset, y + inset, x1 + gap + 0.5, y + width - inset)
+        rect(top, "Metal1", x2 - gap - 0.5, y + inset, x2 + width - inset, y + width - inset)
 
 
 def term_pair(top, length, upper_layer, lower_layer):
     """Two rppd bars from y = 0 to length in a ptap ring. Returns the ring's outer box."""
     for x in (0.0, TERM_BAR_WIDTH + TERM_BAR_GAP):
-        term_place(top, "rppd", {"w": TERM_BAR_WIDTH * 1e-6, "l": length * 1e-6, "b": 0}, x, 0)
+        device(top, "rppd", {"w": TERM_BAR_WIDTH * 1e-6, "l": length * 1e-6, "b": 0}, x, 0)
 
         # End straps and stacks. The PCell's own terminal Metal1 lies 0.13 to
         # 0.43 um beyond each end of the body, 0.02 um inside its sides.
         left, right, middle = x + 0.02, x + TERM_BAR_WIDTH - 0.02, x + TERM_BAR_WIDTH / 2
-        term_rect(top, "Metal1", left, length + 0.13, right, length + TERM_STRAP_REACH)
-        term_rect(top, "Metal1", left, -0.13, right, -TERM_STRAP_REACH)
+        rect(top, "Metal1", left, length + 0.13, right, length + TERM_STRAP_REACH)
+        rect(top, "Metal1", left, -0.13, right, -TERM_STRAP_REACH)
         term_via_stack(top, upper_layer, middle, length + TERM_STRAP_REACH - 0.5, 20, 2, 4)
         term_via_stack(top, lower_layer, middle, -TERM_STRAP_REACH + 0.5, 20, 2, 4)
 
@@ -424,7 +426,7 @@ def term_pair(top, length, upper_layer, lower_layer):
 
 def term_strap(top, layer, y_from, y_to):
     half = TERM_PORT_WIDTH / 2
-    term_rect(top, layer, TERM_MIDDLE - half, y_from, TERM_MIDDLE + half, y_to)
+    rect(top, layer, TERM_MIDDLE - half, y_from, TERM_MIDDLE + half, y_to)
 
 
 def draw_term_in(layout, top):
@@ -434,13 +436,13 @@ def draw_term_in(layout, top):
     # IN on TopMetal2 at the north edge, towards the base line coil
     edge = y2 + TERM_PORT_REACH
     term_strap(top, "TopMetal2", length + TERM_STRAP_REACH - 1.5, edge)
-    term_label(top, "TopMetal2", "IN", TERM_MIDDLE, edge - 1.0)
+    text(top, "TopMetal2", "IN", TERM_MIDDLE, edge - 1.0)
 
     # RF ground below the pair, turned so that its PLUS feed points north
     size, frame = TERM_CAP_SIZE, TERM_CAP_FRAME
     cap_top = y1 - TERM_CAP_SPACE
     cap_y = cap_top - frame
-    term_place(top, "rfcmim",
+    device(top, "rfcmim",
                {"w": size * 1e-6, "l": size * 1e-6, "wfeed": TERM_CAP_FEED * 1e-6},
                TERM_MIDDLE - size / 2, cap_y, rotation=3)
 
@@ -450,15 +452,15 @@ def draw_term_in(layout, top):
     # Resistor ring to the capacitor frame
     inset = TERM_M1_INSET
     for x in (x1 + inset, x2 - TERM_RING_WIDTH + inset):
-        term_rect(top, "Metal1", x, y1 + inset, x + TERM_RING_WIDTH - 2 * inset, cap_top - 1.0)
+        rect(top, "Metal1", x, y1 + inset, x + TERM_RING_WIDTH - 2 * inset, cap_top - 1.0)
 
     # MINUS to the frame. The frame is open where the Metal5 feed leaves, so
     # Metal1 closes it there under a via stack to Metal5.
     south = cap_y - size - frame
     half = TERM_CAP_FEED / 2
-    term_rect(top, "Metal1", TERM_MIDDLE - half, south, TERM_MIDDLE + half, south + 2.0)
+    rect(top, "Metal1", TERM_MIDDLE - half, south, TERM_MIDDLE + half, south + 2.0)
     term_via_stack(top, "Metal5", TERM_MIDDLE, south + 1.0, 44, 4, 1)
-    term_label(top, "Metal1", "VSS", x1 + TERM_RING_WIDTH / 2, (y1 + y2) / 2)
+    text(top, "Metal1", "VSS", x1 + TERM_RING_WIDTH / 2, (y1 + y2) / 2)
 
 
 def draw_term_out(layout, top):
@@ -468,13 +470,13 @@ def draw_term_out(layout, top):
     # IN on TopMetal2 at the north edge, towards the collector line coil
     edge = y2 + TERM_PORT_REACH
     term_strap(top, "TopMetal2", length + TERM_STRAP_REACH - 1.5, edge)
-    term_label(top, "TopMetal2", "IN", TERM_MIDDLE, edge - 1.0)
+    text(top, "TopMetal2", "IN", TERM_MIDDLE, edge - 1.0)
 
     # VDD on TopMetal1 at the south edge
     edge = y1 - TERM_PORT_REACH
     term_strap(top, "TopMetal1", -TERM_STRAP_REACH + 1.5, edge)
-    term_label(top, "TopMetal1", "VDD", TERM_MIDDLE, edge + 1.0)
-    term_label(top, "Metal1", "VSS", x1 + TERM_RING_WIDTH / 2, (y1 + y2) / 2)
+    text(top, "TopMetal1", "VDD", TERM_MIDDLE, edge + 1.0)
+    text(top, "Metal1", "VSS", x1 + TERM_RING_WIDTH / 2, (y1 + y2) / 2)
 
 
 # ----------------------------------------------------------------------------
@@ -559,97 +561,6 @@ BIAS_COLLECTOR_BUS   = (-1.6, 4.4)
 BIAS_NPN_TOP_TAP     = (BIAS_BALLAST_Y + BIAS_BALLAST_W + 1.2, BIAS_BALLAST_Y + BIAS_BALLAST_W + 2.2)
 BIAS_FEED_Y          = -3.0
 
-BIAS_LAYERS = {
-    "GatPoly":     (5, 0),
-    "Cont":        (6, 0),
-    "Metal1":      (8, 0),
-    "Metal2":      (10, 0),
-    "Via1":        (19, 0),
-    "Via2":        (29, 0),
-    "Metal3":      (30, 0),
-    "NWell":       (31, 0),
-    "ThickGateOx": (44, 0),
-    "Via3":        (49, 0),
-    "Metal4":      (50, 0),
-    "Via4":        (66, 0),
-    "Metal5":      (67, 0),
-    "TopVia1":     (125, 0),
-    "TopMetal1":   (126, 0),
-}
-BIAS_METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-
-# Cut above each metal: name, size, space, margin inside the metals. The
-# space is the one that arrays of more than three rows and columns need.
-BIAS_CUTS = {
-    "Metal1": ("Via1",    0.19, 0.29, 0.06),
-    "Metal2": ("Via2",    0.19, 0.29, 0.06),
-    "Metal3": ("Via3",    0.19, 0.29, 0.06),
-    "Metal4": ("Via4",    0.19, 0.29, 0.06),
-    "Metal5": ("TopVia1", 0.42, 0.42, 0.42),
-}
-BIAS_FIXED_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                                "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
-
-
-def bias_grid(value):
-    return round(value / 0.005) * 0.005
-
-
-def bias_rect(top, layer, x1, y1, x2, y2):
-    index = top.layout().layer(*BIAS_LAYERS[layer])
-    box = pya.DBox(bias_grid(min(x1, x2)), bias_grid(min(y1, y2)), bias_grid(max(x1, x2)), bias_grid(max(y1, y2)))
-    top.shapes(index).insert(box)
-
-
-def bias_cuts(top, cut, x1, y1, x2, y2, size, space):
-    """Square cuts on a grid centred in the box."""
-    pitch = size + space
-    if x2 - x1 < size - 1e-6 or y2 - y1 < size - 1e-6:
-        return
-    columns = int((x2 - x1 - size) / pitch + 1e-6) + 1
-    rows = int((y2 - y1 - size) / pitch + 1e-6) + 1
-    x0 = bias_grid((x1 + x2 - (columns - 1) * pitch - size) / 2)
-    y0 = bias_grid((y1 + y2 - (rows - 1) * pitch - size) / 2)
-    for i in range(columns):
-        for j in range(rows):
-            bias_rect(top, cut, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
-
-
-def bias_via(top, metal, x1, y1, x2, y2):
-    """Cuts from metal to the metal above, inside the box."""
-    cut, size, space, margin = BIAS_CUTS[metal]
-    bias_cuts(top, cut, x1 + margin, y1 + margin, x2 - margin, y2 - margin, size, space)
-
-
-def bias_stack(top, bottom, upper, x1, y1, x2, y2):
-    levels = BIAS_METALS[BIAS_METALS.index(bottom):BIAS_METALS.index(upper) + 1]
-    for metal in levels:
-        bias_rect(top, metal, x1, y1, x2, y2)
-    for metal in levels[:-1]:
-        bias_via(top, metal, x1, y1, x2, y2)
-
-
-def bias_label(top, layer, text, x, y):
-    number, _ = BIAS_LAYERS[layer]
-    top.shapes(top.layout().layer(number, 25)).insert(pya.DText(text, bias_grid(x), bias_grid(y)))
-
-
-def bias_place(top, name, params, x, y, rotation=0):
-    cell = top.layout().create_cell(name, "SG13_dev", params)
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, False, bias_grid(x), bias_grid(y))))
-    return cell
-
-
-def bias_fixed(layout, name):
-    found = layout.cell(name)
-    if found is None:
-        library = pya.Layout()
-        library.read(BIAS_FIXED_CELLS)
-        found = layout.create_cell(name)
-        found.copy_tree(library.cell(name))
-    return found
-
-
 def bias_boxes(cell, layer):
     layout = cell.layout()
     region = pya.Region(cell.begin_shapes_rec(layout.layer(*layer)))
@@ -669,24 +580,24 @@ def bias_mos_row(top, kind, length, finger, x, y, groups, tracks, gate_below, ce
         cell = top.layout().create_cell(kind, "SG13_dev", {"w": fingers * finger * 1e-6, "l": length * 1e-6, "ng": fingers})
         activ = bias_boxes(cell, (1, 0))[0]
         if centres:
-            x = bias_grid(centres[index] - activ.width() / 2)
+            x = snap(centres[index] - activ.width() / 2)
         top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(0, False, x, y)))
         strips = bias_boxes(cell, (8, 0))
         gates = bias_boxes(cell, (5, 0))
         for index, strip in enumerate(strips):
             middle = x + strip.center().x
             y1, y2 = tracks[source if index % 2 == 0 else drain]
-            bias_rect(top, "Metal1", middle - 0.155, y, middle + 0.155, y + finger)
+            rect(top, "Metal1", middle - 0.155, y, middle + 0.155, y + finger)
             centre = y + (max(y1, 0.0) + min(y2, finger)) / 2
-            bias_rect(top, "Via1", middle - 0.095, centre - 0.095, middle + 0.095, centre + 0.095)
+            rect(top, "Via1", middle - 0.095, centre - 0.095, middle + 0.095, centre + 0.095)
 
         # Gate strap, its contacts centred on each finger
         edge, sign = (y, -1) if gate_below else (y + finger, 1)
         left, right = x + gates[0].left, x + gates[-1].right
-        bias_rect(top, "GatPoly", left, edge + sign * 0.10, right, edge + sign * 0.80)
+        rect(top, "GatPoly", left, edge + sign * 0.10, right, edge + sign * 0.80)
         for gate in gates:
             middle = x + gate.center().x
-            bias_rect(top, "Cont", middle - 0.08, edge + sign * 0.37, middle + 0.08, edge + sign * 0.53)
+            rect(top, "Cont", middle - 0.08, edge + sign * 0.37, middle + 0.08, edge + sign * 0.53)
         spans.append((x + activ.left, x + activ.right))
         x += activ.right + BIAS_DEVICE_GAP
     return spans
@@ -696,20 +607,20 @@ def bias_gate_strap(top, x1, x2, edge, gate_below, vias=True):
     """Metal1 over the contacted poly straps, with Via1 up to the gate net's Metal2."""
     sign = -1 if gate_below else 1
     y1, y2 = edge + sign * 0.30, edge + sign * 0.60
-    bias_rect(top, "Metal1", x1, y1, x2, y2)
+    rect(top, "Metal1", x1, y1, x2, y2)
     if vias:
-        bias_cuts(top, "Via1", x1 + 0.1, min(y1, y2) + 0.055, x2 - 0.1, max(y1, y2) - 0.055, 0.19, 0.8)
+        cuts(top, "Via1", x1 + 0.1, min(y1, y2) + 0.055, x2 - 0.1, max(y1, y2) - 0.055, 0.19, 0.8)
     return min(y1, y2), max(y1, y2)
 
 
 def bias_rails(top, tracks, nets, x1, x2, y):
     for net in nets:
         y1, y2 = tracks[net]
-        bias_rect(top, "Metal2", x1, y + y1, x2, y + y2)
+        rect(top, "Metal2", x1, y + y1, x2, y + y2)
 
 
 def bias_ptap(top, x1, y1, x2, y2):
-    bias_place(top, "ptap1", {"w": (x2 - x1) * 1e-6, "l": (y2 - y1) * 1e-6}, x1, y1)
+    device(top, "ptap1", {"w": (x2 - x1) * 1e-6, "l": (y2 - y1) * 1e-6}, x1, y1)
 
 
 def bias_mirror_groups():
@@ -734,58 +645,58 @@ def bias_reference(top, x0):
     Returns the row's outer x span and the base bus.
     """
     layout = top.layout()
-    npn = bias_fixed(layout, "npn13G2")
+    npn = fixed_cell(layout, "npn13G2")
     columns = [x0 + k * BIAS_UNIT_PITCH for k in range(BIAS_UNITS + 2)]
     row_left, row_right = columns[0] - 3.5, columns[-1] + 3.5
     top_y = BIAS_BALLAST_Y + BIAS_BALLAST_W
 
     for k, x in enumerate(columns):
         dummy = k in (0, len(columns) - 1)
-        top.insert(pya.DCellInstArray(npn.cell_index(), pya.DTrans(bias_grid(x), 0)))
-        bias_place(top, "rppd", {"w": BIAS_BALLAST_W * 1e-6, "l": BIAS_BALLAST_L * 1e-6, "b": 0},
+        top.insert(pya.DCellInstArray(npn.cell_index(), pya.DTrans(snap(x), 0)))
+        device(top, "rppd", {"w": BIAS_BALLAST_W * 1e-6, "l": BIAS_BALLAST_L * 1e-6, "b": 0},
                    x + BIAS_BALLAST_L / 2, BIAS_BALLAST_Y, rotation=1)
 
         # Emitter up to its ballast, ballast into the VSS plane
-        bias_rect(top, "Metal2", x - 0.925, -0.5, x - 0.15, top_y)
-        bias_cuts(top, "Via1", x - 0.625, BIAS_BALLAST_Y + 0.1, x - 0.435, top_y - 0.1, 0.19, 0.22)
-        bias_rect(top, "Metal2", x + 0.33, BIAS_BALLAST_Y, x + 0.73, top_y)
-        bias_cuts(top, "Via1", x + 0.435, BIAS_BALLAST_Y + 0.1, x + 0.625, top_y - 0.1, 0.19, 0.22)
-        bias_cuts(top, "Via2", x + 0.39, BIAS_BALLAST_Y + 0.1, x + 0.67, top_y - 0.1, 0.19, 0.22)
+        rect(top, "Metal2", x - 0.925, -0.5, x - 0.15, top_y)
+        cuts(top, "Via1", x - 0.625, BIAS_BALLAST_Y + 0.1, x - 0.435, top_y - 0.1, 0.19, 0.22)
+        rect(top, "Metal2", x + 0.33, BIAS_BALLAST_Y, x + 0.73, top_y)
+        cuts(top, "Via1", x + 0.435, BIAS_BALLAST_Y + 0.1, x + 0.625, top_y - 0.1, 0.19, 0.22)
+        cuts(top, "Via2", x + 0.39, BIAS_BALLAST_Y + 0.1, x + 0.67, top_y - 0.1, 0.19, 0.22)
 
         if dummy:
             # Every terminal on VSS, so that LVS drops the dummy
-            bias_cuts(top, "Via2", x - 0.865, BIAS_BALLAST_Y + 0.1, x - 0.21, top_y - 0.1, 0.19, 0.22)
+            cuts(top, "Via2", x - 0.865, BIAS_BALLAST_Y + 0.1, x - 0.21, top_y - 0.1, 0.19, 0.22)
             side = row_left - 1.5 if k == 0 else row_right + 1.5
-            bias_rect(top, "Metal1", side, 1.01, x, 1.25)
-            bias_rect(top, "Metal1", side, -1.26, x, -1.02)
+            rect(top, "Metal1", side, 1.01, x, 1.25)
+            rect(top, "Metal1", side, -1.26, x, -1.02)
         else:
-            bias_rect(top, "Metal1", x - 0.9, BIAS_BASE_BUS[1] - 0.1, x + 0.9, -1.02)
-            bias_rect(top, "Metal1", x + 0.5, 1.01, x + 2.45, 2.95)
-            bias_stack(top, "Metal1", "TopMetal1", x + 0.95, 1.25, x + 2.45, 2.95)
+            rect(top, "Metal1", x - 0.9, BIAS_BASE_BUS[1] - 0.1, x + 0.9, -1.02)
+            rect(top, "Metal1", x + 0.5, 1.01, x + 2.45, 2.95)
+            via_stack(top, "Metal1", "TopMetal1", x + 0.95, 1.25, x + 2.45, 2.95)
 
     # Base bus on Metal1 and Metal2
     bus = (columns[1] - 0.9, BIAS_BASE_BUS[0], columns[-2] + 0.9, BIAS_BASE_BUS[1])
-    bias_rect(top, "Metal1", *bus)
-    bias_rect(top, "Metal2", *bus)
-    bias_via(top, "Metal1", *bus)
+    rect(top, "Metal1", *bus)
+    rect(top, "Metal2", *bus)
+    via(top, "Metal1", *bus)
 
     # VSS plane over the ballast, tied to the side columns. It is two strips
     # joined at every ballast tap, because metal over 30 um wide needs slits.
     middle = snap((BIAS_BALLAST_Y + top_y) / 2)
-    bias_rect(top, "Metal3", row_left - 1.6, BIAS_BALLAST_Y - 0.4, row_right + 1.6, middle - 0.5)
-    bias_rect(top, "Metal3", row_left - 1.6, middle + 0.5, row_right + 1.6, top_y + 0.4)
+    rect(top, "Metal3", row_left - 1.6, BIAS_BALLAST_Y - 0.4, row_right + 1.6, middle - 0.5)
+    rect(top, "Metal3", row_left - 1.6, middle + 0.5, row_right + 1.6, top_y + 0.4)
     for x in columns:
-        bias_rect(top, "Metal3", x - 1.0, middle - 0.5, x + 1.53, middle + 0.5)
+        rect(top, "Metal3", x - 1.0, middle - 0.5, x + 1.53, middle + 0.5)
     length = BIAS_NPN_TOP_TAP[0] - 0.6 - (BIAS_RING_BOTTOM + 1.6)
     for x in (row_left - 1.6, row_right + 0.6):
         bias_ptap(top, x, BIAS_RING_BOTTOM + 1.6, x + 1.0, BIAS_RING_BOTTOM + 1.6 + length)
-        bias_rect(top, "Metal1", x + 0.08, BIAS_RING_BOTTOM + 0.5, x + 0.92, BIAS_NPN_TOP_TAP[1] - 0.5)
-        bias_stack(top, "Metal1", "Metal3", x, BIAS_BALLAST_Y, x + 1.0, top_y)
+        rect(top, "Metal1", x + 0.08, BIAS_RING_BOTTOM + 0.5, x + 0.92, BIAS_NPN_TOP_TAP[1] - 0.5)
+        via_stack(top, "Metal1", "Metal3", x, BIAS_BALLAST_Y, x + 1.0, top_y)
     bias_ptap(top, row_left - 1.0, BIAS_NPN_TOP_TAP[0], row_right + 1.0, BIAS_NPN_TOP_TAP[1])
-    bias_rect(top, "Metal1", row_left - 1.52, BIAS_NPN_TOP_TAP[0] + 0.08, row_right + 1.52, BIAS_NPN_TOP_TAP[1] - 0.08)
+    rect(top, "Metal1", row_left - 1.52, BIAS_NPN_TOP_TAP[0] + 0.08, row_right + 1.52, BIAS_NPN_TOP_TAP[1] - 0.08)
 
     # The pin sits on the plane, so that the units' emitter return is the VSS that VB is measured from
-    bias_label(top, "Metal3", "VSS", (columns[0] + columns[-1]) / 2, top_y)
+    text(top, "Metal3", "VSS", (columns[0] + columns[-1]) / 2, top_y)
     return row_left - 1.6, row_right + 1.6, bus
 
 
@@ -797,10 +708,10 @@ def bias_feed(top, x0):
     upper = (y + length + 0.15, y + length + 0.41)
     xs = [x0 + k * BIAS_FEED_PITCH for k in range(BIAS_FEED_SEGMENTS)]
     for x in xs:
-        bias_place(top, "rhigh", params, x, y)
+        device(top, "rhigh", params, x, y)
     for k in range(BIAS_FEED_SEGMENTS - 1):
         y1, y2 = lower if k % 2 == 0 else upper
-        bias_rect(top, "Metal1", xs[k] + 0.02, y1, xs[k + 1] + 0.98, y2)
+        rect(top, "Metal1", xs[k] + 0.02, y1, xs[k + 1] + 0.98, y2)
     return xs, lower, upper
 
 
@@ -810,12 +721,12 @@ def bias_ring(top, x1, y1, x2, y2):
     bias_ptap(top, x2 - 1.0, y1, x2, y2)
     for y in (y1, y2 - 1.0):
         bias_ptap(top, x1 + 1.6, y, x2 - 1.6, y + 1.0)
-        bias_rect(top, "Metal1", x1 + 0.08, y + 0.08, x2 - 0.08, y + 0.92)
+        rect(top, "Metal1", x1 + 0.08, y + 0.08, x2 - 0.08, y + 0.92)
 
 
 def bias_tap_row(top, x1, x2, y):
     bias_ptap(top, x1 + 1.6, y, x2 - 1.6, y + 1.0)
-    bias_rect(top, "Metal1", x1 + 0.08, y + 0.08, x2 - 0.08, y + 0.92)
+    rect(top, "Metal1", x1 + 0.08, y + 0.08, x2 - 0.08, y + 0.92)
 
 
 def draw_bias(layout, top):
@@ -831,7 +742,7 @@ def draw_bias(layout, top):
     bias_gate_strap(top, mirror_left, mirror_right, y + BIAS_MIRROR_FINGER, False)
     bias_rails(top, BIAS_MIRROR_TRACKS, BIAS_MIRROR_TRACKS, mirror_left, mirror_right, y)
     iref = BIAS_MIRROR_TRACKS["IREF"]
-    bias_label(top, "Metal2", "IREF", mirror_left + 1.0, y + sum(iref) / 2)
+    text(top, "Metal2", "IREF", mirror_left + 1.0, y + sum(iref) / 2)
 
     # Switches, each group centred under its mirror group, gates on VDD or a trim pin
     switch_groups = [(count, "VSS", source) for count, source, _ in mirror_groups]
@@ -839,29 +750,29 @@ def draw_bias(layout, top):
     switches = bias_mos_row(top, "nmosHV", BIAS_SWITCH_L, BIAS_SWITCH_FINGER, left, y, switch_groups,
                             BIAS_SWITCH_TRACKS, gate_below=True, centres=[sum(span) / 2 for span in mirror])
     vss = BIAS_SWITCH_TRACKS["VSS"]
-    bias_rect(top, "Metal2", 0.1, y + vss[0], ring_right - 0.1, y + vss[1])
+    rect(top, "Metal2", 0.1, y + vss[0], ring_right - 0.1, y + vss[1])
     for x in (0.1, ring_right - 0.9):
-        bias_via(top, "Metal1", x, y + vss[0], x + 0.8, y + vss[1])
+        via(top, "Metal1", x, y + vss[0], x + 0.8, y + vss[1])
     for (x1, x2), (_, _, net) in zip(switches, switch_groups):
-        bias_rect(top, "Metal2", x1, y + BIAS_SWITCH_TRACKS[net][0], x2, y + BIAS_SWITCH_TRACKS[net][1])
+        rect(top, "Metal2", x1, y + BIAS_SWITCH_TRACKS[net][0], x2, y + BIAS_SWITCH_TRACKS[net][1])
         gate = bias_gate_strap(top, x1, x2, y, True, vias=False)
         rail = BIAS_SWITCH_GATES[BIAS_SWITCH_GATE_OF[net]]
         middle = (x1 + x2) / 2
-        bias_rect(top, "Metal1", middle - 0.2, y + rail[0], middle + 0.2, gate[1])
-        bias_rect(top, "Via1", middle - 0.095, y + sum(rail) / 2 - 0.095, middle + 0.095, y + sum(rail) / 2 + 0.095)
+        rect(top, "Metal1", middle - 0.2, y + rail[0], middle + 0.2, gate[1])
+        rect(top, "Via1", middle - 0.095, y + sum(rail) / 2 - 0.095, middle + 0.095, y + sum(rail) / 2 + 0.095)
     for net, (y1, y2) in BIAS_SWITCH_GATES.items():
         start = BIAS_VDD_STRAP[0] if net == "VDD" else left - 0.5
-        bias_rect(top, "Metal2", start, y + y1, mirror_right, y + y2)
+        rect(top, "Metal2", start, y + y1, mirror_right, y + y2)
         if net != "VDD":
-            bias_label(top, "Metal2", net, left, y + (y1 + y2) / 2)
+            text(top, "Metal2", net, left, y + (y1 + y2) / 2)
     rail = BIAS_SWITCH_GATES["VDD"]
-    bias_stack(top, "Metal2", "Metal3", BIAS_VDD_STRAP[0], y + rail[0], BIAS_VDD_STRAP[1], y + rail[1])
+    via_stack(top, "Metal2", "Metal3", BIAS_VDD_STRAP[0], y + rail[0], BIAS_VDD_STRAP[1], y + rail[1])
 
     # VSS from the switch sources up to the tap row, between the groups
     for (_, right), (next_left, _) in zip(switches, switches[1:]):
         middle = (right + next_left) / 2
-        bias_rect(top, "Metal2", middle - 0.3, y + vss[0], middle + 0.3, BIAS_TAP_ROWS[0] + 0.92)
-        bias_via(top, "Metal1", middle - 0.3, BIAS_TAP_ROWS[0], middle + 0.3, BIAS_TAP_ROWS[0] + 1.0)
+        rect(top, "Metal2", middle - 0.3, y + vss[0], middle + 0.3, BIAS_TAP_ROWS[0] + 0.92)
+        via(top, "Metal1", middle - 0.3, BIAS_TAP_ROWS[0], middle + 0.3, BIAS_TAP_ROWS[0] + 1.0)
 
     # Switch drains up to the mirror's source rails
     for (x1, x2), (_, _, net) in zip(switches, switch_groups):
@@ -870,9 +781,9 @@ def draw_bias(layout, top):
             middle = x1 + (k + 0.5) * (x2 - x1) / count
             lower = BIAS_SWITCH_Y + BIAS_SWITCH_TRACKS[net][0]
             upper = BIAS_MIRROR_Y + BIAS_MIRROR_TRACKS[net][1]
-            bias_rect(top, "Metal3", middle - 0.3, lower, middle + 0.3, upper)
-            bias_via(top, "Metal2", middle - 0.3, lower, middle + 0.3, BIAS_SWITCH_Y + BIAS_SWITCH_TRACKS[net][1])
-            bias_via(top, "Metal2", middle - 0.3, BIAS_MIRROR_Y + BIAS_MIRROR_TRACKS[net][0], middle + 0.3, upper)
+            rect(top, "Metal3", middle - 0.3, lower, middle + 0.3, upper)
+            via(top, "Metal2", middle - 0.3, lower, middle + 0.3, BIAS_SWITCH_Y + BIAS_SWITCH_TRACKS[net][1])
+            via(top, "Metal2", middle - 0.3, BIAS_MIRROR_Y + BIAS_MIRROR_TRACKS[net][0], middle + 0.3, upper)
 
     # PMOS mirror, M10 halves either side of M9
     half = BIAS_PMOS_OUTPUT // 2
@@ -884,41 +795,41 @@ def draw_bias(layout, top):
     bias_gate_strap(top, pmos_left, pmos_right, y, True)
     bias_rails(top, BIAS_PMOS_TRACKS, ("PGATE", "VB"), pmos_left, pmos_right, y)
     vdd = BIAS_PMOS_TRACKS["VDD"]
-    bias_rect(top, "Metal2", BIAS_VDD_STRAP[0], y + vdd[0], pmos_right, y + vdd[1])
-    bias_stack(top, "Metal2", "Metal3", BIAS_VDD_STRAP[0], y + vdd[0], BIAS_VDD_STRAP[1], y + vdd[1])
-    bias_rect(top, "Metal3", BIAS_VDD_STRAP[0], BIAS_SWITCH_Y + BIAS_SWITCH_GATES["VDD"][0], BIAS_VDD_STRAP[1], y + vdd[1])
-    bias_label(top, "Metal2", "VDD", (pmos_left + pmos_right) / 2, y + vdd[1] - 0.5)
+    rect(top, "Metal2", BIAS_VDD_STRAP[0], y + vdd[0], pmos_right, y + vdd[1])
+    via_stack(top, "Metal2", "Metal3", BIAS_VDD_STRAP[0], y + vdd[0], BIAS_VDD_STRAP[1], y + vdd[1])
+    rect(top, "Metal3", BIAS_VDD_STRAP[0], BIAS_SWITCH_Y + BIAS_SWITCH_GATES["VDD"][0], BIAS_VDD_STRAP[1], y + vdd[1])
+    text(top, "Metal2", "VDD", (pmos_left + pmos_right) / 2, y + vdd[1] - 0.5)
 
     # NWell tied to VDD along the top of the PMOS
     tap_y = y + BIAS_PMOS_FINGER + 1.2
-    bias_place(top, "ntap1", {"w": (pmos_right - pmos_left) * 1e-6, "l": 1e-6}, pmos_left, tap_y)
-    bias_via(top, "Metal1", pmos_left + 0.3, tap_y + 0.03, pmos_right - 0.3, tap_y + 0.97)
+    device(top, "ntap1", {"w": (pmos_right - pmos_left) * 1e-6, "l": 1e-6}, pmos_left, tap_y)
+    via(top, "Metal1", pmos_left + 0.3, tap_y + 0.03, pmos_right - 0.3, tap_y + 0.97)
 
     # A second row under the gates, since no PMOS channel may lie 20 um from a tie (LU.a)
     low_y = y - 2.3
-    bias_place(top, "ntap1", {"w": (pmos_right - BIAS_VDD_STRAP[0] - 0.1) * 1e-6, "l": 1e-6}, BIAS_VDD_STRAP[0] + 0.1, low_y)
-    bias_stack(top, "Metal1", "Metal3", BIAS_VDD_STRAP[0] + 0.1, low_y + 0.03, BIAS_VDD_STRAP[1], low_y + 0.97)
-    bias_rect(top, "NWell", BIAS_VDD_STRAP[0] - 0.3, low_y - 0.45, pmos_right + 1.2, tap_y + 1.8)
+    device(top, "ntap1", {"w": (pmos_right - BIAS_VDD_STRAP[0] - 0.1) * 1e-6, "l": 1e-6}, BIAS_VDD_STRAP[0] + 0.1, low_y)
+    via_stack(top, "Metal1", "Metal3", BIAS_VDD_STRAP[0] + 0.1, low_y + 0.03, BIAS_VDD_STRAP[1], low_y + 0.97)
+    rect(top, "NWell", BIAS_VDD_STRAP[0] - 0.3, low_y - 0.45, pmos_right + 1.2, tap_y + 1.8)
 
     # Thick oxide over each MOS row
-    bias_rect(top, "ThickGateOx", switches[0][0] - 0.7, BIAS_SWITCH_Y - 1.0, switches[-1][1] + 0.7, BIAS_SWITCH_Y + BIAS_SWITCH_FINGER + 0.6)
-    bias_rect(top, "ThickGateOx", left - 0.7, BIAS_MIRROR_Y - 0.6, mirror_right + 0.7, BIAS_MIRROR_Y + BIAS_MIRROR_FINGER + 1.0)
-    bias_rect(top, "ThickGateOx", left - 0.7, y - 1.0, pmos_right + 0.7, y + BIAS_PMOS_FINGER + 0.7)
+    rect(top, "ThickGateOx", switches[0][0] - 0.7, BIAS_SWITCH_Y - 1.0, switches[-1][1] + 0.7, BIAS_SWITCH_Y + BIAS_SWITCH_FINGER + 0.6)
+    rect(top, "ThickGateOx", left - 0.7, BIAS_MIRROR_Y - 0.6, mirror_right + 0.7, BIAS_MIRROR_Y + BIAS_MIRROR_FINGER + 1.0)
+    rect(top, "ThickGateOx", left - 0.7, y - 1.0, pmos_right + 0.7, y + BIAS_PMOS_FINGER + 0.7)
 
     # PGATE from the mirror drains to the PMOS gates
     for x in BIAS_PGATE_STRAPS:
         lower = BIAS_MIRROR_Y + BIAS_MIRROR_TRACKS["PGATE"][0]
         upper = BIAS_PMOS_Y + BIAS_PMOS_TRACKS["PGATE"][1]
-        bias_rect(top, "Metal3", x - 0.5, lower, x + 0.5, upper)
-        bias_via(top, "Metal2", x - 0.5, lower, x + 0.5, BIAS_MIRROR_Y + BIAS_MIRROR_TRACKS["PGATE"][1])
-        bias_via(top, "Metal2", x - 0.5, BIAS_PMOS_Y + BIAS_PMOS_TRACKS["PGATE"][0], x + 0.5, upper)
+        rect(top, "Metal3", x - 0.5, lower, x + 0.5, upper)
+        via(top, "Metal2", x - 0.5, lower, x + 0.5, BIAS_MIRROR_Y + BIAS_MIRROR_TRACKS["PGATE"][1])
+        via(top, "Metal2", x - 0.5, BIAS_PMOS_Y + BIAS_PMOS_TRACKS["PGATE"][0], x + 0.5, upper)
 
     # VB decoupling below the switches, bottom plate to the ring
     cap_x = left
     size = BIAS_CAP_SIZE
-    bias_place(top, "cmim", {"w": size * 1e-6, "l": size * 1e-6}, cap_x, BIAS_CAP_Y)
-    bias_rect(top, "Metal5", cap_x + 10.0, BIAS_RING_BOTTOM + 0.1, cap_x + size - 10.0, BIAS_CAP_Y)
-    bias_stack(top, "Metal1", "Metal5", cap_x + 10.0, BIAS_RING_BOTTOM + 0.1, cap_x + size - 10.0, BIAS_RING_BOTTOM + 0.9)
+    device(top, "cmim", {"w": size * 1e-6, "l": size * 1e-6}, cap_x, BIAS_CAP_Y)
+    rect(top, "Metal5", cap_x + 10.0, BIAS_RING_BOTTOM + 0.1, cap_x + size - 10.0, BIAS_CAP_Y)
+    via_stack(top, "Metal1", "Metal5", cap_x + 10.0, BIAS_RING_BOTTOM + 0.1, cap_x + size - 10.0, BIAS_RING_BOTTOM + 0.9)
 
     # Base feed and reference units right of the capacitor
     spine = (cap_x + size + BIAS_CAP_GAP, cap_x + size + BIAS_CAP_GAP + BIAS_SPINE_WIDTH)
@@ -927,17 +838,17 @@ def draw_bias(layout, top):
 
     # REFBASE from the last segment to the base bus
     last = feeds[-1]
-    bias_rect(top, "Metal2", last + 0.02, BIAS_BASE_BUS[0], bus[0] + 1.0, lower[1] + 0.05)
-    bias_rect(top, "Via1", last + 0.405, lower[0] + 0.035, last + 0.595, lower[0] + 0.225)
+    rect(top, "Metal2", last + 0.02, BIAS_BASE_BUS[0], bus[0] + 1.0, lower[1] + 0.05)
+    rect(top, "Via1", last + 0.405, lower[0] + 0.035, last + 0.595, lower[0] + 0.225)
 
     # VB: first segment, capacitor plate, PMOS drains and units on one TopMetal1 spine
     first = feeds[0]
-    bias_rect(top, "Metal1", first + 0.02, upper[1] - 0.05, first + 0.98, -1.3)
-    bias_stack(top, "Metal1", "TopMetal1", first - 0.7, -1.3, first + 1.7, 1.1)
+    rect(top, "Metal1", first + 0.02, upper[1] - 0.05, first + 0.98, -1.3)
+    via_stack(top, "Metal1", "TopMetal1", first - 0.7, -1.3, first + 1.7, 1.1)
     vb = BIAS_PMOS_TRACKS["VB"]
-    bias_stack(top, "Metal2", "TopMetal1", spine[0] + 0.5, BIAS_PMOS_Y + vb[0], spine[1] - 0.5, BIAS_PMOS_Y + vb[1])
-    bias_rect(top, "TopMetal1", spine[0], BIAS_COLLECTOR_BUS[0], spine[1], BIAS_PMOS_Y + vb[1])
-    bias_rect(top, "TopMetal1", cap_x + size - 1.0, 5.0, spine[0] + 0.5, 35.0)
+    via_stack(top, "Metal2", "TopMetal1", spine[0] + 0.5, BIAS_PMOS_Y + vb[0], spine[1] - 0.5, BIAS_PMOS_Y + vb[1])
+    rect(top, "TopMetal1", spine[0], BIAS_COLLECTOR_BUS[0], spine[1], BIAS_PMOS_Y + vb[1])
+    rect(top, "TopMetal1", cap_x + size - 1.0, 5.0, spine[0] + 0.5, 35.0)
 
     # Ring and the rows between the MOS rows
     ring_top = BIAS_PMOS_Y + BIAS_PMOS_FINGER + 5.5
@@ -946,8 +857,8 @@ def draw_bias(layout, top):
         bias_tap_row(top, 0.0, ring_right, tap)
 
     # VB leaves at the right edge on the collector bus
-    bias_rect(top, "TopMetal1", spine[0], BIAS_COLLECTOR_BUS[0], ring_right, BIAS_COLLECTOR_BUS[1])
-    bias_label(top, "TopMetal1", "VB", ring_right - 2.0, sum(BIAS_COLLECTOR_BUS) / 2)
+    rect(top, "TopMetal1", spine[0], BIAS_COLLECTOR_BUS[0], ring_right, BIAS_COLLECTOR_BUS[1])
+    text(top, "TopMetal1", "VB", ring_right - 2.0, sum(BIAS_COLLECTOR_BUS) / 2)
     size = top.dbbox()
     print(f"brand_bias: {size.width():.1f} x {size.height():.1f} um")
 
