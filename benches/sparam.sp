@@ -1,6 +1,6 @@
 BRAND sparam bench
 * ----------------------------------------------------------------------------
-* sparam.sp    S-parameters of the whole amplifier, 0.5 to 90 GHz
+* sparam.sp    S-parameters of the whole amplifier, 0.5 to 400 GHz
 * ----------------------------------------------------------------------------
 .include spice/brand_values.spice
 .include spice/brand_coil.spice
@@ -34,5 +34,10 @@ set num_threads=1
 sp lin 896 0.5e9 90e9 0
 let Rbase = 50
 wrs2p brand.s2p
+
+* Above the sweep of the mu row, where the cells' emitter returns resonate
+sp lin 321 80e9 400e9 0
+let Rbase = 50
+wrs2p brand_high.s2p
 .endc
 .end

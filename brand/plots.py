@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # plots.py    Datasheet plots from a sign-off run's Touchstone files
 # ----------------------------------------------------------------------------
+import os
 import sys
 from pathlib import Path
 
@@ -12,6 +13,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 from brand import sparams  # noqa: E402
 
 RUN = Path("build/signoff/brand/spec/sparam")
+GDS = Path("build/gds")
+BLOCKS = ("brand_cell_a", "brand_cell_b", "brand_bias", "brand_term_in", "brand_term_out")
 OUT = Path("doc/plots")
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
 NOTE = "signoff run, schematic"
@@ -63,12 +66,49 @@ def plot_corners():
     plt.close(figure)
 
 
+def render(path, pixels=900):
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.load_layout(str(path))
+    properties = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+    view.load_layer_props(str(properties))
+    view.max_hier()
+    box = view.cellview(0).layout().top_cell().dbbox()
+    view.zoom_box(box)
+    height = max(1, round(pixels * box.height() / box.width()))
+    image = Path(os.environ.get("TMPDIR", "/tmp")) / f"{path.stem}.png"
+    view.save_image(str(image), pixels, height)
+    return plt.imread(image), box
+
+
+def plot_layout():
+    missing = [block for block in BLOCKS if not (GDS / f"{block}.gds").is_file()]
+    if missing:
+        raise FileNotFoundError(f"no GDS for {', '.join(missing)}; run `make layout` first")
+    figure, axes = plt.subplots(1, len(BLOCKS), figsize=(12, 3.2), dpi=100,
+                                gridspec_kw={"width_ratios": (1.15, 1.05, 2.0, 0.5, 0.45)})
+    for axis, block in zip(axes, BLOCKS):
+        image, box = render(GDS / f"{block}.gds")
+        axis.imshow(image)
+        axis.set_title(f"{block}\n{box.width():.0f} x {box.height():.0f} um", fontsize=8)
+        axis.axis("off")
+    figure.suptitle("Drawn blocks (build/gds, layout/brand_layout.py)", fontsize=9)
+    figure.tight_layout(rect=(0, 0, 1, 0.9))
+    figure.savefig(OUT / "layout.png", metadata=METADATA)
+    plt.close(figure)
+
+
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     try:
         plot_typical()
         plot_corners()
-    except sparams.SparamError as error:
+        plot_layout()
+    except (sparams.SparamError, FileNotFoundError) as error:
         print(f"plots: {error}; run `signoff run signoff/brand.toml` first", file=sys.stderr)
         return 1
     return 0

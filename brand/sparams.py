@@ -19,11 +19,14 @@ REJECTION_POINTS = {"rejection_10g_db": 10 * GHZ, "rejection_50g_db": 50 * GHZ}
 # Below the band, where a supply resonance can raise a spur
 BELOW_BAND = (1 * GHZ, 10 * GHZ)
 SPOT = 26 * GHZ
+# Above the specification's sweep, up to where the cells still have gain
+HIGH = (80 * GHZ, 400 * GHZ)
 
 # Widest grid step accepted inside each range. The bench sweeps in 0.1 GHz
 # steps, and a coarser grid could step over a narrow mu dip or band-edge droop.
 BAND_STEP = 0.1 * GHZ
 SWEEP_STEP = 0.5 * GHZ
+HIGH_STEP = 1 * GHZ
 
 # Touchstone stores six digits, so 22 GHz may come back a few kHz off.
 EDGE_TOLERANCE = 1e-6
@@ -34,6 +37,7 @@ FLOOR = 1e-15
 FIGURES = ("s21_min_db", "s21_min_freq_ghz", "s11_max_db", "s22_max_db",
            "rejection_10g_db", "rejection_50g_db", "mu_min", "mu_min_freq_ghz",
            "ripple_db", "s21_26g_db", "rejection_below_db", "rejection_below_freq_ghz")
+HIGH_FIGURES = ("mu_min_high", "mu_min_high_freq_ghz", "s11_max_high", "s22_max_high")
 
 
 class SparamError(ValueError):
@@ -66,7 +70,7 @@ def _data_rows(path):
     return count
 
 
-def load(path):
+def load(path, high=False):
     path = Path(path)
     if not path.is_file():
         raise SparamError(f"{path} does not exist")
@@ -92,8 +96,11 @@ def load(path):
     if not np.allclose(network.z0, REFERENCE_OHM):
         raise SparamError(f"{path} is not referred to {REFERENCE_OHM:g} ohm at both ports")
 
-    _check_cover(freq, *SWEEP, SWEEP_STEP, "stability sweep")
-    _check_cover(freq, *BAND, BAND_STEP, "band")
+    if high:
+        _check_cover(freq, *HIGH, HIGH_STEP, "sweep above the band")
+    else:
+        _check_cover(freq, *SWEEP, SWEEP_STEP, "stability sweep")
+        _check_cover(freq, *BAND, BAND_STEP, "band")
     return network
 
 
@@ -159,29 +166,51 @@ def figures(network):
     return {name: float(result[name]) for name in FIGURES}
 
 
+def high_figures(network):
+    """Stability above the specification's sweep, with |S11| and |S22| as ratios."""
+    inside = _window(network.f, *HIGH)
+    s = network.s[inside]
+    mu = edwards_sinsky_mu(s)
+    least = np.argmin(mu)
+    result = {
+        "mu_min_high": mu[least],
+        "mu_min_high_freq_ghz": network.f[inside][least] / GHZ,
+        "s11_max_high": np.max(np.abs(s[:, 0, 0])),
+        "s22_max_high": np.max(np.abs(s[:, 1, 1])),
+    }
+    undefined = [name for name in HIGH_FIGURES if math.isnan(result[name])]
+    if undefined:
+        raise SparamError(f"{', '.join(undefined)} came out undefined (NaN)")
+    return {name: float(result[name]) for name in HIGH_FIGURES}
+
+
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
-def default_path():
+def default_path(name="brand.s2p"):
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise SparamError("no file given and SIGNOFF_DIR is not set")
-    return Path(folder) / "brand.s2p"
+    return Path(folder) / name
 
 
 def main(argv=None):
     arguments = sys.argv[1:] if argv is None else list(argv)
+    high = bool(arguments) and arguments[0] == "--high"
+    if high:
+        arguments = arguments[1:]
     try:
         if len(arguments) > 1:
-            raise SparamError("takes at most one argument, the Touchstone file")
-        path = Path(arguments[0]) if arguments else default_path()
-        values = figures(load(path))
+            raise SparamError("takes at most one argument, the Touchstone file, after --high if given")
+        path = Path(arguments[0]) if arguments else default_path("brand_high.s2p" if high else "brand.s2p")
+        network = load(path, high)
+        values = high_figures(network) if high else figures(network)
     except SparamError as error:
         print(f"brand.sparams: {error}", file=sys.stderr)
         return 1
 
-    for name in FIGURES:
+    for name in (HIGH_FIGURES if high else FIGURES):
         value = values[name]
         print(f"{name} = {value:.4f}" if math.isfinite(value) else f"{name} = {value}")
     return 0

@@ -88,6 +88,14 @@ XB     b1   b2   vb   eb   VSS brand_cell_b
 * 3 pH in all. Each pH less costs about 0.1 of mu at the stability crossing.
 XLEA   ea   VSS       brand_coil l={le_a}
 XLEB   eb   VSS       brand_coil l={le_b}
+
+* Each emitter return resonates with the capacitance of its plane near
+* 230 GHz, and above that the cell sees a capacitive emitter, whose negative
+* input resistance made the amplifier oscillate at fast_cold. A 4 ohm rppd
+* across each return damps it and costs under 0.1 dB in band.
+XRVEA  ea   VSS   VSS rppd w=50u l=0.5u
+XRVEB  eb   VSS   VSS rppd w=50u l=0.5u
+
 XBIAS  IREF TRIM1 TRIM0 vb VDD VSS brand_bias
 
 * ----------------------------------------------------------------------------

@@ -392,3 +392,59 @@ def test_refuses_coarse_band_grid(tmp_path, capsys):
 def test_refuses_extra_argument(good_file, capsys):
     assert sparams.main([str(good_file), str(good_file)]) != 0
     assert capsys.readouterr().out == ""
+
+
+# ----------------------------------------------------------------------------
+# Above the band
+# ----------------------------------------------------------------------------
+
+HIGH_GRID = np.linspace(80 * GHZ, 400 * GHZ, 321)
+
+
+def high_figures_of(tmp_path, freq, s):
+    path = write_touchstone(tmp_path / "brand_high.s2p", freq, s)
+    return sparams.high_figures(sparams.load(path, high=True))
+
+
+def test_high_mu_of_a_unilateral_network(tmp_path):
+    result = high_figures_of(tmp_path, HIGH_GRID, two_port(HIGH_GRID, s11=0.5, s22=0.8, s21=0.1))
+    assert result["mu_min_high"] == pytest.approx(1 / 0.8)
+    assert result["s11_max_high"] == pytest.approx(0.5)
+    assert result["s22_max_high"] == pytest.approx(0.8)
+
+
+@pytest.mark.parametrize("where", [90, 230, 390])
+def test_high_finds_a_negative_resistance(tmp_path, where):
+    s11 = 0.5 + 0.9 * bump(HIGH_GRID, where * GHZ, 5 * GHZ)
+    result = high_figures_of(tmp_path, HIGH_GRID, two_port(HIGH_GRID, s11=s11, s22=0.3, s21=0.1))
+    # mu is -1/|S22| wherever |S11| exceeds 1, so the dip lies within the bump
+    assert result["mu_min_high"] == pytest.approx(-1 / 0.3)
+    assert result["mu_min_high_freq_ghz"] == pytest.approx(where, abs=4)
+    assert result["s11_max_high"] == pytest.approx(1.4, abs=0.01)
+
+
+def test_high_reads_signoff_dir(tmp_path, run_module):
+    write_touchstone(tmp_path / "brand_high.s2p", HIGH_GRID, two_port(HIGH_GRID, s22=0.5, s21=0.1))
+    result = run_module("brand.sparams", "--high", env={"SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode == 0, result.stderr
+    assert "mu_min_high = 2.0000" in result.stdout.splitlines()
+
+
+def test_high_fails_on_missing_file(tmp_path, run_module):
+    write_touchstone(tmp_path / "brand.s2p", GRID, two_port(GRID, s21=2.0))
+    result = run_module("brand.sparams", "--high", env={"SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode != 0
+    assert "brand_high.s2p does not exist" in result.stderr
+
+
+def test_high_refuses_the_band_grid(tmp_path, capsys):
+    path = write_touchstone(tmp_path / "brand_high.s2p", GRID, two_port(GRID, s21=2.0))
+    assert sparams.main(["--high", str(path)]) != 0
+    assert "sweep above the band" in capsys.readouterr().err
+
+
+def test_high_refuses_a_coarse_grid(tmp_path, capsys):
+    freq = np.linspace(80 * GHZ, 400 * GHZ, 161)
+    path = write_touchstone(tmp_path / "brand_high.s2p", freq, two_port(freq, s21=2.0))
+    assert sparams.main(["--high", str(path)]) != 0
+    assert "step in the sweep above the band" in capsys.readouterr().err

@@ -6,21 +6,48 @@ lies outside that band, as the receive front end of a K-band radar sensor.
 Its base and collector lines are the mirror-symmetric dual Norton form of a
 third-order Butterworth band-pass filter (20 to 32 GHz, centred at
 25.3 GHz), so the 1.33 nH series coil of the canonical form becomes small
-T-sections of coils and MIM capacitors. Two common-emitter npn13G2 cells
-(Nx 10 and Nx 8) are biased from a PTAT reference current by an
-emitter-degenerated mirror with a 2-bit current trim.
+T-sections of coils and MIM capacitors. The two common-emitter gain cells
+are rows of npn13G2 Nx 1 units, ten in cell A and nine in cell B, each
+unit with a 5 ohm rppd ballast of its own. The bias block sets the unit
+current by device ratio: IREF (PTAT) is scaled by an hv MOS mirror whose
+2-bit trim switches 21, 23, 25 or 27 unit fingers, into a reference of two
+units identical to the cells' units.
 
 ```
- RFIN -Cdc- a1 -LS-+-LX- C2' -LX-+-LS- b1 -Rt1-||- VSS        base line
+ RFIN -Cdc- a1 -LS-+-LX- C2' -LX-+-LS- b1 -[term_in: Rt1, RF ground]- VSS    base line
             |      LP            LP      |
-            |     RF ground   RF ground  |
-         [cell A]                     [cell B]
-            |                            |
- VDD -Rt2- a2 -LS-+-LX- C2' -LX-+-LS- b2 -Rs-Cdc-+- RFOUT     collector line
-                  LP            LP               Rp
-                 VDD           VDD              VSS
- IREF, TRIM1, TRIM0 -> [bias] -> VB -> rhigh into each base
+            |   RF ground    RF ground   |
+   [cell A: 10 units]           [cell B: 9 units]
+            |  VE -Le- VSS               |  VE -Le- VSS
+ VDD -[term_out: Rt2]- a2 -LS-+-LX- C2' -LX-+-LS- b2 -Rs-Cdc-+- RFOUT        collector line
+                              LP            LP               Rp
+                             VDD           VDD              VSS
+ IREF, TRIM1, TRIM0 -> [bias: MOS mirror, two reference units] -> VB -> rhigh into each cell
 ```
+
+The pins of the IP are listed below.
+
+| Pin | Type | Level |
+|---|---|---|
+| RFIN, RFOUT | RF, 50 ohm | DC blocked on chip |
+| IREF | current into the pin | 0.5 mA at 27 C, proportional to absolute temperature, at least 0.44 V below VDD |
+| TRIM1, TRIM0 | static CMOS | 0 or VDD, code 2 (TRIM1 high, TRIM0 low) is nominal |
+| VDD | supply | 1.40 V, 1.33 to 1.47 V |
+| VSS | ground | |
+
+The leaf blocks are drawn by `layout/brand_layout.py` and signed off one by
+one. Their own pins are listed below.
+
+| Block | Pins | Contents |
+|---|---|---|
+| brand_cell_a | IN OUT VB VE VSS | ten npn13G2 Nx 1 units in a row with their ballasts into the emitter plane VE, rhigh base feed, pads at IN and OUT returned to VSS |
+| brand_cell_b | IN OUT VB VE VSS | the same row with nine units |
+| brand_bias | IREF TRIM1 TRIM0 VB VDD VSS | hv NMOS and PMOS mirror with the trim fingers, two reference units with dummies, VB decoupling |
+| brand_term_in | IN VSS | Rt1, two rppd bars, with its cap_rfcmim RF ground |
+| brand_term_out | IN VDD VSS | Rt2, two rppd bars |
+
+Each cell's emitter return VE reaches VSS through 3 pH in the top level,
+the drawn plane and its strap to the VSS grid.
 
 ## 1. Results
 
@@ -63,23 +90,34 @@ Two commands do all the set-up and checks.
 
 | Command | Does |
 |---|---|
-| `make` | builds the netlists from the schematics, checks the synthesised values, and prints every bench at tt |
-| `make test` | runs the unit tests and `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make` | builds the netlists from the schematics, draws the blocks, checks the synthesised values, and prints every bench at tt |
+| `make test` | runs the unit tests and `signoff run` on each configuration in `signoff/` (all at once, one log each), then prints `signoff/pending` |
 
-Other targets: `make cell-y21` records the cell transadmittance against
-current at every corner in `doc/results/cell_y21.txt`, `make
-trim-corners` prints the trim bench at every corner, and `make plots`
-redraws the plots from the last sign-off run. `python3 -m brand.synth`
-prints the filter synthesis and rewrites `spice/brand_values.spice`.
+The other targets are listed below. Their results are committed in
+`doc/results` with the run that made them.
+
+| Target | Does |
+|---|---|
+| `make layout` | runs `layout/brand_layout.py` in KLayout and writes `build/gds/CELL.gds` for every drawn block |
+| `make crossings` | the shortest bench of each block at the eight crossings of the ranges (`doc/results/crossings.txt`) |
+| `make mismatch` | S21 and NF over two hundred seeds at tt and slow_hot, and fifty seeds at tt with the reference's mismatch on and off (`doc/results/mismatch.txt`) |
+| `make cell-y21` | the cell transadmittance against current at every corner (`doc/results/cell_y21.txt`) |
+| `make trim-corners` | the trim bench at every corner |
+| `make plots` | the plots in `doc/plots` from the last sign-off run and the GDS |
+
+`python3 -m brand.synth` prints the filter synthesis and rewrites
+`spice/brand_values.spice`.
 
 ## 3. Tools
 
 | Tool | Use |
 |---|---|
-| `signoff` | the sign-off command: runs the benches at every corner and holds each figure to its limit |
-| IHP SG13G2 PDK (`$PDK_ROOT/ihp-sg13g2`) | device models and xschem symbols |
+| `signoff` | the sign-off command: runs the benches at every corner and holds each figure to its limit, and runs DRC, LVS and extraction of the drawn blocks |
+| IHP SG13G2 PDK (`$PDK_ROOT/ihp-sg13g2`) | device models, xschem symbols, KLayout PCells and DRC deck |
 | ngspice 45 | every bench |
-| xschem | netlists of the leaf cells |
+| xschem | netlists of the leaf blocks |
+| KLayout 0.30 | the layout script, and the layout plot through its Python module |
+| Magic and Netgen | extraction and LVS, run by `signoff` |
 | Python 3.11 with scikit-rf 2.3.0, NumPy, matplotlib 3.11.2 and pytest 9.2.0 | synthesis, measurement, plots and tests |
 | GNU make | the commands above |
 
@@ -90,10 +128,11 @@ checks that the machine tools are on `PATH`, and runs `make test`.
 
 | Folder | Holds |
 |---|---|
-| `xschem/` | leaf cells and symbols: `brand_cell_a`, `brand_cell_b`, `brand_bias`, `brand_term_in`, `brand_term_out` |
+| `xschem/` | leaf blocks and symbols: `brand_cell_a`, `brand_cell_b`, `brand_bias`, `brand_term_in`, `brand_term_out` |
 | `spice/` | top level `brand_bpda.spice`, coil model, synthesised values (generated) |
-| `benches/` | ngspice testbenches |
-| `brand/` | synthesis, S-parameter and noise figures, plots |
+| `layout/` | `brand_layout.py`, the KLayout script that draws the five leaf blocks |
+| `benches/` | ngspice testbenches of the amplifier and of each drawn block |
+| `brand/` | synthesis, S-parameter, noise and mismatch figures, plots |
 | `tests/` | unit tests, `tests/cases` for inputs the project writes, `tests/faults` for planted faults |
-| `signoff/` | configuration, the copy of the locked limits, pending list |
+| `signoff/` | configurations (amplifier, crossings, one for each drawn block), the shared library, bench and corner files, the copy of the locked limits, pending list |
 | `doc/` | design review table, design notes, plots, recorded results |
