@@ -297,3 +297,30 @@ Section 5.
    terminations and damping was repeated over the five corners and six
    crossings at once (tuning runs). The plates are now 8.295 and 8.765 um
    in cell A and 8.430 and 7.445 um in cell B.
+
+7.8 Oscillation near 230 GHz at fast_cold
+   The first full ``signoff run`` on the extracted core stopped the
+   function bench at fast_cold after 30 minutes. Before the tone started,
+   RFOUT already swung by 0.5 V peak to peak, and a spectrum of the
+   transient showed a single line near 235 GHz. An S-parameter sweep to
+   400 GHz gave |S11| of 7.2 at 231 GHz and mu down to -1.5 there, while mu
+   from 1 to 80 GHz stayed at 1.17. Each emitter return (3 pH) resonates
+   with the capacitance of its plane and ballasts, and above that resonance
+   the cell sees a capacitive emitter, whose negative input resistance
+   loads the base line. A 4 ohm rppd from each VE to VSS damps it. From 0.25
+   to 400 GHz no |S11| or |S22| then exceeds 0.99 at any corner or crossing,
+   and the in-band cost is under 0.1 dB, with mu at the stability crossing
+   at 1.09 against 1.10 (sweeps to 400 GHz on copies of the run folders,
+   with 2, 3, 4 and 6 ohm tried, not kept). The project row
+   ``stability_high`` holds mu from 80 to 400 GHz at every corner, and the
+   planted fault ``tests/faults/no_emitter_damping.patch`` deletes the
+   damping.
+
+7.9 Function bench run time
+   With nineteen units and the extracted bias block, whose MOS fingers come
+   out as 250 devices, a 1 ps step costs about 4 ms, against about 0.4 ms
+   in the first stage. The tone now runs for 25 ns, and the fine step
+   starts 6 ns ahead of it, just before the first settling window, which
+   takes the fine part from 60 to 31 ns. The function bench then took
+   2.5 minutes of CPU at fast_cold (ngspice on a copy of the run folder,
+   damping in place).
