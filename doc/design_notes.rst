@@ -19,7 +19,7 @@ kept; every figure of the finished design comes from ``signoff``.
    lossless coils gave 12.5 dB against 10 dB). The reference device was
    cut from Nx 6 to Nx 4, so the cells run at about 6.4 and 5.7 mA, and
    the supply power at tt rose to 17.7 mW, within the 21 mW limit. The
-   cells now give 215 mS together (``make cell-y21``, tt).
+   cells then gave 215 mS together (``make cell-y21``, tt, first stage).
 
 1.2 Lossy RF grounds
    A single 40 x 40 um cap_rfcmim has about 0.95 ohm of series resistance
@@ -144,9 +144,10 @@ Section 5.
    current, diode-connected through five segments of cell A's base feed.
    IREF is scaled to them by an hv MOS mirror, and the trim is 21, 23, 25
    or 27 NMOS unit fingers. The resistor corner alone now moves the code-2
-   current of either cell by at most 0.97 % (trim bench, schematic, at
-   slow_cold, slow_hot, fast_cold, fast_hot and the two MOS crossings, with
-   res and cap flipped in a scratch configuration, not kept).
+   current of either cell by at most 0.98 % (trim bench on the extracted
+   core at slow_cold, slow_hot, fast_cold and fast_hot, each against a copy
+   of the corner with res and cap flipped, in a scratch configuration not
+   kept).
 
 5.2 Mirror compressed the trim span
    With 4/1 NMOS and 15/1 PMOS fingers the mirror ratio at code 0 came out
@@ -162,7 +163,10 @@ Section 5.
    cells' own Vce and the IREF source's 50 kohm more than the mirror. The
    trim bench now feeds the bias block and the IREF source from supplies of
    their own, so that the step moves only the mirror's output drains
-   (figures ``mirror_vdd_margin_v`` and ``mirror_fall_50mv_pct``).
+   (figures ``mirror_vdd_margin_v`` and ``mirror_fall_50mv_pct``). The
+   mirror's own supply can fall by 0.136 V at slow_cold, and by 0.120 V at
+   slow_hot, before cell A loses 2 % of its current at code 3 (the same
+   scratch runs).
 
 6. Layout
 ---------
@@ -269,16 +273,18 @@ Section 5.
         - 1.189
         - 8.06 dB
 
-   Each cell's return is therefore set to 3 pH, the drawn plane and a
-   strap from VE to the VSS grid of the top level.
+   These runs were made before the damping of 7.8, which lowers mu at the
+   stability crossing from 1.100 to 1.091. Each cell's return is set to
+   3 pH, the drawn plane and a strap from VE to the VSS grid of the top
+   level.
 
 7.5 Cost of the emitter return
-   With the 3 pH returns against none (``signoff sim``, extracted core, on
-   a copy with the coils set to 0.001 pH), the least S21 falls from 10.89
-   to 10.46 dB at tt and from 9.44 to 8.89 dB at slow_hot. The cell_y21
-   bench sees only 226.4 against 224.9 mS of |Y21| at tt and 199.6 against
-   198.5 mS at slow_hot, because the cost is the loading of the base line,
-   not the transconductance.
+   With the 3 pH returns against none (``signoff sim sparam cell_y21``,
+   extracted core with the damping of 7.8, on a copy with the coils set to
+   0.001 pH), the least S21 falls from 10.89 to 10.42 dB at tt and from
+   9.44 to 8.89 dB at slow_hot. The cell_y21 bench sees only 226.4 against
+   224.9 mS of |Y21| at tt and 199.6 against 198.5 mS at slow_hot, because
+   the cost is the loading of the base line, not the transconductance.
 
 7.6 Mixed extraction skewed the mirror
    With the bias block extracted with resistance and the cells with
@@ -324,3 +330,87 @@ Section 5.
    takes the fine part from 60 to 31 ns. The function bench then took
    2.5 minutes of CPU at fast_cold (ngspice on a copy of the run folder,
    damping in place).
+
+7.10 Margins
+   The margins of S21 (against 8 dB) and NF (against 7 dB) on the
+   extracted core are listed below, from ``signoff run`` of
+   ``signoff/brand.toml`` and ``make crossings``.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner or crossing
+        - S21
+        - S21 margin
+        - NF
+        - NF margin
+      * - tt
+        - 10.42 dB
+        - 2.42 dB
+        - 4.51 dB
+        - 2.49 dB
+      * - slow_cold
+        - 9.97 dB
+        - 1.97 dB
+        - 3.94 dB
+        - 3.06 dB
+      * - slow_hot
+        - 8.89 dB
+        - 0.89 dB
+        - 5.45 dB
+        - 1.55 dB
+      * - fast_cold
+        - 11.43 dB
+        - 3.43 dB
+        - 3.98 dB
+        - 3.02 dB
+      * - fast_hot
+        - 10.92 dB
+        - 2.92 dB
+        - 5.44 dB
+        - 1.56 dB
+      * - slow devices, fast passives, 105 C
+        - 8.16 dB
+        - 0.16 dB
+        - 6.23 dB
+        - 0.77 dB
+      * - slow devices, fast passives, -40 C
+        - 8.89 dB
+        - 0.89 dB
+        - 4.69 dB
+        - 2.31 dB
+      * - fast MOS, slow HBT, 105 C
+        - 8.30 dB
+        - 0.30 dB
+        - 6.23 dB
+        - 0.77 dB
+
+   The S21 margin of 0.5 dB is not reached at the two hot crossings of
+   slow HBTs with bcs resistors and capacitors, which stand at 0.16 and
+   0.30 dB. Both combine the lowest transit frequency with the bcs resistor
+   corner, which takes about 1 dB off cell B's input voltage through Rt1
+   (7.2), and with the band moved up by the bcs capacitors. The tuning over
+   all corners and crossings at once is bounded there by S11 at the fast
+   crossings (-9.3 dB) and by mu at the stability crossing, which the
+   emitter return sets (7.4). More cell current would buy about 0.2 dB for
+   each 2.5 %, and the supply power at tt already stands at 20.07 mW
+   against the 20.5 mW that keeps 0.5 mW inside the limit. Every margin of
+   NF and of the five corners is above 0.5 dB.
+
+7.11 Mismatch
+   Two hundred seeds at tt give S21 a mean of 10.39 dB with a sigma of
+   0.30 dB, and at slow_hot 8.90 dB with 0.086 dB. Every sample meets
+   8 dB, and NF stays within 4.18 to 4.68 dB at tt and 5.28 to 5.59 dB at
+   slow_hot (``make mismatch``, ``doc/results/mismatch.txt``). With the
+   reference units' mismatch off (mm_ok=0 in a copy of the extracted bias
+   netlist), fifty seeds at tt give 0.23 dB against 0.32 dB with it on, so
+   the reference's common share is about 0.22 dB sigma, as budgeted for
+   two units. Why the spread at slow_hot is a quarter of that at tt was
+   not analysed.
+
+7.12 NaN in the temperature limit
+   Every run of the sparam bench prints once that the kit's temperature
+   limiting function received NaN. It appears with the schematic netlists
+   too, and with the bias block's dummies deleted (sparam at tt, on copies
+   of the run folder). Its source was not found, and it is listed here as
+   open.

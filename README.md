@@ -51,34 +51,61 @@ the drawn plane and its strap to the VSS grid.
 
 ## 1. Results
 
-The table below gives the worst figure over the five corners of
-`signoff/brand.limits.toml` (tt, slow_cold, slow_hot, fast_cold,
-fast_hot), all from one `signoff run signoff/brand.toml` on the schematic
-netlists, with the trim at code 2. Nothing is drawn or extracted yet.
+The table below gives the worst figure of each row over the five corners
+of `signoff/brand.limits.toml` (tt, slow_cold, slow_hot, fast_cold,
+fast_hot), all from one `signoff run signoff/brand.toml` (run by `make
+test`) on the extracted core: every leaf block is simulated from its drawn
+layout, extracted by Magic with capacitance only, with the trim at code 2.
 
 | Row | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
-| S21, least from 22 to 29 GHz | at least 8 dB | 8.12 dB | slow_hot | signoff run, schematic | met |
-| S21 over mismatch, 10 fixed seeds | at least 8 dB | 8.70 dB | tt | signoff run, schematic | met |
-| S11, greatest from 22 to 29 GHz | at most -8 dB | -9.58 dB | fast_cold | signoff run, schematic | met |
-| S22, greatest from 22 to 29 GHz | at most -8 dB | -12.15 dB | slow_cold | signoff run, schematic | met |
-| Rejection at 10 GHz | at least 20 dB | 32.0 dB | slow_hot | signoff run, schematic | met |
-| Rejection at 50 GHz | at least 20 dB | 25.1 dB | fast_cold | signoff run, schematic | met |
-| Stability factor mu, 1 to 80 GHz | at least 1.05 | 1.20 | slow_hot | signoff run, schematic | met |
-| Noise figure at 26 GHz | at most 7 dB | 6.89 dB | fast_hot | signoff run, schematic | met |
-| Supply power | at most 21 mW | 17.7 mW | tt | signoff run, schematic | met |
-| Transient gain at 26 GHz, tt | at least 8 dB | 9.39 dB | tt | signoff run, schematic | met |
-| Transient gain at 26 GHz | at least 8 dB | 8.17 dB | slow_hot | signoff run, schematic | met |
-| In-band ripple (stretch) | at most 1.5 dB | 1.15 dB | slow_cold | signoff run, schematic | met |
+| S21, least from 22 to 29 GHz | at least 8 dB | 8.89 dB | slow_hot | signoff run, extracted | met |
+| S21 over mismatch, 10 fixed seeds | at least 8 dB | 9.68 dB | tt | signoff run, extracted | met |
+| S11, greatest from 22 to 29 GHz | at most -8 dB | -10.27 dB | slow_hot | signoff run, extracted | met |
+| S22, greatest from 22 to 29 GHz | at most -8 dB | -12.04 dB | slow_cold | signoff run, extracted | met |
+| Rejection at 10 GHz | at least 20 dB | 31.9 dB | slow_hot | signoff run, extracted | met |
+| Rejection at 50 GHz | at least 20 dB | 22.7 dB | fast_hot | signoff run, extracted | met |
+| Stability factor mu, 1 to 80 GHz | at least 1.05 | 1.187 | slow_hot | signoff run, extracted | met |
+| Noise figure at 26 GHz | at most 7 dB | 5.45 dB | slow_hot | signoff run, extracted | met |
+| Supply power | at most 21 mW | 20.07 mW | tt | signoff run, extracted | met |
+| Transient gain at 26 GHz, tt | at least 8 dB | 10.55 dB | tt | signoff run, extracted | met |
+| Transient gain at 26 GHz | at least 8 dB | 9.34 dB | slow_hot | signoff run, extracted | met |
+| In-band ripple (stretch) | at most 1.5 dB | 0.95 dB | slow_hot | signoff run, extracted | met |
 | Model S21 against the circuit | at most 1 dB | | | | not built, pending |
 | IIP3 of the model (stretch) | at least -10 dBm | | | | not built |
-| VDD node impedance at 25.3 GHz (project row) | at most 2 ohm | 1.22 ohm | fast_hot | signoff run, schematic | met |
-| Rejection below the band, 1 to 10 GHz (project row) | at least 15 dB | 20.0 dB | fast_hot | signoff run, schematic | met |
-| Trim codes against their design values (project row) | at most 2 % | 0.85 % | fast_cold | signoff run, schematic | met |
+| S21 over fifty seeds, mean less three sigma (project row) | at least 8 dB | 9.48 dB | tt | signoff run, extracted | met |
+| Stability factor mu, 80 to 400 GHz (project row) | at least 1.05 | 1.292 | fast_hot | signoff run, extracted | met |
+| VDD node impedance at 25.3 GHz (project row) | at most 2 ohm | 1.04 ohm | fast_hot | signoff run, extracted | met |
+| Rejection below the band, 1 to 10 GHz (project row) | at least 15 dB | 20.4 dB | fast_hot | signoff run, extracted | met |
+| Trim codes against their design values (project row) | at most 2 % | 0.87 % | slow_hot | signoff run, extracted | met |
+
+The crossings of the ranges that the first cut failed, or that stay
+within 0.5 dB of a limit, are held by `signoff run signoff/crossings.toml`
+on the same extracted core. Its worst figures follow.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| S21, least from 22 to 29 GHz | at least 8 dB | 8.16 dB | slow devices, fast passives, 105 C | met |
+| Noise figure at 26 GHz | at most 7 dB | 6.23 dB | slow devices, fast passives, 105 C | met |
+| Transient gain at 26 GHz | at least 8 dB | 8.21 dB | slow devices, fast passives, 105 C | met |
+| Trim codes against their design values | at most 2 % | 0.88 % | fast MOS, slow HBT, 105 C | met |
+| Stability factor mu, 1 to 80 GHz | at least 1.05 | 1.091 | fast devices, slow passives, -40 C | met |
+
+Each drawn block has a configuration of its own (DRC with the kit's deck,
+LVS, extraction and one row that a layout slip moves), and each ends
+`SIGNOFF PASS`.
+
+| Block | Row at tt | Design value, extracted | Window |
+|---|---|---|---|
+| brand_cell_a | input and output capacitance in circuit at 26 GHz | 240.2 and 209.5 fF | 3 % |
+| brand_cell_b | input and output capacitance in circuit at 26 GHz | 234.1 and 165.2 fF | 3 % |
+| brand_bias | code-2 current of a replica unit, resistance extracted | 0.688 mA | 2 % |
+| brand_term_in | real part at 22 and 29 GHz | 71.5 and 70.4 ohm | 3 % |
+| brand_term_out | real part at 22 and 29 GHz | 55.1 and 54.5 ohm | 3 % |
 
 Plots of the same run are in `doc/plots` (made by `make plots`):
-S-parameters at tt (`sparam_tt.png`) and S21 over the corners
-(`s21_corners.png`).
+S-parameters at tt (`sparam_tt.png`), S21 over the corners
+(`s21_corners.png`) and the drawn blocks (`layout.png`).
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. The
 run ends `SIGNOFF OPEN` while any row or part stands in
