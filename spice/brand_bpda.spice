@@ -15,12 +15,11 @@
 *                    LP            LP              Rp
 *                   VDD           VDD              VSS
 
-* The coil values start from the Norton form in brand_values.spice and are
-* tuned in circuit over tt, slow and fast corners. Each LP is longer than
-* the Norton 74.6 pH because its RF ground is still capacitive at 25.3 GHz.
-* The collector-line LS and LX absorb the cells' output parasitics. C2'
-* comes out at 126 fF (base) and 120 fF (collector) at 26 GHz, against the
-* Norton 119.4 fF.
+* The coil values and C2' start from the Norton form in brand_values.spice
+* and are tuned in circuit over the five corners and six crossings at once,
+* with the drawn blocks extracted. Each LP is longer than the Norton 74.6 pH
+* because its RF ground is still capacitive at 25.3 GHz. The base-line LX
+* came out 16 % above the Norton 128.5 pH in that tuning.
 .subckt brand_bpda RFIN RFOUT IREF TRIM1 TRIM0 VDD VSS
 + lp_base=102.6p lp_coll=109.3p ls_coll=76.3p lx_coll=125.6p
 + ls_base=71.8p  lx_base=149.6p
@@ -69,9 +68,10 @@ XLXC2  mc2  nc2       brand_coil l={lx_coll}
 XLPC2  nc2  VDD       brand_coil l={lp_coll}
 XLSC2  nc2  b2        brand_coil l={ls_coll}
 
-* Output damping on either side of the DC block. Rs (5.7 ohm) and Rp
-* (640 ohm) keep RFOUT lossy where the lines are reactive, below the band
-* and above it, and hold mu at 1.19 or more at every corner.
+* Output damping on either side of the DC block. Rs (about 6 ohm) and Rp
+* (about 700 ohm) keep RFOUT lossy where the lines are reactive, below the
+* band and above it, and hold mu at 1.18 or more at every corner and 1.09
+* at the stability crossing.
 XRS    b2   od    VSS rppd w={rs_w} l=0.5u
 XCOUT  od   RFOUT VSS cap_rfcmim w=30u l=30u wfeed=10u
 XRP    RFOUT VSS  VSS rppd w=1u l={rp_l}
