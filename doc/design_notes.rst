@@ -230,19 +230,21 @@ Section 5.
 
 7.2 Ballast cost gain
    At 10 ohm a unit (rppd 20 x 0.5 um) the ballast took about 18 % of each
-   unit's transconductance. Since the reference now runs at the cells'
+   unit's transconductance, by hand against the unit's 40 ohm of VT/Ic. Since the reference now runs at the cells'
    density, the ballast no longer sets the mirror accuracy, and it was
    halved to 5 ohm (rppd 40 x 0.5 um) in the cells and the reference alike.
    The least S21 rose by 0.44 dB at tt and 0.34 dB at slow_hot (tuning
    runs). A further halving gave 0.07 dB more at the binding crossing and
-   was not taken. The thermal loop gain of a unit stays near 0.5 at
-   5 ohm.
+   was not taken. A hand estimate from the self-heating of a unit (about
+   10 K/mW) puts its thermal loop gain near 0.5 at 5 ohm, so the row stays
+   thermally stable.
 
 7.3 The resistor corner moves the gain by about 1 dB
    With slow devices at 105 C, the bcs resistor corner alone took the
    least S21 from 9.3 to 8.2 dB, and the bcs capacitor corner alone to
    8.9 dB (tuning runs). Rt1 sets the voltage at cell B's input (b1),
-   so its 10 % spread moves cell B's share by about 0.7 dB. Rt1 was raised
+   so its 10 % spread moves cell B's share by about 0.7 dB (a hand estimate
+   from the divider of the 50 ohm source and Rt1). Rt1 was raised
    to 74 ohm in the tuning over all corners and crossings, which also
    takes its noise down, while S11 stays below -9.4 dB.
 
@@ -294,7 +296,9 @@ Section 5.
    configurations now extract every block with capacitance only, which
    gives 20.09 mW, and the bias block's own configuration holds its
    current with resistance extracted. Extracting the cells with resistance
-   too gave 19.98 mW but made the sparam bench 14 times slower.
+   too gave 19.98 mW, but the power bench at tt then took 81 s against
+   28 s with capacitance only (``signoff sim``, which extracts on every
+   run).
 
 7.7 Pads re-sized from the extraction
    Extraction adds 33.5 and 28.7 fF at cell A's input and output and 31.5
@@ -324,8 +328,9 @@ Section 5.
 
 7.9 Function bench run time
    With nineteen units and the extracted bias block, whose MOS fingers come
-   out as 250 devices, a 1 ps step costs about 4 ms, against about 0.4 ms
-   in the first stage. The tone now runs for 25 ns, and the fine step
+   out as 250 devices, a 1 ps step costs about 4 ms (2000 steps in 8.8 s at
+   fast_cold, ngspice on a copy of the run folder), against about 0.4 ms in
+   the first stage (its 22 s of CPU at tt for about 60,000 steps). The tone now runs for 25 ns, and the fine step
    starts 6 ns ahead of it, just before the first settling window, which
    takes the fine part from 60 to 31 ns. The function bench then took
    2.5 minutes of CPU at fast_cold (ngspice on a copy of the run folder,
@@ -388,12 +393,12 @@ Section 5.
    The S21 margin of 0.5 dB is not reached at the two hot crossings of
    slow HBTs with bcs resistors and capacitors, which stand at 0.16 and
    0.30 dB. Both combine the lowest transit frequency with the bcs resistor
-   corner, which takes about 1 dB off cell B's input voltage through Rt1
-   (7.2), and with the band moved up by the bcs capacitors. The tuning over
+   corner, which alone took about 1 dB off S21 in the tuning runs, mostly
+   through Rt1 (7.3), and with the band moved up by the bcs capacitors. The tuning over
    all corners and crossings at once is bounded there by S11 at the fast
    crossings (-9.3 dB) and by mu at the stability crossing, which the
    emitter return sets (7.4). More cell current would buy about 0.2 dB for
-   each 2.5 %, and the supply power at tt already stands at 20.07 mW
+   each 2.5 % (20 log of the transconductance, a hand estimate), and the supply power at tt already stands at 20.07 mW
    against the 20.5 mW that keeps 0.5 mW inside the limit. Every margin of
    NF and of the five corners is above 0.5 dB.
 
@@ -406,7 +411,12 @@ Section 5.
    netlist), fifty seeds at tt give 0.23 dB against 0.32 dB with it on, so
    the reference's common share is about 0.22 dB sigma, as budgeted for
    two units. Why the spread at slow_hot is a quarter of that at tt was
-   not analysed.
+   not analysed. A first try of the reference runs on the schematic
+   netlists gave a ripple of 3.3 dB and a sample at 6.8 dB, because the
+   pads are now sized for the extracted core, and it stopped short of its
+   fifty samples. The runs now take the extracted core, with the bias block
+   given as a copy of its extracted netlist in
+   ``signoff/records/mismatch_reference.toml``.
 
 7.12 NaN in the temperature limit
    Every run of the sparam bench prints once that the kit's temperature

@@ -264,7 +264,7 @@ N -300 350 -300 370 {lab=VSS}
 C {lab_pin.sym} -300 370 0 1 {name=l70 sig_type=std_logic lab=VSS}
 N -330 320 -350 320 {lab=VSS}
 C {lab_pin.sym} -350 320 0 0 {name=l71 sig_type=std_logic lab=VSS}
-T {Nine npn13G2 Nx 1 units, 0.64 mA each at 27 C
+T {Nine npn13G2 Nx 1 units, 0.65 mA each at 27 C
 One instance per unit, so that each draws its own area error.} -400 -240 0 0 0.25 0.25 {}
 T {Ballast 40 x 0.5 um rppd, 5 ohm per unit, unbypassed
 The same segment as each reference unit, so the current follows device ratio.} 0 240 0 0 0.25 0.25 {}

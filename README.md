@@ -30,7 +30,7 @@ The pins of the IP are listed below.
 | Pin | Type | Level |
 |---|---|---|
 | RFIN, RFOUT | RF, 50 ohm | DC blocked on chip |
-| IREF | current into the pin | 0.5 mA at 27 C, proportional to absolute temperature, at least 0.44 V below VDD |
+| IREF | current into the pin | 0.5 mA at 27 C, proportional to absolute temperature, at least 0.44 V below VDD (trim bench, every corner) |
 | TRIM1, TRIM0 | static CMOS | 0 or VDD, code 2 (TRIM1 high, TRIM0 low) is nominal |
 | VDD | supply | 1.40 V, 1.33 to 1.47 V |
 | VSS | ground | |
@@ -47,7 +47,8 @@ one. Their own pins are listed below.
 | brand_term_out | IN VDD VSS | Rt2, two rppd bars |
 
 Each cell's emitter return VE reaches VSS through 3 pH in the top level,
-the drawn plane and its strap to the VSS grid.
+the drawn plane and its strap to the VSS grid, with a 4 ohm rppd across it
+that damps the return's resonance with its plane near 230 GHz.
 
 ## 1. Results
 
