@@ -16,7 +16,7 @@ GDS     := $(DRAWN:%=build/gds/%.gds)
 # Project files that configurations include are no configurations themselves
 INCLUDED := signoff/corners.toml signoff/library.toml signoff/benches.toml
 CONFIGS := $(filter-out %.limits.toml $(INCLUDED),$(wildcard signoff/*.toml))
-BENCHES := sparam noise power function supply trim cell_y21
+BENCHES := sparam noise power function supply trim cell_y21 model
 CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 CROSSINGS := fast_hot_low slow_cold_high slowdev_fastpass_hot slowdev_fastpass_cold \
 	fastdev_slowpass_cold fastdev_slowpass_hot slowmos_fasthbt_cold fastmos_slowhbt_hot
@@ -25,7 +25,7 @@ MISMATCH_SEEDS := 200
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all setup netlists layout values typical test pytest signoff trim-corners cell-y21 crossings mismatch plots clean
+.PHONY: all setup netlists layout model values typical test pytest signoff trim-corners cell-y21 crossings mismatch plots clean
 
 all: setup typical
 
@@ -33,11 +33,17 @@ all: setup typical
 # Set-up
 # ----------------------------------------------------------------------------
 
-setup: netlists layout values
+setup: netlists layout model values
 
 netlists: $(NETLISTS)
 
 layout: $(GDS)
+
+model: build/brand_cell.osdi
+
+build/brand_cell.osdi: veriloga/brand_cell.va
+	@mkdir -p build
+	openvaf $< -o $@
 
 # One KLayout run a block, so that a failing block names itself
 build/gds/%.gds: layout/brand_layout.py

@@ -424,3 +424,78 @@ Section 5.
    too, and with the bias block's dummies deleted (sparam at tt, on copies
    of the run folder). Its source was not found, and it is listed here as
    open.
+
+8. Gain-cell model
+------------------
+
+The model (``veriloga/brand_cell.va``) stands for one whole cell between
+IN, OUT, VE and VSS. Its base resistance rb feeds the internal base, where
+rpi and Cpi return to the emitter and Cmu goes to the collector. The
+collector current is gm·v + gm2·v² + gm3·v³ of the internal base-emitter
+voltage v, taken through a first-order lag tau for the excess phase. Each
+pad is a plate (cin, co) behind its feed (rin with lin, ro with lo) to
+VSS, and go is the output conductance. The model carries no bias, so its
+voltages are changes from the bias point. The fit (``brand/model.py``)
+takes the extracted cells at the amplifier's bias (VB from the bias block
+at code 2, the collector at VDD, VE grounded), fits the linear parameters
+to Y11, Y12, Y21 and Y22 from 5 to 60 GHz by least squares, and takes gm2
+and gm3 from the collector current against the base voltage within 15 mV
+of the bias point. The model bench (``brand/model_bench.py``) then runs
+S21 of the same top level with the extracted blocks and with the model
+cells, and the model amplifier's two-tone test.
+
+8.1 The DC sweep saw self-heating
+   A DC sweep of the base voltage gave a slope of 141 mS for cell A at
+   tt, 18 % above the 119 mS of |Y21| at 5 GHz (model bench, tt). Each
+   Nx 1 unit has a thermal time constant of about 5 ns (the kit's rth and
+   cth at Nx 1), so a DC sweep heats the units and an RF signal does not.
+   The derivatives are now taken from a ramp of ±30 mV in 300 ps, which
+   is isothermal at the bias point, and its slope of 119.2 mS meets |Y21|
+   within 0.2 %. The DC sweep is kept and printed beside it as
+   dc_gm_CELL_ms.
+
+8.2 Turning point of the ramp
+   A first ramp of ±20 mV read to its ends gave gm3 of +2.0 A/V³ with a
+   fifth-order fit and -8.6 A/V³ with a seventh-order one, because the
+   current lags where the ramp turns. The ramp now runs to ±30 mV and the
+   fit reads ±15 mV. Within ±15 mV of the first ramp, orders 3 to 7 gave
+   gm3 within 4 % of each other (ramp at tt, read by hand).
+
+8.3 Pads without their feeds
+   With ideal pad capacitors, the fit left up to 8 % error in the
+   two-port near 60 GHz, and the model amplifier's S21 at 26 GHz came out
+   0.50 dB low at tt (model bench, tt). The susceptance of each pad rises above its
+   capacitance toward 60 GHz, and its real part grows with the square of
+   frequency, which go and rpi then absorbed. Each pad now sits behind a
+   series resistance and inductance, and the fit weighs the real and
+   imaginary parts of each entry alike, since the small real parts set
+   the lines' loss. The worst error fell to 0.7 to 2.3 % over the corners
+   and the S21 difference to 0.14 to 0.23 dB.
+
+8.4 What the remaining difference is
+   The model amplifier stays 0.14 to 0.23 dB below the extracted circuit
+   at every corner. With the emitter returns left out of both amplifiers
+   (le_a = le_b = 0 on copies of the tt run folder), the difference fell
+   from 0.20 to 0.08 dB. The split between the pad (cin, to VSS) and the
+   device (Cpi, behind rb to VE) is weakly set by a two-port taken with VE
+   grounded, because rb is only about 2 ohm, so the model sends a little
+   more of its input current through the emitter return than the cell
+   does. The fitted split moves between corners (cell B's Cpi is 118 fF
+   at tt and 24 fF at fast_cold) while S21 agrees within 0.23 dB.
+
+8.5 The bench's own .spiceinit was not read
+   The first model bench under ``signoff`` failed on an unknown model
+   type brand_cell, while the same decks ran by hand. ``signoff`` points
+   ngspice at its own .spiceinit through SPICE_USERINIT_DIR, so the one
+   that the bench wrote beside its decks was ignored. The compiled model
+   is now listed under [spice] osdi in ``signoff/benches.toml``, and the
+   bench checks that the .spiceinit it is given loads it.
+
+8.6 Compression beyond the cubic
+   Stepped in level at 26 GHz, the model amplifier's gain fell by 1 dB
+   near -7 dBm at tt and the transient failed from -2 dBm up, where the
+   cubic term turns the cell's current over. The compression record
+   therefore raises the level in 1 dB steps and stops once the gain has
+   fallen by 1 dB. The model's compression point is that of its cubic,
+   fitted within 15 mV of the bias point, and is no prediction of the
+   circuit's large-signal behaviour.

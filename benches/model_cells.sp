@@ -1,0 +1,130 @@
+BRAND gain cells for the model fit
+* ----------------------------------------------------------------------------
+* model_cells.sp    Cell two-ports and DC transfer at the amplifier's bias
+* ----------------------------------------------------------------------------
+.include header.spice
+.include cells.spice
+
+* ----------------------------------------------------------------------------
+* Supply, reference current and trim at code 2
+* ----------------------------------------------------------------------------
+vdd      vdd      0        {vdd}
+bref     vdd      iref     i = 0.5m * (temper + 273.15) / 300.15
+rref     vdd      iref     50k
+vtrim1   trim1    0        {vdd}
+vtrim0   trim0    0        0
+
+* ----------------------------------------------------------------------------
+* Bias and cells, emitters grounded
+* ----------------------------------------------------------------------------
+
+* The model stands for the cell alone, so its emitter return stays in the
+* amplifier and VE is grounded here.
+xbias    iref trim1 trim0 vb vdd 0   brand_bias
+xcella   base_a col_a vb 0 0         brand_cell_a
+xcellb   base_b col_b vb 0 0         brand_cell_b
+
+* ----------------------------------------------------------------------------
+* Ports: collector fed by a choke, both ports AC coupled
+* ----------------------------------------------------------------------------
+vsensea  vdd      feed_a   0
+lfeeda   feed_a   col_a    1u
+vbasea   port_ba  0        dc 0 ac 1
+cbasea   port_ba  base_a   1u
+vcola    port_ca  0        dc 0 ac 0
+ccola    port_ca  col_a    1u
+
+vsenseb  vdd      feed_b   0
+lfeedb   feed_b   col_b    1u
+vbaseb   port_bb  0        dc 0 ac 1
+cbaseb   port_bb  base_b   1u
+vcolb    port_cb  0        dc 0 ac 0
+ccolb    port_cb  col_b    1u
+
+* Base forcing for the transfer sweeps, open until the bias point is known.
+* The ramp sweeps 30 mV either side of the bias point in 300 ps, fast
+* against the devices' thermal time constant (about 5 ns at Nx 1), so that
+* the sweep is isothermal at the bias point as an RF signal sees it. Its
+* turning point lies outside the 15 mV that the fit reads.
+vforcea  force_a  ramp_a   0
+vrampa   ramp_a   0        pwl(0 0 60p -30m 360p 30m)
+rforcea  force_a  base_a   1e12
+vforceb  force_b  ramp_b   0
+vrampb   ramp_b   0        pwl(0 0 60p -30m 360p 30m)
+rforceb  force_b  base_b   1e12
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* ----------------------------------------------------------------------------
+* Bias point
+* ----------------------------------------------------------------------------
+op
+let vbase_a = v(base_a)
+let vbase_b = v(base_b)
+let ic_a = i(vsensea)
+let ic_b = i(vsenseb)
+wrdata bias.txt vbase_a vbase_b ic_a ic_b
+
+* ----------------------------------------------------------------------------
+* Two-ports, base driven then collector driven
+* ----------------------------------------------------------------------------
+ac lin 56 5e9 60e9
+let ib_a = -i(vbasea)
+let ic_a = -i(vcola)
+let ib_b = -i(vbaseb)
+let ic_b = -i(vcolb)
+wrdata ac_base.txt v(base_a) v(col_a) ib_a ic_a v(base_b) v(col_b) ib_b ic_b
+
+alter vbasea ac = 0
+alter vbaseb ac = 0
+alter vcola ac = 1
+alter vcolb ac = 1
+ac lin 56 5e9 60e9
+let ib_a = -i(vbasea)
+let ic_a = -i(vcola)
+let ib_b = -i(vbaseb)
+let ic_b = -i(vcolb)
+wrdata ac_collector.txt v(base_a) v(col_a) ib_a ic_a v(base_b) v(col_b) ib_b ic_b
+
+* ----------------------------------------------------------------------------
+* Transfer about the bias point
+* ----------------------------------------------------------------------------
+alter rforcea = 1e-3
+alter rforceb = 1e-3
+let bias_a = op1.vbase_a
+let bias_b = op1.vbase_b
+alter vforcea dc = $&bias_a
+alter vforceb dc = $&bias_b
+let low_a = bias_a - 0.02
+let high_a = bias_a + 0.02
+let low_b = bias_b - 0.02
+let high_b = bias_b + 0.02
+set low_a = "$&low_a" high_a = "$&high_a" low_b = "$&low_b" high_b = "$&high_b"
+
+* DC, with self-heating
+dc vforcea $low_a $high_a 1m
+let ic = i(vsensea)
+wrdata dc_a.txt ic
+dc vforceb $low_b $high_b 1m
+let ic = i(vsenseb)
+wrdata dc_b.txt ic
+
+* Isothermal ramp, with the ports off and the chokes shorted, so that the
+* collector current is the feed's
+alter cbasea = 1e-18
+alter ccola = 1e-18
+alter cbaseb = 1e-18
+alter ccolb = 1e-18
+alter lfeeda = 1e-15
+alter lfeedb = 1e-15
+tran 0.5p 360p 60p 0.5p
+let vramp_a = v(base_a)
+let iramp_a = i(vsensea)
+let vramp_b = v(base_b)
+let iramp_b = i(vsenseb)
+wrdata ramp.txt vramp_a iramp_a vramp_b iramp_b
+.endc
+.end

@@ -1,0 +1,296 @@
+# ----------------------------------------------------------------------------
+# model_bench.py    Model fit, agreement with the circuit, and IIP3
+# ----------------------------------------------------------------------------
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import skrf
+
+from brand import model
+
+ROOT = Path.cwd()
+OSDI = "brand_cell.osdi"
+CELLS = {"a": "brand_cell_a", "b": "brand_cell_b"}
+# Blocks that the model amplifier keeps from the extracted netlist
+KEPT = ("brand_term_in", "brand_term_out")
+
+SPOT = 26e9
+# Tone levels of the two-tone runs (dBm), first the one that IIP3 is taken at
+LEVELS = (-30, -40)
+TONES = (25.5e9, 26.5e9)
+# Samples of the two-tone output, read over the last common period of the
+# tones and their products and over the one before it
+STEP = 0.2e-12
+PERIOD = 2e-9
+# The two windows must agree this well for the run to count as settled (dB)
+SETTLED_FUNDAMENTAL = 0.02
+SETTLED_PRODUCT = 0.2
+# Tone levels of the compression record (dBm), 1 dB apart where it bends
+COMPRESSION_LEVELS = (-30, -20, -16) + tuple(range(-14, 11))
+# Slopes that the intercept rests on, against the input level (dB/dB)
+FUNDAMENTAL_SLOPE = (0.95, 1.05)
+PRODUCT_SLOPE = (2.85, 3.15)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Run folders
+# ----------------------------------------------------------------------------
+
+def prepare(folder, header, cells):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header)
+    (folder / "cells.spice").write_text(cells)
+    return folder
+
+
+def simulate(folder, deck):
+    log = folder / f"{Path(deck).stem}.log"
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", str(ROOT / deck)], cwd=folder,
+                                stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    failed = [line for line in text.splitlines()
+              if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
+    if result.returncode != 0 or failed:
+        raise BenchError(f"{deck} failed in {folder} (exit {result.returncode}): "
+                         + (failed[0].strip() if failed else "see its log"))
+
+
+# ----------------------------------------------------------------------------
+# Model amplifier netlist
+# ----------------------------------------------------------------------------
+
+def subcircuits(text):
+    """Each .subckt block of a netlist by its lower-case name."""
+    blocks = {}
+    current = None
+    for line in text.splitlines(keepends=True):
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            if current is not None:
+                raise BenchError(f"nested .subckt {words[1]} in {current[0]}")
+            current = (words[1].lower(), [line])
+        elif current is not None:
+            current[1].append(line)
+            if keyword == ".ends":
+                blocks[current[0]] = "".join(current[1])
+                current = None
+    if current is not None:
+        raise BenchError(f".subckt {current[0]} has no .ends")
+    return blocks
+
+
+def model_view(name, params, vce):
+    values = " ".join(f"{key}={params[key]:.6g}" for key in model.LINEAR)
+    return (f".subckt {name} IN OUT VB VE VSS\n"
+            f"NCELL IN OUT VE VSS brand_cell_model {values}\n"
+            f"+ gm2={params['gm2']:.6g} gm3={params['gm3']:.6g} vce={vce:.6g}\n"
+            f".ends {name}\n")
+
+
+def model_netlist(extracted, fits, vce):
+    blocks = subcircuits(extracted)
+    missing = [name for name in KEPT if name not in blocks]
+    if missing:
+        raise BenchError(f"the netlist has no {', '.join(missing)}")
+    parts = ["* Model amplifier: extracted terminations, model cells, no bias block\n",
+             ".model brand_cell_model brand_cell\n"]
+    parts += [blocks[name] for name in KEPT]
+    parts += [model_view(CELLS[cell], fits[cell], vce) for cell in CELLS]
+
+    # The model cells take their bias from the fit, so VB feeds nothing here
+    parts.append(".subckt brand_bias IREF TRIM1 TRIM0 VB VDD VSS\n"
+                 "RIREF IREF VSS 1k\nRVB VB VSS 1k\n.ends brand_bias\n")
+    return "".join(parts)
+
+
+# ----------------------------------------------------------------------------
+# Measurements
+# ----------------------------------------------------------------------------
+
+def s21_db(folder):
+    path = folder / "amplifier.s2p"
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    network = skrf.Network(str(path))
+    index = int(np.argmin(np.abs(network.f - SPOT)))
+    if abs(network.f[index] - SPOT) > 1e6:
+        raise BenchError(f"{path} has no point at {SPOT / 1e9:g} GHz")
+    return 20 * math.log10(abs(network.s[index, 1, 0])), network
+
+
+def tone_dbm(samples, frequency, step=STEP):
+    """Power into 50 ohm of one tone from a whole number of its periods."""
+    time = np.arange(samples.size) * step
+    amplitude = 2 * abs(np.mean(samples * np.exp(-2j * math.pi * frequency * time)))
+    return 10 * math.log10(max(amplitude, 1e-30) ** 2 / (2 * 50) / 1e-3)
+
+
+def read_output(path):
+    columns = model.read_columns(path)
+    if "time" not in columns or "v(rfout)" not in columns:
+        raise BenchError(f"{path}: no time or v(rfout) column")
+    time, volts = columns["time"][0], columns["v(rfout)"][0]
+    steps = np.diff(time)
+    if steps.size == 0 or np.max(np.abs(steps - STEP)) > 1e-3 * STEP:
+        raise BenchError(f"{path}: the samples are not {STEP * 1e12:g} ps apart")
+    window = int(round(PERIOD / STEP))
+    if volts.size < 2 * window:
+        raise BenchError(f"{path}: {volts.size} samples, the test reads {2 * window}")
+    return volts[-2 * window:-window], volts[-window:]
+
+
+def products(samples, tones=TONES):
+    low, high = tones
+    return {"fundamental": [tone_dbm(samples, low), tone_dbm(samples, high)],
+            "third": [tone_dbm(samples, 2 * low - high), tone_dbm(samples, 2 * high - low)]}
+
+
+def two_tone(folder, prefix="twotone", tones=TONES):
+    """IIP3 at the first level, and the slopes between the two levels."""
+    levels = {}
+    for level in LEVELS:
+        earlier, last = read_output(folder / f"{prefix}_{-level}")
+        before, after = products(earlier, tones), products(last, tones)
+        for kind, tolerance in (("fundamental", SETTLED_FUNDAMENTAL), ("third", SETTLED_PRODUCT)):
+            drift = max(abs(x - y) for x, y in zip(before[kind], after[kind]))
+            if drift > tolerance:
+                raise BenchError(f"the {kind} products at {level} dBm moved {drift:.3g} dB "
+                                 "between the last two windows, so the run has not settled")
+        levels[level] = after
+
+    first, second = LEVELS
+    fundamental = {level: float(np.mean(levels[level]["fundamental"])) for level in LEVELS}
+    # The stronger product sets IIP3
+    side = int(np.argmax(levels[first]["third"]))
+    third = {level: levels[level]["third"][side] for level in LEVELS}
+    span = first - second
+    result = {
+        "iip3_dbm": first + (fundamental[first] - third[first]) / 2,
+        "gain_two_tone_db": fundamental[first] - first,
+        "im3_dbc": third[first] - fundamental[first],
+        "fundamental_slope": (fundamental[first] - fundamental[second]) / span,
+        "im3_slope": (third[first] - third[second]) / span,
+    }
+    for name, (low, high) in (("fundamental_slope", FUNDAMENTAL_SLOPE),
+                              ("im3_slope", PRODUCT_SLOPE)):
+        if not low <= result[name] <= high:
+            raise BenchError(f"{name} is {result[name]:.3g} between {second} and {first} dBm, "
+                             f"outside {low:g} to {high:g}, so no intercept is taken")
+    return result
+
+
+def compression(folder):
+    """Input power at which the gain at 26 GHz has fallen by 1 dB.
+
+    The level rises until the gain has fallen by 1 dB and stops there,
+    because the cubic model is no longer weakly nonlinear a few dB beyond.
+    """
+    previous = None
+    for level in COMPRESSION_LEVELS:
+        (folder / "tone.spice").write_text(f".param tone_dbm = {level:g}\n")
+        simulate(folder, "benches/model_compression.sp")
+        earlier, last = read_output(folder / "compression")
+        before, after = tone_dbm(earlier, SPOT), tone_dbm(last, SPOT)
+        if abs(before - after) > SETTLED_FUNDAMENTAL:
+            raise BenchError(f"the tone at {level:g} dBm moved {abs(before - after):.3g} dB "
+                             "between the last two windows")
+        gain = after - level
+        if previous is None:
+            small = gain
+        elif gain <= small - 1:
+            low, low_gain = previous
+            level = low + (low_gain - (small - 1)) / (low_gain - gain) * (level - low)
+            return {"gain_small_db": small, "p1db_in_dbm": level,
+                    "p1db_out_dbm": level + small - 1}
+        previous = (level, gain)
+    raise BenchError(f"the gain never fell by 1 dB up to {COMPRESSION_LEVELS[-1]:g} dBm")
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
+             "SPICE_USERINIT_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not set: {', '.join(missing)}")
+
+    # ngspice reads the sign-off's own .spiceinit, which must load the model
+    init = Path(os.environ["SPICE_USERINIT_DIR"]) / ".spiceinit"
+    if not init.is_file() or OSDI not in init.read_text():
+        raise BenchError(f"{init} does not load {OSDI} (the [spice] osdi key)")
+    return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+            Path(os.environ["SIGNOFF_NETLIST"]).read_text(), float(os.environ["SIGNOFF_VDD"]))
+
+
+def run(records=False):
+    folder, header, extracted, vdd = environment()
+    figures = {}
+
+    # Fit of both cells at the amplifier's bias
+    fit = prepare(folder / "fit", header, extracted)
+    simulate(fit, "benches/model_cells.sp")
+    fits = {cell: model.fit_cell(fit, cell) for cell in CELLS}
+    for cell, params in fits.items():
+        figures.update(model.figures(params, cell))
+    figures["gm_ratio_b_a"] = fits["b"]["gm"] / fits["a"]["gm"]
+
+    # Same top level with the extracted blocks, then with the model cells
+    circuit = prepare(folder / "circuit", header, extracted)
+    simulate(circuit, "benches/model_sparam.sp")
+    circuit_db, circuit_network = s21_db(circuit)
+    amplifier = prepare(folder / "model", header, model_netlist(extracted, fits, vdd))
+    simulate(amplifier, "benches/model_sparam.sp")
+    model_db, model_network = s21_db(amplifier)
+    band = np.abs(20 * np.log10(np.abs(model_network.s[:, 1, 0]))
+                  - 20 * np.log10(np.abs(circuit_network.s[:, 1, 0])))
+    figures.update({"s21_26g_circuit_db": circuit_db, "s21_26g_model_db": model_db,
+                    "s21_26g_error_db": abs(model_db - circuit_db),
+                    "s21_band_error_db": float(np.max(band))})
+
+    # Two tones into the model amplifier
+    simulate(amplifier, "benches/model_twotone.sp")
+    figures.update(two_tone(amplifier))
+    if not records:
+        return figures
+
+    # Longer records: IIP3 across the band and compression at 26 GHz
+    simulate(amplifier, "benches/model_band.sp")
+    for ghz in range(22, 30):
+        band = two_tone(amplifier, f"band_{ghz}", (ghz * 1e9 - 0.5e9, ghz * 1e9 + 0.5e9))
+        figures[f"iip3_{ghz}g_dbm"] = band["iip3_dbm"]
+    figures.update(compression(amplifier))
+    return figures
+
+
+def main(argv):
+    records = argv[1:] == ["--records"]
+    if argv[1:] and not records:
+        print("usage: python3 -m brand.model_bench [--records]", file=sys.stderr)
+        return 2
+    try:
+        figures = run(records)
+    except (BenchError, model.ModelError, OSError, ValueError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

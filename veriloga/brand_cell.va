@@ -1,0 +1,64 @@
+// ----------------------------------------------------------------------------
+// brand_cell.va    Gain cell, small signal with weak nonlinearity
+// ----------------------------------------------------------------------------
+// Voltages are changes from the cell's bias point, which the model does not
+// carry. Its base sits at the emitter's DC level, and vce is the bias
+// point's collector-emitter voltage, so that the output conductance carries
+// no current at the bias point.
+`include "constants.vams"
+`include "disciplines.vams"
+
+module brand_cell(b, c, e, s);
+    inout b, c, e, s;
+    electrical b, c, e, s;
+    electrical bi, x, bp, cp;
+
+    // Input
+    (* type="instance" *) parameter real rb  = 5.0     from (0:inf);
+    (* type="instance" *) parameter real rpi = 1.0e3   from (0:inf);
+    (* type="instance" *) parameter real cpi = 100e-15 from [0:inf);
+    (* type="instance" *) parameter real cin = 0.0     from [0:inf);
+    (* type="instance" *) parameter real rin = 0.0     from [0:inf);
+    (* type="instance" *) parameter real lin = 0.0     from [0:inf);
+
+    // Transconductance
+    (* type="instance" *) parameter real gm  = 0.1     from [0:inf);
+    (* type="instance" *) parameter real gm2 = 0.0;
+    (* type="instance" *) parameter real gm3 = 0.0;
+    (* type="instance" *) parameter real tau = 0.0     from [0:inf);
+
+    // Feedback and output
+    (* type="instance" *) parameter real cmu = 20e-15  from [0:inf);
+    (* type="instance" *) parameter real go  = 1.0e-3  from [0:inf);
+    (* type="instance" *) parameter real co  = 0.0     from [0:inf);
+    (* type="instance" *) parameter real ro  = 0.0     from [0:inf);
+    (* type="instance" *) parameter real lo  = 0.0     from [0:inf);
+    (* type="instance" *) parameter real vce = 0.0;
+
+    real v;
+
+    analog begin
+        // Base resistance and intrinsic input
+        I(b, bi) <+ V(b, bi) / rb;
+        I(bi, e) <+ V(bi, e) / rpi + cpi * ddt(V(bi, e));
+
+        // Excess phase: x follows the internal base-emitter voltage through
+        // a first-order lag. Its unit conductance to ground loads no node.
+        I(x) <+ V(x) - V(bi, e);
+        I(x) <+ tau * ddt(V(x));
+        v = V(x);
+
+        // Collector current
+        I(c, e) <+ gm * v + gm2 * v * v + gm3 * v * v * v;
+        I(c, e) <+ go * (V(c, e) - vce);
+
+        // Feedback
+        I(bi, c) <+ cmu * ddt(V(bi, c));
+
+        // Pads, each plate behind its feed
+        V(b, bp) <+ rin * I(b, bp) + lin * ddt(I(b, bp));
+        I(bp, s) <+ cin * ddt(V(bp, s));
+        V(c, cp) <+ ro * I(c, cp) + lo * ddt(I(c, cp));
+        I(cp, s) <+ co * ddt(V(cp, s));
+    end
+endmodule
