@@ -124,6 +124,18 @@ def edwards_sinsky_mu(s):
         return (1 - np.abs(s11)**2) / (np.abs(s22 - np.conj(s11) * delta) + np.abs(s12 * s21))
 
 
+def edwards_sinsky_mu_source(s):
+    """Stability factor mu' of the source side, shape (f,).
+
+    (1 - |S22|^2) / (|S11 - conj(S22) Delta| + |S12 S21|), which is mu with
+    the ports swapped.
+    """
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    with np.errstate(divide="ignore"):
+        return (1 - np.abs(s22)**2) / (np.abs(s11 - np.conj(s22) * delta) + np.abs(s12 * s21))
+
+
 def _window(freq, low, high):
     return (freq >= low * (1 - EDGE_TOLERANCE)) & (freq <= high * (1 + EDGE_TOLERANCE))
 

@@ -122,6 +122,30 @@ def test_mu_of_a_network_matched_at_the_input(tmp_path):
     assert values["mu_min"] == pytest.approx(1 / (0.25 + 0.2), rel=1e-5)
 
 
+# Source side
+
+def test_mu_source_of_a_matched_pad():
+    ratio = 10 ** (6.0 / 20)
+    s = two_port(GRID, s21=1 / ratio, s12=1 / ratio)
+    assert np.allclose(sparams.edwards_sinsky_mu_source(s), ratio**2, rtol=1e-9)
+
+
+def test_mu_source_worked_by_hand():
+    # The network of test_ports_are_not_swapped. Delta = -0.2 - 0.15j and
+    # S11 - conj(S22) Delta = 0.3j + 0.5 (-0.2 - 0.15j) = -0.1 + 0.225j.
+    s = two_port(GRID[:3], s11=0.3j, s21=4.0, s12=0.05, s22=-0.5)
+    expected = (1 - 0.25) / (math.hypot(0.1, 0.225) + 0.05 * 4.0)
+    assert np.allclose(sparams.edwards_sinsky_mu_source(s), expected, rtol=1e-9)
+    assert expected != pytest.approx(sparams.edwards_sinsky_mu(s)[0], rel=1e-3)
+
+
+def test_mu_source_is_mu_with_the_ports_swapped():
+    rng = np.random.default_rng(7)
+    s = 0.6 * (rng.uniform(-1, 1, (20, 2, 2)) + 1j * rng.uniform(-1, 1, (20, 2, 2)))
+    swapped = s[:, ::-1, ::-1]
+    assert np.allclose(sparams.edwards_sinsky_mu_source(s), sparams.edwards_sinsky_mu(swapped), rtol=1e-12)
+
+
 # ----------------------------------------------------------------------------
 # Worst-case picks
 # ----------------------------------------------------------------------------
