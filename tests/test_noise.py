@@ -88,3 +88,74 @@ def test_missing_source_fails(tmp_path):
 def test_main_exits_non_zero_without_file(tmp_path, capsys):
     assert noise.main([str(tmp_path / "absent.txt")]) == 1
     assert capsys.readouterr().out == ""
+
+
+# ----------------------------------------------------------------------------
+# Sweep
+# ----------------------------------------------------------------------------
+
+def write_sweep(tmp_path, rows, header="frequency onoise_spectrum onoise_rsrc"):
+    path = tmp_path / "noise_sweep.txt"
+    lines = [f" {header}"] + [" " + "  ".join(f"{value:.10e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# Total over source at 22, 26 and 29 GHz: 3, 2 and 4 (power 9, 4 and 16)
+SWEEP = [(20e9, 5e-9, 1e-9), (22e9, 3e-9, 1e-9), (26e9, 2e-9, 1e-9),
+         (29e9, 4e-9, 1e-9), (30e9, 8e-9, 1e-9)]
+
+
+def test_sweep_figure_at_each_point(tmp_path):
+    result = noise.sweep_figures(noise.load_sweep(write_sweep(tmp_path, SWEEP)))
+    assert result["nf_22g_db"] == pytest.approx(20 * math.log10(3), abs=1e-9)
+    assert result["nf_26g_db"] == pytest.approx(20 * math.log10(2), abs=1e-9)
+    assert result["nf_30g_db"] == pytest.approx(20 * math.log10(8), abs=1e-9)
+
+
+def test_sweep_band_maximum_ignores_points_outside(tmp_path):
+    result = noise.sweep_figures(noise.load_sweep(write_sweep(tmp_path, SWEEP)))
+    assert result["nf_band_max_db"] == pytest.approx(20 * math.log10(4), abs=1e-9)
+
+
+def test_sweep_names_a_fractional_frequency():
+    assert noise.point_name(25.3e9) == "nf_25p3g_db"
+    assert noise.point_name(26e9) == "nf_26g_db"
+
+
+def test_sweep_without_26_ghz_fails(tmp_path):
+    rows = [row for row in SWEEP if row[0] != 26e9]
+    with pytest.raises(noise.NoiseError, match="26 GHz"):
+        noise.sweep_figures(noise.load_sweep(write_sweep(tmp_path, rows)))
+
+
+def test_sweep_missing_source_column_fails(tmp_path):
+    path = write_sweep(tmp_path, [row[:2] for row in SWEEP], header="frequency onoise_spectrum")
+    with pytest.raises(noise.NoiseError, match="onoise_rsrc"):
+        noise.load_sweep(path)
+
+
+def test_sweep_short_row_fails(tmp_path):
+    path = write_sweep(tmp_path, SWEEP)
+    path.write_text(path.read_text() + " 3.1e10 1e-9\n")
+    with pytest.raises(noise.NoiseError, match="fields"):
+        noise.load_sweep(path)
+
+
+def test_sweep_swapped_columns_fail(tmp_path):
+    path = write_sweep(tmp_path, SWEEP, header="frequency onoise_rsrc onoise_spectrum")
+    with pytest.raises(noise.NoiseError, match="exceeds"):
+        noise.sweep_figures(noise.load_sweep(path))
+
+
+def test_sweep_command_reads_signoff_dir(tmp_path, run_module):
+    write_sweep(tmp_path, SWEEP)
+    result = run_module("brand.noise", "--sweep", env={"SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode == 0, result.stderr
+    assert "nf_26g_db = 6.0206" in result.stdout
+
+
+def test_sweep_command_fails_without_output(tmp_path, run_module):
+    result = run_module("brand.noise", "--sweep", env={"SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode != 0
+    assert "no noise output" in result.stderr
