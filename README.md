@@ -104,9 +104,18 @@ LVS, extraction and one row that a layout slip moves), and each ends
 | brand_term_in | real part at 22 and 29 GHz | 71.5 and 70.4 ohm | 3 % |
 | brand_term_out | real part at 22 and 29 GHz | 55.1 and 54.5 ohm | 3 % |
 
-Plots of the same run are in `doc/plots` (made by `make plots`):
-S-parameters at tt (`sparam_tt.png`), S21 over the corners
-(`s21_corners.png`) and the drawn blocks (`layout.png`).
+The plots in `doc/plots` are made by `make plots`. Each names the run
+that it shows.
+
+| Plot | Shows | Run |
+|---|---|---|
+| `sparam_tt.png` | S21, S11 and S22 at tt, 0.5 to 60 GHz | signoff run, extracted |
+| `s21_corners.png` | S21 over the corners | signoff run, extracted |
+| `sparam_corners.png` | S21, S11 and S22 over the corners with their limits | signoff run, extracted |
+| `mu_frequency.png` | stability factors mu (load side) and mu' (source side), 1 to 80 GHz, every corner | signoff run, extracted |
+| `s21_mismatch.png` | histogram of the least S21 from 22 to 29 GHz over the fifty seeds of the s21_mismatch_50 row | signoff run, extracted |
+| `nf_frequency.png` | noise figure from 18 to 36 GHz, every corner | `make noise-sweep`, extracted |
+| `layout.png` | the drawn blocks | `make layout` |
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. The
 run ends `SIGNOFF OPEN` while any row or part stands in
@@ -131,7 +140,10 @@ The other targets are listed below. Their results are committed in
 | `make mismatch` | S21 and NF over two hundred seeds at tt and slow_hot, and fifty seeds at tt with the reference's mismatch on and off (`doc/results/mismatch.txt`) |
 | `make cell-y21` | the cell transadmittance against current at every corner (`doc/results/cell_y21.txt`) |
 | `make trim-corners` | the trim bench at every corner |
-| `make plots` | the plots in `doc/plots` from the last sign-off run and the GDS |
+| `make trim-s21` | S21, S11, S22 and supply current at tt for each trim code 0 to 3 (`doc/results/trim_s21.txt`) |
+| `make noise-sweep` | the noise figure from 18 to 36 GHz in 1 GHz steps at every corner (`doc/results/nf_sweep.txt`) |
+| `make touchstone` | the sparam bench at every corner, copied to `build/touchstone/brand_CORNER.s2p` (0.5 to 90 GHz, 50 ohm, trim code 2) for system simulation, not committed |
+| `make plots` | the plots in `doc/plots` from the last sign-off run, `doc/results/nf_sweep.txt` and the GDS |
 
 `python3 -m brand.synth` prints the filter synthesis and rewrites
 `spice/brand_values.spice`.
@@ -160,7 +172,7 @@ checks that the machine tools are on `PATH`, and runs `make test`.
 | `spice/` | top level `brand_bpda.spice`, coil model, synthesised values (generated) |
 | `layout/` | `brand_layout.py`, the KLayout script that draws the five leaf blocks |
 | `benches/` | ngspice testbenches of the amplifier and of each drawn block |
-| `brand/` | synthesis, S-parameter, noise and mismatch figures, plots |
+| `brand/` | synthesis, S-parameter, noise and mismatch figures, tables of the recorded runs, plots |
 | `tests/` | unit tests, `tests/cases` for inputs the project writes, `tests/faults` for planted faults |
-| `signoff/` | configurations (amplifier, crossings, one for each drawn block), the shared library, bench and corner files, the copy of the locked limits, pending list |
+| `signoff/` | configurations (amplifier, crossings, one for each drawn block), the shared library, bench and corner files, the copy of the locked limits, pending list, and under `signoff/records/` the configurations of recorded runs, which CI does not run |
 | `doc/` | design review table, design notes, plots, recorded results |
