@@ -13,6 +13,10 @@ current by device ratio: IREF (PTAT) is scaled by an hv MOS mirror whose
 2-bit trim switches 21, 23, 25 or 27 unit fingers, into a reference of two
 units identical to the cells' units.
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure
+at each corner, the trim, the supply power and what changed from the
+canonical design, and why.
+
 ```
  RFIN -Cdc- a1 -LS-+-LX- C2' -LX-+-LS- b1 -[term_in: Rt1, RF ground]- VSS    base line
             |      LP            LP      |
