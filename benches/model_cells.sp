@@ -4,6 +4,10 @@ BRAND gain cells for the model fit
 * ----------------------------------------------------------------------------
 .include header.spice
 .include cells.spice
+.include spice/brand_coil.spice
+
+* Emitter return as the top level carries it: 3 pH with 4 ohm across
+.param le_cell = 3p
 
 * ----------------------------------------------------------------------------
 * Supply, reference current and trim at code 2
@@ -15,14 +19,33 @@ vtrim1   trim1    0        {vdd}
 vtrim0   trim0    0        0
 
 * ----------------------------------------------------------------------------
-* Bias and cells, emitters grounded
+* Bias and cells
+* ----------------------------------------------------------------------------
+xbias    iref trim1 trim0 vb vdd 0   brand_bias
+xcella   base_a col_a vb ve_a 0      brand_cell_a
+xcellb   base_b col_b vb ve_b 0      brand_cell_b
+
+* ----------------------------------------------------------------------------
+* Emitters: grounded, or through the emitter return
 * ----------------------------------------------------------------------------
 
-* The model stands for the cell alone, so its emitter return stays in the
-* amplifier and VE is grounded here.
-xbias    iref trim1 trim0 vb vdd 0   brand_bias
-xcella   base_a col_a vb 0 0         brand_cell_a
-xcellb   base_b col_b vb 0 0         brand_cell_b
+* The model stands for the cell alone and the amplifier keeps the return.
+* The cell is taken both ways, so that the fit can tell the input current
+* that returns through VE from the pad's, which returns to VSS. The choke
+* holds VE at ground for DC either way.
+rgnda    ve_a     0        1e-6
+xlea     ve_a     0        brand_coil l={le_cell}
+xrvea    ve_a     0    0   rppd w=50u l=0.5u
+ldca     ve_a     0        1u
+rgndb    ve_b     0        1e-6
+xleb     ve_b     0        brand_coil l={le_cell}
+xrveb    ve_b     0    0   rppd w=50u l=0.5u
+ldcb     ve_b     0        1u
+
+* Impedance of one return, driven by 1 A
+izprobe  0        zprobe   dc 0 ac 1
+xlez     zprobe   0        brand_coil l={le_cell}
+xrvez    zprobe   0    0   rppd w=50u l=0.5u
 
 * ----------------------------------------------------------------------------
 * Ports: collector fed by a choke, both ports AC coupled
@@ -69,7 +92,7 @@ let ic_b = i(vsenseb)
 wrdata bias.txt vbase_a vbase_b ic_a ic_b
 
 * ----------------------------------------------------------------------------
-* Two-ports, base driven then collector driven
+* Two-ports, base driven then collector driven, emitters grounded
 * ----------------------------------------------------------------------------
 ac lin 56 5e9 60e9
 let ib_a = -i(vbasea)
@@ -88,6 +111,30 @@ let ic_a = -i(vcola)
 let ib_b = -i(vbaseb)
 let ic_b = -i(vcolb)
 wrdata ac_collector.txt v(base_a) v(col_a) ib_a ic_a v(base_b) v(col_b) ib_b ic_b
+wrdata emitter.txt v(zprobe)
+
+* Emitters through their returns
+alter rgnda = 1e12
+alter rgndb = 1e12
+ac lin 56 5e9 60e9
+let ib_a = -i(vbasea)
+let ic_a = -i(vcola)
+let ib_b = -i(vbaseb)
+let ic_b = -i(vcolb)
+wrdata ac_collector_return.txt v(base_a) v(col_a) ib_a ic_a v(base_b) v(col_b) ib_b ic_b
+
+alter vbasea ac = 1
+alter vbaseb ac = 1
+alter vcola ac = 0
+alter vcolb ac = 0
+ac lin 56 5e9 60e9
+let ib_a = -i(vbasea)
+let ic_a = -i(vcola)
+let ib_b = -i(vbaseb)
+let ic_b = -i(vcolb)
+wrdata ac_base_return.txt v(base_a) v(col_a) ib_a ic_a v(base_b) v(col_b) ib_b ic_b
+alter rgnda = 1e-6
+alter rgndb = 1e-6
 
 * ----------------------------------------------------------------------------
 * Transfer about the bias point

@@ -55,27 +55,51 @@ def pad(capacitance, resistance, inductance, omega):
     return plate / (1 + plate * (resistance + 1j * omega * inductance))
 
 
-def admittance(params, frequency):
-    """Y matrix of the model at each frequency, shape (n, 2, 2)."""
+def admittance(params, frequency, emitter=None):
+    """Y matrix of the model at each frequency, shape (n, 2, 2).
+
+    The emitter is grounded, or returns to ground through the impedance
+    given at each frequency.
+    """
     omega = 2 * math.pi * np.asarray(frequency, dtype=float)
-    base = 1 / params["rb"]
+    base = 1 / params["rb"] + 0j * omega
     y_pi = 1 / params["rpi"] + 1j * omega * params["cpi"]
     y_mu = 1j * omega * params["cmu"]
-    total = base + y_pi + y_mu
     gm = params["gm"] / (1 + 1j * omega * params["tau"])
+    go = params["go"] + 0j * omega
 
-    # Internal base voltage per volt at each port
-    from_base = base / total
-    from_collector = y_mu / total
+    # Nodes b, c, bi, e with ground at VSS; the rows are the currents that
+    # leave each node
+    B, C, I, E = range(4)
+    y = np.zeros((omega.size, 4, 4), dtype=complex)
 
-    y = np.empty((omega.size, 2, 2), dtype=complex)
-    y[:, 0, 0] = (pad(params["cin"], params["rin"], params["lin"], omega)
-                  + base * (1 - from_base))
-    y[:, 0, 1] = -base * from_collector
-    y[:, 1, 0] = (gm - y_mu) * from_base
-    y[:, 1, 1] = (y_mu * (1 - from_collector) + gm * from_collector
-                  + params["go"] + pad(params["co"], params["ro"], params["lo"], omega))
-    return y
+    def branch(first, second, value):
+        y[:, first, first] += value
+        y[:, second, second] += value
+        y[:, first, second] -= value
+        y[:, second, first] -= value
+
+    branch(B, I, base)
+    branch(I, E, y_pi)
+    branch(I, C, y_mu)
+    branch(C, E, go)
+    y[:, B, B] += pad(params["cin"], params["rin"], params["lin"], omega)
+    y[:, C, C] += pad(params["co"], params["ro"], params["lo"], omega)
+
+    # Collector current gm v(bi, e), from c to e
+    y[:, C, I] += gm
+    y[:, C, E] -= gm
+    y[:, E, I] -= gm
+    y[:, E, E] += gm
+
+    if emitter is None:
+        inner = [I]
+    else:
+        y[:, E, E] += 1 / np.asarray(emitter, dtype=complex)
+        inner = [I, E]
+    outer = [B, C]
+    inverse = np.linalg.inv(y[:, inner][:, :, inner])
+    return y[:, outer][:, :, outer] - y[:, outer][:, :, inner] @ inverse @ y[:, inner][:, :, outer]
 
 
 def dc_gain(params):
@@ -94,9 +118,9 @@ def _scales(part):
     return scale
 
 
-def relative_error(params, frequency, y):
+def relative_error(params, frequency, y, emitter=None):
     """|model - data| of each entry over the entry's RMS magnitude, shape (n, 2, 2)."""
-    return np.abs(admittance(params, frequency) - y) / _scales(y)
+    return np.abs(admittance(params, frequency, emitter) - y) / _scales(y)
 
 
 def _starts(frequency, y):
@@ -118,10 +142,7 @@ def _starts(frequency, y):
     return starts
 
 
-def fit_linear(frequency, y):
-    """Least squares of every linear parameter against Y11, Y12, Y21 and Y22."""
-    frequency = np.asarray(frequency, dtype=float)
-    y = np.asarray(y, dtype=complex)
+def _check(frequency, y):
     if frequency.ndim != 1 or y.shape != (frequency.size, 2, 2):
         raise ModelError(f"{frequency.size} frequencies against a two-port of shape {y.shape}")
     if frequency.size < LEAST_FREQUENCIES:
@@ -133,19 +154,42 @@ def fit_linear(frequency, y):
     if np.mean(np.abs(y[:, 0, 1])) > np.mean(np.abs(y[:, 1, 0])):
         raise ModelError("the reverse transadmittance exceeds the forward one, so the ports "
                          "are swapped or the cell has no gain")
+
+
+def fit_linear(frequency, y, returned=None, emitter=None):
+    """Least squares of every linear parameter against Y11, Y12, Y21 and Y22.
+
+    y is taken with the emitter grounded. returned, where given, is the same
+    two-port with the emitter through the impedance emitter, and is fitted
+    at once.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    y = np.asarray(y, dtype=complex)
+    _check(frequency, y)
+    sets = [(y, None)]
+    if returned is not None:
+        returned = np.asarray(returned, dtype=complex)
+        emitter = np.asarray(emitter, dtype=complex)
+        _check(frequency, returned)
+        if emitter.shape != frequency.shape or not np.all(np.isfinite(emitter)):
+            raise ModelError("the emitter impedance does not match the frequencies")
+        sets.append((returned, emitter))
     names = list(LINEAR)
     scale = np.array([LINEAR[name] for name in names])
     lower = np.array([FLOOR[name] for name in names]) / scale
+
     # Real and imaginary parts weigh alike, so that the small real parts,
     # which set the lines' loss, are fitted as closely as the susceptances
-    real_weight = 1 / _scales(y.real)
-    imag_weight = 1 / _scales(y.imag)
+    weights = [(1 / _scales(data.real), 1 / _scales(data.imag)) for data, _ in sets]
 
     def residual(x):
         params = dict(zip(names, x * scale))
-        difference = admittance(params, frequency) - y
-        return np.concatenate(((difference.real * real_weight).ravel(),
-                               (difference.imag * imag_weight).ravel()))
+        parts = []
+        for (data, impedance), (real_weight, imag_weight) in zip(sets, weights):
+            difference = admittance(params, frequency, impedance) - data
+            parts += [(difference.real * real_weight).ravel(),
+                      (difference.imag * imag_weight).ravel()]
+        return np.concatenate(parts)
 
     best = None
     for start in _starts(frequency, y):
@@ -220,12 +264,12 @@ def _complex(columns, name, path):
     return parts[0] + 1j * parts[1]
 
 
-def two_port(folder, suffix):
+def two_port(folder, suffix, runs=("ac_base.txt", "ac_collector.txt")):
     """Y matrix of one cell from the base-driven and collector-driven runs."""
     folder = Path(folder)
-    runs = []
+    measured = []
     frequency = None
-    for name in ("ac_base.txt", "ac_collector.txt"):
+    for name in runs:
         path = folder / name
         columns = read_columns(path)
         if "frequency" not in columns:
@@ -234,23 +278,37 @@ def two_port(folder, suffix):
         if frequency is not None and not np.allclose(freq, frequency):
             raise ModelError(f"{path}: its frequencies differ from the other run's")
         frequency = freq
-        runs.append([_complex(columns, f"{kind}({node}_{suffix})", path)
-                     for kind, node in (("v", "base"), ("v", "col"))]
-                    + [_complex(columns, f"{current}_{suffix}", path) for current in ("ib", "ic")])
+        measured.append([_complex(columns, f"{kind}({node}_{suffix})", path)
+                         for kind, node in (("v", "base"), ("v", "col"))]
+                        + [_complex(columns, f"{current}_{suffix}", path)
+                           for current in ("ib", "ic")])
 
     # Both runs as columns: I = Y V, so Y = I V^-1
-    volts = np.stack([np.stack(run[:2], axis=-1) for run in runs], axis=-1)
-    amps = np.stack([np.stack(run[2:], axis=-1) for run in runs], axis=-1)
+    volts = np.stack([np.stack(run[:2], axis=-1) for run in measured], axis=-1)
+    amps = np.stack([np.stack(run[2:], axis=-1) for run in measured], axis=-1)
     if np.any(np.abs(np.linalg.det(volts)) < 1e-12):
         raise ModelError(f"{folder}: the two drives are not independent")
     return frequency, amps @ np.linalg.inv(volts)
+
+
+def emitter_impedance(folder, frequency):
+    path = Path(folder) / "emitter.txt"
+    columns = read_columns(path)
+    if "frequency" not in columns or not np.allclose(columns["frequency"][0], frequency):
+        raise ModelError(f"{path}: its frequencies differ from the two-port's")
+    return _complex(columns, "v(zprobe)", path)
 
 
 def fit_cell(folder, suffix):
     """Every parameter of one cell, with the fit's worst error."""
     folder = Path(folder)
     frequency, y = two_port(folder, suffix)
-    params = fit_linear(frequency, y)
+    returned_frequency, returned = two_port(folder, suffix,
+                                            ("ac_base_return.txt", "ac_collector_return.txt"))
+    if not np.allclose(returned_frequency, frequency):
+        raise ModelError(f"{folder}: the runs through the emitter return differ in frequency")
+    emitter = emitter_impedance(folder, frequency)
+    params = fit_linear(frequency, y, returned, emitter)
     bias = read_columns(folder / "bias.txt")
     name = f"vbase_{suffix}"
     if name not in bias:
@@ -267,7 +325,9 @@ def fit_cell(folder, suffix):
     if "v-sweep" not in dc or "ic" not in dc:
         raise ModelError(f"{folder / f'dc_{suffix}.txt'}: no sweep or current column")
     params["dc_gm"] = fit_nonlinear(dc["v-sweep"][0], dc["ic"][0], bias_volts, params)["slope"]
-    params["y_error_pct"] = 100 * float(np.max(relative_error(params, frequency, y)))
+    params["y_error_pct"] = 100 * float(max(np.max(relative_error(params, frequency, y)),
+                                            np.max(relative_error(params, frequency, returned,
+                                                                  emitter))))
     if params["y_error_pct"] > WORST_ERROR_PCT:
         raise ModelError(f"the model leaves a {params['y_error_pct']:.3g} % error in the two-port "
                          f"of {folder}, more than {WORST_ERROR_PCT} %")

@@ -93,6 +93,46 @@ def nf_table(bench_folder, corners=CORNERS):
     return lines
 
 
+# ----------------------------------------------------------------------------
+# Model amplifier
+# ----------------------------------------------------------------------------
+
+MODEL_FIGURES = (("gain_small_db", "gain_26g_db"), ("p1db_in_dbm", "p1db_in_dbm"),
+                 ("p1db_out_dbm", "p1db_out_dbm"), ("iip3_dbm", "iip3_26g_dbm")) + tuple(
+    (f"iip3_{ghz}g_dbm", f"iip3_{ghz}g_dbm") for ghz in range(22, 30))
+
+
+def command_figures(folder):
+    path = Path(folder) / "command.log"
+    if not path.is_file():
+        raise RecordError(f"{path} does not exist")
+    figures = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = LINE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise RecordError(f"{path}: {match.group(1)} is not a number") from None
+    return figures
+
+
+def model_table(bench_folder, corners=CORNERS):
+    columns = {}
+    for corner in corners:
+        figures = command_figures(Path(bench_folder) / corner)
+        missing = [name for name, _ in MODEL_FIGURES if name not in figures]
+        if missing:
+            raise RecordError(f"{corner}: no {', '.join(missing)}")
+        columns[corner] = figures
+    widths = [14] + [max(len(corner), 6) for corner in corners]
+    lines = ["  ".join(name.ljust(width) for name, width in zip(("figure",) + tuple(corners), widths)).rstrip()]
+    for name, label in MODEL_FIGURES:
+        cells = [label] + [f"{columns[corner][name]:.2f}" for corner in corners]
+        lines.append("  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip())
+    return lines
+
+
 def read_table(path):
     """Header and numeric rows of a recorded table, comment lines skipped."""
     path = Path(path)
@@ -118,16 +158,17 @@ def read_table(path):
 # Command line
 # ----------------------------------------------------------------------------
 
-USAGE = "usage: python3 -m brand.records (trim | nf) BENCH_FOLDER"
+USAGE = "usage: python3 -m brand.records (trim | nf | model) BENCH_FOLDER"
+TABLES = {"trim": trim_table, "nf": nf_table, "model": model_table}
 
 
 def main(argv=None):
     arguments = sys.argv[1:] if argv is None else list(argv)
     try:
-        if len(arguments) != 2 or arguments[0] not in ("trim", "nf"):
+        if len(arguments) != 2 or arguments[0] not in TABLES:
             raise RecordError(USAGE)
         kind, folder = arguments
-        lines = trim_table(folder) if kind == "trim" else nf_table(folder)
+        lines = TABLES[kind](folder)
     except RecordError as error:
         print(f"brand.records: {error}", file=sys.stderr)
         return 1

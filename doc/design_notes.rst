@@ -437,22 +437,24 @@ pad is a plate (cin, co) behind its feed (rin with lin, ro with lo) to
 VSS, and go is the output conductance. The model carries no bias, so its
 voltages are changes from the bias point. The fit (``brand/model.py``)
 takes the extracted cells at the amplifier's bias (VB from the bias block
-at code 2, the collector at VDD, VE grounded), fits the linear parameters
-to Y11, Y12, Y21 and Y22 from 5 to 60 GHz by least squares, and takes gm2
-and gm3 from the collector current against the base voltage within 15 mV
-of the bias point. The model bench (``brand/model_bench.py``) then runs
-S21 of the same top level with the extracted blocks and with the model
-cells, and the model amplifier's two-tone test.
+at code 2, the collector at VDD), once with VE grounded and once with VE
+through the emitter return that the top level carries, and fits the linear
+parameters to Y11, Y12, Y21 and Y22 of both from 5 to 60 GHz by least
+squares. gm2 and gm3 come from the collector current against the base
+voltage within 15 mV of the bias point. The model bench
+(``brand/model_bench.py``) then runs S21 of the same top level with the
+extracted blocks and with the model cells, and the model amplifier's
+two-tone test.
 
 8.1 The DC sweep saw self-heating
    A DC sweep of the base voltage gave a slope of 141 mS for cell A at
-   tt, 18 % above the 119 mS of |Y21| at 5 GHz (model bench, tt). Each
+   tt, 18 % above the 119 mS of \|Y21\| at 5 GHz (model bench, tt). Each
    Nx 1 unit has a thermal time constant of about 5 ns (the kit's rth and
    cth at Nx 1), so a DC sweep heats the units and an RF signal does not.
    The derivatives are now taken from a ramp of ±30 mV in 300 ps, which
-   is isothermal at the bias point, and its slope of 119.2 mS meets |Y21|
-   within 0.2 %. The DC sweep is kept and printed beside it as
-   dc_gm_CELL_ms.
+   is isothermal at the bias point, and its slope of 119.2 mS meets
+   \|Y21\| at 5 GHz within 0.2 %. The DC sweep is kept and printed beside
+   it as dc_gm_CELL_ms.
 
 8.2 Turning point of the ramp
    A first ramp of ±20 mV read to its ends gave gm3 of +2.0 A/V³ with a
@@ -464,24 +466,28 @@ cells, and the model amplifier's two-tone test.
 8.3 Pads without their feeds
    With ideal pad capacitors, the fit left up to 8 % error in the
    two-port near 60 GHz, and the model amplifier's S21 at 26 GHz came out
-   0.50 dB low at tt (model bench, tt). The susceptance of each pad rises above its
-   capacitance toward 60 GHz, and its real part grows with the square of
-   frequency, which go and rpi then absorbed. Each pad now sits behind a
-   series resistance and inductance, and the fit weighs the real and
-   imaginary parts of each entry alike, since the small real parts set
-   the lines' loss. The worst error fell to 0.7 to 2.3 % over the corners
-   and the S21 difference to 0.14 to 0.23 dB.
+   0.50 dB low at tt (model bench, tt). The susceptance of each pad rises
+   above its capacitance toward 60 GHz, and its real part grows with the
+   square of frequency, which go and rpi then absorbed. Each pad now sits
+   behind a series resistance and inductance, and the fit weighs the real
+   and imaginary parts of each entry alike, since the small real parts set
+   the lines' loss. The S21 difference fell to 0.20 dB at tt.
 
-8.4 What the remaining difference is
-   The model amplifier stays 0.14 to 0.23 dB below the extracted circuit
-   at every corner. With the emitter returns left out of both amplifiers
-   (le_a = le_b = 0 on copies of the tt run folder), the difference fell
-   from 0.20 to 0.08 dB. The split between the pad (cin, to VSS) and the
-   device (Cpi, behind rb to VE) is weakly set by a two-port taken with VE
-   grounded, because rb is only about 2 ohm, so the model sends a little
-   more of its input current through the emitter return than the cell
-   does. The fitted split moves between corners (cell B's Cpi is 118 fF
-   at tt and 24 fF at fast_cold) while S21 agrees within 0.23 dB.
+8.4 Input capacitance split between pad and device
+   Fitted with VE grounded alone, the model amplifier stayed 0.14 to
+   0.23 dB below the extracted circuit at every corner, and with the
+   emitter returns left out of both amplifiers (le_a = le_b = 0 on copies
+   of the tt run folder) the difference fell from 0.20 to 0.08 dB. A
+   two-port with VE grounded cannot tell the pad (cin, to VSS) from the
+   device (Cpi, behind rb to VE) when rb is a few ohm, and the fit put
+   118 fF in cell B's Cpi at tt and 24 fF at fast_cold. The model then
+   sent a different share of the input current through the emitter
+   return than the cell does. The fit now takes the cell with VE grounded
+   and with VE through the 3 pH return and its 4 ohm damping, whose
+   impedance the bench measures beside it. The pads now come out at 136 to
+   166 fF and Cpi at 27 to 56 fF at every corner, and the model amplifier
+   meets the extracted circuit within 0.002 to 0.096 dB at 26 GHz and
+   0.23 dB across the band (model bench, every corner).
 
 8.5 The bench's own .spiceinit was not read
    The first model bench under ``signoff`` failed on an unknown model
@@ -499,3 +505,15 @@ cells, and the model amplifier's two-tone test.
    fallen by 1 dB. The model's compression point is that of its cubic,
    fitted within 15 mV of the bias point, and is no prediction of the
    circuit's large-signal behaviour.
+
+8.7 A gain-cell slip that only the model sees
+   Cell B's ballast drawn and netlisted at 1 um in place of 0.5 um (the
+   planted fault ``cell_b_ballast_length``) takes 3.3 % off its current
+   and 5.3 % off its \|Y21\| at 26 GHz, yet every row of the amplifier still passes, and so
+   do cell B's own capacitance rows. Cells A and B are built of the same
+   unit, so the fitted gm of cell B over cell A's stands at 0.901 to 0.908
+   at every corner against nine units over ten, and the project row
+   ``model_gm_ratio`` holds it within 0.88 to 0.92. The slip takes it to
+   0.850 and 0.851 (model bench on a patched copy, fast_cold and
+   fast_hot). Its shift of current and \|Y21\| is from cell_y21 at tt on
+   the same copy.

@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # test_model.py    Gain-cell model fit against synthetic two-ports
 # ----------------------------------------------------------------------------
+import os
+import re
 import shutil
 import subprocess
 
@@ -11,6 +13,8 @@ from brand import model
 from conftest import ROOT
 
 FREQUENCY = np.linspace(5e9, 60e9, 56)
+# Emitter return of 3 pH with 4 ohm across, as the amplifier carries it
+RETURN = 1 / (1 / (0.032 + 2j * np.pi * FREQUENCY * 3e-12) + 1 / 4.0)
 
 # Near the fit of cell A at tt
 CELL = {"rb": 1.8, "rpi": 1.1e3, "cpi": 125e-15, "cin": 65e-15, "rin": 0.55, "lin": 20e-12,
@@ -31,21 +35,27 @@ def write_columns(path, names, columns):
     path.write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
 
 
-def write_bench(folder, params=CELL):
-    """The files of the model_cells bench for two cells alike."""
-    y = model.admittance(params, FREQUENCY)
+def write_two_port(folder, y, suffix=""):
     names, base_run, collector_run = ["frequency"], [FREQUENCY], [FREQUENCY]
-    for suffix in ("a", "b"):
-        names += [f"v(base_{suffix})"] * 2 + [f"v(col_{suffix})"] * 2
-        names += [f"ib_{suffix}"] * 2 + [f"ic_{suffix}"] * 2
+    for cell in ("a", "b"):
+        names += [f"v(base_{cell})"] * 2 + [f"v(col_{cell})"] * 2
+        names += [f"ib_{cell}"] * 2 + [f"ic_{cell}"] * 2
         for run, drive in ((base_run, (1, 0)), (collector_run, (0, 1))):
             volts = np.array(drive, dtype=complex)
             amps = y @ volts
             for value in (np.full(FREQUENCY.size, volts[0]), np.full(FREQUENCY.size, volts[1]),
                           amps[:, 0], amps[:, 1]):
                 run += [np.real(value), np.imag(value)]
-    write_columns(folder / "ac_base.txt", names, base_run)
-    write_columns(folder / "ac_collector.txt", names, collector_run)
+    write_columns(folder / f"ac_base{suffix}.txt", names, base_run)
+    write_columns(folder / f"ac_collector{suffix}.txt", names, collector_run)
+
+
+def write_bench(folder, params=CELL):
+    """The files of the model_cells bench for two cells alike."""
+    write_two_port(folder, model.admittance(params, FREQUENCY))
+    write_two_port(folder, model.admittance(params, FREQUENCY, RETURN), "_return")
+    write_columns(folder / "emitter.txt", ["frequency", "v(zprobe)", "v(zprobe)"],
+                  [FREQUENCY, RETURN.real, RETURN.imag])
 
     write_columns(folder / "bias.txt", ["vdd", "vbase_a", "vbase_b", "ic_a", "ic_b"],
                   [[1.4], [BIAS_VOLTS], [BIAS_VOLTS], [TRANSFER[0]], [TRANSFER[0]]])
@@ -62,22 +72,31 @@ def write_bench(folder, params=CELL):
 # Linear fit
 # ----------------------------------------------------------------------------
 
+def fit(params):
+    return model.fit_linear(FREQUENCY, model.admittance(params, FREQUENCY),
+                            model.admittance(params, FREQUENCY, RETURN), RETURN)
+
+
 def test_fit_recovers_every_parameter():
-    fitted = model.fit_linear(FREQUENCY, model.admittance(CELL, FREQUENCY))
+    fitted = fit(CELL)
     for name, value in CELL.items():
         assert fitted[name] == pytest.approx(value, rel=0.02), name
 
 
+def test_fit_with_the_emitter_grounded_alone_recovers_the_gain():
+    fitted = model.fit_linear(FREQUENCY, model.admittance(CELL, FREQUENCY))
+    for name in ("gm", "cmu", "tau", "co"):
+        assert fitted[name] == pytest.approx(CELL[name], rel=0.02), name
+
+
 def test_fit_follows_a_doubled_transconductance():
-    doubled = dict(CELL, gm=2 * CELL["gm"])
-    fitted = model.fit_linear(FREQUENCY, model.admittance(doubled, FREQUENCY))
+    fitted = fit(dict(CELL, gm=2 * CELL["gm"]))
     assert fitted["gm"] == pytest.approx(2 * CELL["gm"], rel=0.02)
     assert fitted["cmu"] == pytest.approx(CELL["cmu"], rel=0.02)
 
 
 def test_fit_follows_a_doubled_feedback_capacitance():
-    doubled = dict(CELL, cmu=2 * CELL["cmu"])
-    fitted = model.fit_linear(FREQUENCY, model.admittance(doubled, FREQUENCY))
+    fitted = fit(dict(CELL, cmu=2 * CELL["cmu"]))
     assert fitted["cmu"] == pytest.approx(2 * CELL["cmu"], rel=0.02)
     assert fitted["gm"] == pytest.approx(CELL["gm"], rel=0.02)
 
@@ -89,9 +108,9 @@ def test_swapped_ports_are_refused():
 
 
 def test_fit_error_is_small_on_its_own_model():
-    y = model.admittance(CELL, FREQUENCY)
-    fitted = model.fit_linear(FREQUENCY, y)
-    assert np.max(model.relative_error(fitted, FREQUENCY, y)) < 1e-3
+    fitted = fit(CELL)
+    returned = model.admittance(CELL, FREQUENCY, RETURN)
+    assert np.max(model.relative_error(fitted, FREQUENCY, returned, RETURN)) < 1e-3
 
 
 @pytest.mark.parametrize("case", ["short", "nan", "falling"])
@@ -194,7 +213,8 @@ DECK = """model two-port
 .model cellmodel brand_cell
 vbase base 0 dc 0 ac 1
 vcol col 0 dc 0 ac 0
-n1 base col 0 0 cellmodel {values}
+n1 base col emitter 0 cellmodel {values}
+{emitter}
 .control
 set num_threads=1
 set wr_singlescale
@@ -214,7 +234,13 @@ wrdata collector.txt ib ic
 """
 
 
-def test_compiled_model_matches_its_equations(tmp_path, ngspice):
+# Emitter grounded, or through 0.5 ohm and 3 pH in series
+EMITTERS = {"grounded": ("r1 emitter 0 1e-9", None),
+            "return": ("r1 emitter middle 0.5\nl1 middle 0 3p", 0.5 + 2j * np.pi * FREQUENCY * 3e-12)}
+
+
+@pytest.mark.parametrize("emitter", list(EMITTERS))
+def test_compiled_model_matches_its_equations(tmp_path, ngspice, emitter):
     openvaf = shutil.which("openvaf")
     if openvaf is None:
         pytest.fail("openvaf is not on PATH")
@@ -223,8 +249,10 @@ def test_compiled_model_matches_its_equations(tmp_path, ngspice):
                    check=True, capture_output=True)
     (tmp_path / ".spiceinit").write_text(f"osdi {osdi}\n")
     values = " ".join(f"{name}={value:.6g}" for name, value in CELL.items())
-    (tmp_path / "run.sp").write_text(DECK.format(values=values))
-    subprocess.run([ngspice, "-b", "run.sp"], cwd=tmp_path, check=True, capture_output=True)
+    lines, impedance = EMITTERS[emitter]
+    (tmp_path / "run.sp").write_text(DECK.format(values=values, emitter=lines))
+    subprocess.run([ngspice, "-b", "run.sp"], cwd=tmp_path, check=True, capture_output=True,
+                   env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
 
     y = np.empty((FREQUENCY.size, 2, 2), dtype=complex)
     for column, name in enumerate(("base.txt", "collector.txt")):
@@ -232,4 +260,22 @@ def test_compiled_model_matches_its_equations(tmp_path, ngspice):
         np.testing.assert_allclose(data["frequency"][0], FREQUENCY)
         y[:, 0, column] = data["ib"][0] + 1j * data["ib"][1]
         y[:, 1, column] = data["ic"][0] + 1j * data["ic"][1]
-    np.testing.assert_allclose(y, model.admittance(CELL, FREQUENCY), rtol=1e-6, atol=1e-9)
+    expected = model.admittance(CELL, FREQUENCY, impedance)
+    np.testing.assert_allclose(y, expected, rtol=1e-6, atol=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Fit bench against the top level
+# ----------------------------------------------------------------------------
+
+def test_fit_bench_carries_the_top_level_emitter_return():
+    top = (ROOT / "spice" / "brand_bpda.spice").read_text()
+    bench = (ROOT / "benches" / "model_cells.sp").read_text()
+    coils = set(re.findall(r"\ble_[ab]=(\S+)", top))
+    assert coils and coils == set(re.findall(r"^\.param le_cell = (\S+)", bench, re.MULTILINE))
+    damping = {" ".join(line.split()[4:]) for line in top.splitlines()
+               if line.startswith(("XRVEA", "XRVEB"))}
+    assert len(damping) == 1
+    bench_damping = {" ".join(line.split()[4:]) for line in bench.splitlines()
+                     if line.startswith(("xrvea", "xrveb", "xrvez"))}
+    assert bench_damping == damping
