@@ -98,7 +98,7 @@ def nf_table(bench_folder, corners=CORNERS):
 # ----------------------------------------------------------------------------
 
 MODEL_FIGURES = (("gain_small_db", "gain_26g_db"), ("p1db_in_dbm", "p1db_in_dbm"),
-                 ("p1db_out_dbm", "p1db_out_dbm"), ("iip3_dbm", "iip3_26g_dbm")) + tuple(
+                 ("p1db_out_dbm", "p1db_out_dbm")) + tuple(
     (f"iip3_{ghz}g_dbm", f"iip3_{ghz}g_dbm") for ghz in range(22, 30))
 
 

@@ -25,7 +25,9 @@ The key figures are listed below. Each is the worst over the five corners
 of Section 3. Every figure in this datasheet names its run and corner.
 "signoff run, extracted" is ``signoff run signoff/brand.toml`` on the
 current design, with every leaf block simulated from its drawn layout
-(extracted by Magic, capacitance only) and the trim at code 2.
+(extracted by Magic, capacitance only) and the trim at code 2. "signoff
+run, model" is the model bench of the same run, which fits the gain-cell
+model of Section 8 to the extracted cells.
 
 =================================  ===========  ==========  ==================================
 Parameter                          Limit        Worst       Run and corner
@@ -38,6 +40,8 @@ Rejection at 50 GHz                ≥ 20 dB      22.69 dB    signoff run, extra
 Noise figure at 26 GHz             ≤ 7 dB       5.45 dB     signoff run, extracted, slow_hot
 Stability factor mu, 1 to 80 GHz   ≥ 1.05       1.187       signoff run, extracted, slow_hot
 Supply power                       ≤ 21 mW      20.07 mW    signoff run, extracted, tt
+Model S21 against the circuit      ≤ 1 dB       0.096 dB    signoff run, model, fast_cold
+IIP3 at 26 GHz (stretch)           ≥ -10 dBm    -2.37 dBm   signoff run, model, fast_cold
 =================================  ===========  ==========  ==================================
 
 2. Block diagram and pins
@@ -186,27 +190,31 @@ fastmos_slowhbt_hot     ff       bcs       wcs      1.47 V   105 C
 The table below gives every measured row of the sign-off at each corner,
 and S21 at 26 GHz, which has no limit. Each figure is from the signoff run,
 extracted, at the corner of its column. Rows marked "project" are the
-project's own, and the ripple row is a stretch row.
+project's own, and the ripple and IIP3 rows are stretch rows. The last
+three rows are from the model bench of the same run (Section 8).
 
-======================================  ========  ======  =========  ========  =========  ========  =====
-Parameter                               Limit     tt      slow_cold  slow_hot  fast_cold  fast_hot  Unit
-======================================  ========  ======  =========  ========  =========  ========  =====
-S21, least from 22 to 29 GHz            ≥ 8       10.42   9.97       8.89      11.43      10.92     dB
-S21 at 26 GHz                                     10.56   9.99       9.34      11.80      11.07     dB
-S11, greatest from 22 to 29 GHz         ≤ -8      -13.23  -10.89     -10.27    -12.77     -12.84    dB
-S22, greatest from 22 to 29 GHz         ≤ -8      -13.29  -12.04     -13.87    -14.14     -14.02    dB
-Rejection at 10 GHz                     ≥ 20      33.18   32.77      31.95     34.46      33.81     dB
-Rejection at 50 GHz                     ≥ 20      24.32   25.97      25.95     22.77      22.69     dB
-Rejection below the band (project)      ≥ 15      20.80   21.14      20.54     20.84      20.40     dB
-mu, least from 1 to 80 GHz              ≥ 1.05    1.190   1.190      1.187     1.197      1.194
-mu, least from 80 to 400 GHz (project)  ≥ 1.05    1.314   1.337      1.330     1.301      1.292
-Noise figure at 26 GHz                  ≤ 7       4.51    3.94       5.45      3.98       5.44      dB
-Supply power                            ≤ 21      20.07   \-         \-        \-         \-        mW
-Transient gain at 26 GHz                ≥ 8       10.55   9.98       9.34      11.78      11.05     dB
-In-band ripple, 22 to 29 GHz            ≤ 1.5     0.77    0.56       0.95      0.76       0.68      dB
-VDD node impedance, 25.3 GHz (project)  ≤ 2       0.940   0.853      0.853     1.028      1.037     ohm
-Worst trim code error (project)         ≤ 2       0.41    0.36       0.87      0.25       0.47      \%
-======================================  ========  ======  =========  ========  =========  ========  =====
+======================================  ==========  ======  =========  ========  =========  ========  =====
+Parameter                               Limit       tt      slow_cold  slow_hot  fast_cold  fast_hot  Unit
+======================================  ==========  ======  =========  ========  =========  ========  =====
+S21, least from 22 to 29 GHz            ≥ 8         10.42   9.97       8.89      11.43      10.92     dB
+S21 at 26 GHz                                       10.56   9.99       9.34      11.80      11.07     dB
+S11, greatest from 22 to 29 GHz         ≤ -8        -13.23  -10.89     -10.27    -12.77     -12.84    dB
+S22, greatest from 22 to 29 GHz         ≤ -8        -13.29  -12.04     -13.87    -14.14     -14.02    dB
+Rejection at 10 GHz                     ≥ 20        33.18   32.77      31.95     34.46      33.81     dB
+Rejection at 50 GHz                     ≥ 20        24.32   25.97      25.95     22.77      22.69     dB
+Rejection below the band (project)      ≥ 15        20.80   21.14      20.54     20.84      20.40     dB
+mu, least from 1 to 80 GHz              ≥ 1.05      1.190   1.190      1.187     1.197      1.194
+mu, least from 80 to 400 GHz (project)  ≥ 1.05      1.314   1.337      1.330     1.301      1.292
+Noise figure at 26 GHz                  ≤ 7         4.51    3.94       5.45      3.98       5.44      dB
+Supply power                            ≤ 21        20.07   \-         \-        \-         \-        mW
+Transient gain at 26 GHz                ≥ 8         10.55   9.98       9.34      11.78      11.05     dB
+In-band ripple, 22 to 29 GHz            ≤ 1.5       0.77    0.56       0.95      0.76       0.68      dB
+VDD node impedance, 25.3 GHz (project)  ≤ 2         0.940   0.853      0.853     1.028      1.037     ohm
+Worst trim code error (project)         ≤ 2         0.41    0.36       0.87      0.25       0.47      \%
+Model S21 against the circuit           ≤ 1         0.030   0.017      0.002     0.096      0.073     dB
+IIP3 of the model at 26 GHz (stretch)   ≥ -10       1.46    -0.96      4.45      -2.37      4.07      dBm
+gm of cell B over cell A (project)      0.88-0.92   0.903   0.902      0.901     0.908      0.905
+======================================  ==========  ======  =========  ========  =========  ========  =====
 
 Rejection is S21 at 25.3 GHz less S21 at 10 or 50 GHz. Rejection below the
 band is S21 at 25.3 GHz less the greatest S21 from 1 to 10 GHz, which falls
@@ -284,26 +292,43 @@ resistor and capacitor corners.
 5. Typical curves
 -----------------
 
+The curves below are made by ``make plots`` from the signoff run and the
+recorded runs that each caption names.
+
 .. figure:: plots/sparam_corners.png
 
-   Figure 1. S21, S11 and S22 against frequency at the five corners.
+   Figure 1. S21, S11 and S22 against frequency at the five corners
+   (signoff run, extracted).
 
 .. figure:: plots/nf_frequency.png
 
-   Figure 2. Noise figure against frequency at every corner.
+   Figure 2. Noise figure against frequency at every corner (make
+   noise-sweep, extracted, ``doc/results/nf_sweep.txt``).
+
+The noise figure is specified at 26 GHz only. Toward the band edges it
+rises, and at slow_hot it reaches 7.08 dB at 22 GHz and 7.83 dB at 29 GHz
+(make noise-sweep, extracted, slow_hot). Across 22 to 29 GHz it stays at
+6.39 dB or less at the other corners.
 
 .. figure:: plots/mu_frequency.png
 
    Figure 3. Stability factor mu and the source-side mu' against
-   frequency.
+   frequency (signoff run, extracted).
+
+Either factor above 1 at every frequency is enough for unconditional
+stability, and the specification holds mu. The source-side mu' comes
+closer to 1. Its least is 1.012 to 1.018 at 1 GHz, and 1.040 to 1.041
+between 145 and 161 GHz above the sweep (signoff run, extracted, the five
+corners).
 
 .. figure:: plots/s21_mismatch.png
 
-   Figure 4. S21 over fifty mismatch seeds at tt.
+   Figure 4. Least S21 from 22 to 29 GHz over fifty mismatch seeds at tt
+   (signoff run, extracted, row s21_mismatch_50).
 
 .. figure:: plots/layout.png
 
-   Figure 5. The five drawn leaf blocks.
+   Figure 5. The five drawn leaf blocks (make layout).
 
 6. Trim
 -------
@@ -328,8 +353,22 @@ Code  TRIM1  TRIM0  NMOS fingers  Design ratio  Ratio, tt   Ratio, five corners
 The trim row takes each cell's own ratio against its design value. Its
 worst code lies 0.87 % from its design value (signoff run, extracted,
 slow_hot), against the 2 % limit. Over the crossings it reaches 0.88 %
-(make crossings, extracted, fastmos_slowhbt_hot). The least S21 at each
-trim code is recorded in ``doc/results/trim_s21.txt``.
+(make crossings, extracted, fastmos_slowhbt_hot).
+
+The amplifier at each trim code is listed below (make trim-s21, extracted,
+tt, recorded in ``doc/results/trim_s21.txt``).
+
+====  ==============  =============  ===========  ===========  ============
+Code  S21, least      S21 at 26 GHz  S11, worst   S22, worst   Supply power
+====  ==============  =============  ===========  ===========  ============
+0     9.48 dB         10.04 dB       -12.24 dB    -13.16 dB    17.04 mW
+1     9.98 dB         10.32 dB       -12.74 dB    -13.22 dB    18.56 mW
+2     10.42 dB        10.56 dB       -13.23 dB    -13.29 dB    20.07 mW
+3     10.74 dB        10.77 dB       -13.39 dB    -13.35 dB    21.57 mW
+====  ==============  =============  ===========  ===========  ============
+
+The specification takes every figure at code 2. Code 3 draws 21.57 mW at
+tt, above the 21 mW that the power row holds at code 2.
 
 7. Supply power
 ---------------
@@ -371,8 +410,165 @@ allows.
 8. Gain-cell model
 ------------------
 
-This section describes the Verilog-A model ``veriloga/brand_cell.va``, its
-parameters at each corner and its agreement with the extracted circuit.
+8.1 Model
+~~~~~~~~~
+
+``veriloga/brand_cell.va`` is a behavioural model of one gain cell for
+system simulation. It is compiled with OpenVAF (``make model`` writes
+``build/brand_cell.osdi``) and has the pins b, c, e and s, which take the
+places of IN, OUT, VE and VSS of a cell. VB has no counterpart, because the
+model carries no bias, and its voltages are changes from the bias point.
+The equations are those of a hybrid-pi cell with its pads:
+
+- i(b, bi) = v(b, bi) / rb
+- i(bi, e) = v(bi, e) / rpi + Cpi dv(bi, e)/dt
+- i(bi, c) = Cmu dv(bi, c)/dt
+- v(x) + tau dv(x)/dt = v(bi, e)
+- i(c, e) = gm v(x) + gm2 v(x)² + gm3 v(x)³ + go (v(c, e) - vce)
+- each pad: a plate cin (co) to s behind rin and lin (ro and lo) from b (c)
+
+Every parameter is an instance parameter, so one compiled model serves both
+cells at every corner. The model holds no noise source and no
+temperature, and it uses no event or delay function.
+
+8.2 Fit
+~~~~~~~
+
+The model bench of ``signoff/brand.toml`` fits both cells at each corner
+from the extracted blocks of the same run. Each cell is biased as in the
+amplifier, with VB from the bias block at code 2 and the collector at VDD.
+Its two-port from 5 to 60 GHz is taken twice, once with VE grounded and
+once with VE through the 3 pH emitter return and its 4 ohm damping, and
+all linear parameters are fitted to both by least squares. The second
+condition separates the pad capacitance cin from the device's Cpi. gm2 and
+gm3 come from a ramp of the base voltage, ±30 mV in 300 ps, read within
+15 mV of the bias point. The ramp is fast against the units' thermal time
+constant of about 5 ns, so it gives the isothermal slope that an RF signal
+sees (BRAND design notes, Section 8.1). The fitted parameters are listed
+below for cell A (signoff run, model, at each corner). The fit error is
+the worst \|Y model - Y circuit\| of an entry over that entry's RMS
+magnitude, over both conditions.
+
+==========  ======  ======  =========  ========  =========  ========
+Cell A      Unit    tt      slow_cold  slow_hot  fast_cold  fast_hot
+==========  ======  ======  =========  ========  =========  ========
+rb          ohm     3.67    3.98       4.92      2.67       3.53
+rpi         ohm     1044    1450       751       1161       728
+Cpi         fF      47.5    47.0       55.5      39.7       45.5
+cin         fF      148.1   155.7      161.0     136.3      142.1
+rin         ohm     1.03    0.90       1.21      0.85       1.13
+lin         pH      2.86    3.41       2.34      3.18       2.34
+Cmu         fF      18.67   20.14      20.50     16.96      17.22
+gm          mS      121.0   105.8      106.5     140.5      138.7
+tau         ps      0.470   0.515      0.625     0.339      0.405
+go          mS      0.031   0.025      0.040     0.025      0.056
+co          fF      156.2   168.4      169.1     143.6      143.3
+ro          ohm     0.39    0.40       0.41      0.37       0.36
+lo          pH      4.91    5.21       5.09      4.60       4.67
+gm2         mA/V²   581     535        384       952        625
+gm3         mA/V³   -1246   -2131      -676      -2376      -487
+Ic          mA      6.52    4.86       7.58      5.48       8.74
+Fit error   \%      2.31    2.09       2.71      3.19       3.00
+==========  ======  ======  =========  ========  =========  ========
+
+Cell B, of nine units, is fitted alike.
+
+==========  ======  ======  =========  ========  =========  ========
+Cell B      Unit    tt      slow_cold  slow_hot  fast_cold  fast_hot
+==========  ======  ======  =========  ========  =========  ========
+rb          ohm     4.56    4.74       5.87      3.61       4.94
+rpi         ohm     1158    1612       833       1285       805
+Cpi         fF      36.9    38.5       45.6      27.3       29.8
+cin         fF      154.3   160.4      165.8     144.9      152.9
+rin         ohm     0.96    0.84       1.12      0.81       1.05
+lin         pH      2.92    3.59       2.59      2.96       2.13
+Cmu         fF      16.81   18.14      18.47     15.26      15.51
+gm          mS      109.3   95.4       96.0      127.5      125.6
+tau         ps      0.465   0.511      0.621     0.332      0.400
+go          mS      0.033   0.028      0.041     0.026      0.053
+co          fF      119.3   128.9      129.0     109.7      108.2
+ro          ohm     0.36    0.41       0.40      0.32       0.25
+lo          pH      3.58    3.74       3.80      3.27       3.89
+gm2         mA/V²   524     482        346       858        564
+gm3         mA/V³   -1105   -1900      -590      -2125      -423
+Ic          mA      5.87    4.37       6.82      4.93       7.87
+Fit error   \%      2.33    2.20       2.85      3.53       3.00
+==========  ======  ======  =========  ========  =========  ========
+
+The collector current Ic is that of the bias point. The fitted gm of cell
+B over cell A's is 0.901 to 0.908 at every corner, against nine units over
+ten, and the project row ``model_gm_ratio`` holds it within 0.88 to 0.92.
+vce of each instance is set to VDD of its corner.
+
+8.3 Agreement with the circuit and IIP3
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model amplifier is the top level of Section 2 with the model in place
+of both cells and every passive kept, the extracted terminations included.
+Its bias block is a dummy, since the model cells draw no bias. The bench
+runs S21 of the model amplifier and of the extracted circuit in the same
+command. The two-tone test drives the model amplifier with 25.5 and
+26.5 GHz from 50 ohm into 50 ohm, so that both third-order products (24.5
+and 27.5 GHz) fall in band. IIP3 is taken at -30 dBm a tone from the
+stronger product, and the slopes of the fundamental and the product are
+checked between -40 and -30 dBm. The figures are listed below (signoff run,
+model, at each corner).
+
+====================================  ========  ======  =========  ========  =========  ========  =====
+Parameter                             Limit     tt      slow_cold  slow_hot  fast_cold  fast_hot  Unit
+====================================  ========  ======  =========  ========  =========  ========  =====
+S21 at 26 GHz, extracted circuit                10.56   9.99       9.34      11.80      11.07     dB
+S21 at 26 GHz, model amplifier                  10.59   10.01      9.34      11.90      11.14     dB
+Model S21 against the circuit         ≤ 1       0.030   0.017      0.002     0.096      0.073     dB
+Largest difference, 22 to 29 GHz                0.13    0.12       0.15      0.23       0.20      dB
+IIP3 at 26 GHz (stretch)              ≥ -10     1.46    -0.96      4.45      -2.37      4.07      dBm
+Third-order products at -30 dBm                 -62.9   -58.1      -68.9     -55.3      -68.1     dBc
+Slope of the products                           3.003   3.002      3.002     3.002      3.002     dB/dB
+====================================  ========  ======  =========  ========  =========  ========  =====
+
+The slope of the fundamental lies within 0.997 to 0.999 dB/dB. IIP3 is
+lowest at the fast corners, where gm3 is largest, and highest when hot.
+
+8.4 Compression and IIP3 across the band
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make model-records`` runs the model amplifier with one tone at 26 GHz,
+raised in 1 dB steps until the gain has fallen by 1 dB, and the two-tone
+test at centres from 22 to 29 GHz, with tones 0.5 GHz either side of each
+centre at -30 dBm. Its results are recorded in
+``doc/results/model_records.txt`` and listed below (make model-records,
+model, at each corner).
+
+==================================  ======  =========  ========  =========  ========  =====
+Parameter                           tt      slow_cold  slow_hot  fast_cold  fast_hot  Unit
+==================================  ======  =========  ========  =========  ========  =====
+Small-signal gain at 26 GHz         10.59   10.00      9.34      11.89      11.14     dB
+Input 1 dB compression              -7.24   -9.77      -4.43     -10.65     -4.30     dBm
+Output 1 dB compression             2.35    -0.77      3.91      0.24       5.84      dBm
+IIP3, centre 22 GHz                 -1.16   -3.79      1.67      -3.62      2.15      dBm
+IIP3, centre 23 GHz                 -1.17   -3.66      1.91      -3.82      1.98      dBm
+IIP3, centre 24 GHz                 -0.79   -2.94      2.90      -3.96      2.13      dBm
+IIP3, centre 25 GHz                 0.28    -1.71      4.09      -3.45      2.91      dBm
+IIP3, centre 26 GHz                 1.46    -0.96      4.45      -2.37      4.07      dBm
+IIP3, centre 27 GHz                 1.58    -1.46      4.15      -1.22      5.09      dBm
+IIP3, centre 28 GHz                 1.04    -1.40      3.85      -1.18      4.82      dBm
+IIP3, centre 29 GHz                 0.99    -2.21      3.49      -1.91      4.30      dBm
+==================================  ======  =========  ========  =========  ========  =====
+
+The least IIP3 across the band is -3.96 dBm (fast_cold, centre 24 GHz).
+The input compression point lies 8.3 to 8.9 dB below IIP3 at 26 GHz, near
+the 9.6 dB of a pure cubic. The compression point is that of the model's
+cubic, which is fitted within 15 mV of the bias point. Beyond it the cubic no longer describes
+the cell, and the model is not meant for large signals (BRAND design
+notes, Section 8.6).
+
+8.5 What the model leaves out
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model leaves out the bias and its settling, the supply, self-heating,
+noise, the nonlinearity of Cpi, Cmu and the base current, and any
+frequency outside 5 to 60 GHz, where it was not fitted. Its parameters
+hold at the corner they were fitted at, with trim code 2.
 
 9. Changes from the canonical design
 ------------------------------------
@@ -575,7 +771,4 @@ The figures of this datasheet leave out the effects below.
   analysed.
 
 No row is unmet at the five corners or at the eight crossings in the runs
-cited here. The signoff run of ``signoff/brand.toml`` ends ``SIGNOFF OPEN``,
-because the model rows are pending until the gain-cell model is built. The row of
-the model's S21 against the circuit is not measured, and neither is the
-IIP3 stretch row.
+cited here, and the model rows are met at every corner.

@@ -88,3 +88,37 @@ def test_read_table_refuses_a_ragged_row(tmp_path):
     path.write_text("freq_ghz tt\n18 5.0\n19\n")
     with pytest.raises(records.RecordError, match="fields"):
         records.read_table(path)
+
+
+# ----------------------------------------------------------------------------
+# Model amplifier
+# ----------------------------------------------------------------------------
+
+def model_run(bench, corner, skip=()):
+    folder = bench / corner
+    folder.mkdir(parents=True)
+    lines = [f"{name} = {index + 0.5}" for index, (name, _) in enumerate(records.MODEL_FIGURES)
+             if name not in skip]
+    (folder / "command.log").write_text("model fit\n" + "\n".join(lines) + "\n")
+
+
+def test_model_table_has_a_column_for_each_corner(tmp_path):
+    for corner in records.CORNERS:
+        model_run(tmp_path, corner)
+    lines = records.model_table(tmp_path)
+    assert lines[0].split() == ["figure", *records.CORNERS]
+    assert [line.split()[0] for line in lines[1:]] == [label for _, label in records.MODEL_FIGURES]
+    assert lines[2].split()[1:] == ["1.50"] * len(records.CORNERS)
+
+
+def test_model_table_fails_on_a_missing_figure(tmp_path):
+    for corner in records.CORNERS:
+        model_run(tmp_path, corner, skip=("p1db_in_dbm",) if corner == "slow_hot" else ())
+    with pytest.raises(records.RecordError, match="slow_hot: no p1db_in_dbm"):
+        records.model_table(tmp_path)
+
+
+def test_model_table_fails_on_a_missing_corner(tmp_path):
+    model_run(tmp_path, "tt")
+    with pytest.raises(records.RecordError, match="does not exist"):
+        records.model_table(tmp_path)

@@ -13,9 +13,13 @@ current by device ratio: IREF (PTAT) is scaled by an hv MOS mirror whose
 2-bit trim switches 21, 23, 25 or 27 unit fingers, into a reference of two
 units identical to the cells' units.
 
+A Verilog-A model of the gain cell, `veriloga/brand_cell.va`, is fitted
+at every corner to the extracted cells, and the amplifier built from it
+meets the extracted circuit's S21 within 0.1 dB at 26 GHz.
+
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure
-at each corner, the trim, the supply power and what changed from the
-canonical design, and why.
+at each corner, the trim, the supply power, the model and its parameters,
+and what changed from the canonical design, and why.
 
 ```
  RFIN -Cdc- a1 -LS-+-LX- C2' -LX-+-LS- b1 -[term_in: Rt1, RF ground]- VSS    base line
@@ -61,6 +65,9 @@ of `signoff/brand.limits.toml` (tt, slow_cold, slow_hot, fast_cold,
 fast_hot), all from one `signoff run signoff/brand.toml` (run by `make
 test`) on the extracted core: every leaf block is simulated from its drawn
 layout, extracted by Magic with capacitance only, with the trim at code 2.
+The rows marked "signoff run, model" come from the model bench of the same
+run, which fits the gain-cell model to the extracted cells at each corner
+and compares the amplifier built from it with the extracted circuit.
 
 | Row | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
@@ -76,13 +83,14 @@ layout, extracted by Magic with capacitance only, with the trim at code 2.
 | Transient gain at 26 GHz, tt | at least 8 dB | 10.55 dB | tt | signoff run, extracted | met |
 | Transient gain at 26 GHz | at least 8 dB | 9.34 dB | slow_hot | signoff run, extracted | met |
 | In-band ripple (stretch) | at most 1.5 dB | 0.95 dB | slow_hot | signoff run, extracted | met |
-| Model S21 against the circuit | at most 1 dB | | | | not built, pending |
-| IIP3 of the model (stretch) | at least -10 dBm | | | | not built |
+| Model S21 at 26 GHz against the circuit | at most 1 dB | 0.096 dB | fast_cold | signoff run, model | met |
+| IIP3 of the model at 26 GHz (stretch) | at least -10 dBm | -2.37 dBm | fast_cold | signoff run, model | met |
 | S21 over fifty seeds, mean less three sigma (project row) | at least 8 dB | 9.48 dB | tt | signoff run, extracted | met |
 | Stability factor mu, 80 to 400 GHz (project row) | at least 1.05 | 1.292 | fast_hot | signoff run, extracted | met |
 | VDD node impedance at 25.3 GHz (project row) | at most 2 ohm | 1.04 ohm | fast_hot | signoff run, extracted | met |
 | Rejection below the band, 1 to 10 GHz (project row) | at least 15 dB | 20.4 dB | fast_hot | signoff run, extracted | met |
 | Trim codes against their design values (project row) | at most 2 % | 0.87 % | slow_hot | signoff run, extracted | met |
+| Fitted gm of cell B over cell A (project row) | 0.88 to 0.92 | 0.908 | fast_cold | signoff run, model | met |
 
 The crossings of the ranges that the first cut failed, or that stay
 within 0.5 dB of a limit, are held by `signoff run signoff/crossings.toml`
@@ -147,6 +155,7 @@ The other targets are listed below. Their results are committed in
 | `make trim-s21` | S21, S11, S22 and supply current at tt for each trim code 0 to 3 (`doc/results/trim_s21.txt`) |
 | `make noise-sweep` | the noise figure from 18 to 36 GHz in 1 GHz steps at every corner (`doc/results/nf_sweep.txt`) |
 | `make touchstone` | the sparam bench at every corner, copied to `build/touchstone/brand_CORNER.s2p` (0.5 to 90 GHz, 50 ohm, trim code 2) for system simulation, not committed |
+| `make model-records` | the model amplifier's 1 dB compression at 26 GHz and IIP3 from 22 to 29 GHz at every corner (`doc/results/model_records.txt`) |
 | `make plots` | the plots in `doc/plots` from the last sign-off run, `doc/results/nf_sweep.txt` and the GDS |
 
 `python3 -m brand.synth` prints the filter synthesis and rewrites
@@ -162,7 +171,8 @@ The other targets are listed below. Their results are committed in
 | xschem | netlists of the leaf blocks |
 | KLayout 0.30 | the layout script, and the layout plot through its Python module |
 | Magic and Netgen | extraction and LVS, run by `signoff` |
-| Python 3.11 with scikit-rf 2.3.0, NumPy, matplotlib 3.11.2 and pytest 9.2.0 | synthesis, measurement, plots and tests |
+| OpenVAF | compiles the gain-cell model to `build/brand_cell.osdi` (`make model`, part of `make setup`) |
+| Python 3.11 with scikit-rf 2.3.0, NumPy 2.4.6, SciPy 1.17.1, matplotlib 3.11.2 and pytest 9.2.0 | synthesis, measurement, the model fit, plots and tests |
 | GNU make | the commands above |
 
 `.ci/run` installs the Python packages and the Debian packages it uses,
@@ -175,8 +185,9 @@ checks that the machine tools are on `PATH`, and runs `make test`.
 | `xschem/` | leaf blocks and symbols: `brand_cell_a`, `brand_cell_b`, `brand_bias`, `brand_term_in`, `brand_term_out` |
 | `spice/` | top level `brand_bpda.spice`, coil model, synthesised values (generated) |
 | `layout/` | `brand_layout.py`, the KLayout script that draws the five leaf blocks |
-| `benches/` | ngspice testbenches of the amplifier and of each drawn block |
-| `brand/` | synthesis, S-parameter, noise and mismatch figures, tables of the recorded runs, plots |
+| `veriloga/` | `brand_cell.va`, the gain-cell model |
+| `benches/` | ngspice testbenches of the amplifier and of each drawn block, and the decks of the model bench |
+| `brand/` | synthesis, S-parameter, noise and mismatch figures, the model fit and its bench, tables of the recorded runs, plots |
 | `tests/` | unit tests, `tests/cases` for inputs the project writes, `tests/faults` for planted faults |
 | `signoff/` | configurations (amplifier, crossings, one for each drawn block), the shared library, bench and corner files, the copy of the locked limits, pending list, and under `signoff/records/` the configurations of recorded runs, which CI does not run |
 | `doc/` | design review table, design notes, plots, recorded results |
