@@ -12,6 +12,8 @@ import numpy as np
 import skrf
 
 from brand import model
+from brand.twotone import (TONES, TwoToneError, intercept, read_output, settled_products,
+                           tone_dbm)
 
 ROOT = Path.cwd()
 OSDI = "brand_cell.osdi"
@@ -22,19 +24,10 @@ KEPT = ("brand_term_in", "brand_term_out")
 SPOT = 26e9
 # Tone levels of the two-tone runs (dBm), first the one that IIP3 is taken at
 LEVELS = (-30, -40)
-TONES = (25.5e9, 26.5e9)
-# Samples of the two-tone output, read over the last common period of the
-# tones and their products and over the one before it
-STEP = 0.2e-12
-PERIOD = 2e-9
-# The two windows must agree this well for the run to count as settled (dB)
-SETTLED_FUNDAMENTAL = 0.02
-SETTLED_PRODUCT = 0.2
 # Tone levels of the compression record (dBm), 1 dB apart where it bends
 COMPRESSION_LEVELS = (-30, -20, -16) + tuple(range(-14, 11))
-# Slopes that the intercept rests on, against the input level (dB/dB)
-FUNDAMENTAL_SLOPE = (0.95, 1.05)
-PRODUCT_SLOPE = (2.85, 3.15)
+# The two windows of a compression run must agree this well (dB)
+SETTLED_TONE = 0.02
 
 
 class BenchError(RuntimeError):
@@ -129,65 +122,10 @@ def s21_db(folder):
     return 20 * math.log10(abs(network.s[index, 1, 0])), network
 
 
-def tone_dbm(samples, frequency, step=STEP):
-    """Power into 50 ohm of one tone from a whole number of its periods."""
-    time = np.arange(samples.size) * step
-    amplitude = 2 * abs(np.mean(samples * np.exp(-2j * math.pi * frequency * time)))
-    return 10 * math.log10(max(amplitude, 1e-30) ** 2 / (2 * 50) / 1e-3)
-
-
-def read_output(path):
-    columns = model.read_columns(path)
-    if "time" not in columns or "v(rfout)" not in columns:
-        raise BenchError(f"{path}: no time or v(rfout) column")
-    time, volts = columns["time"][0], columns["v(rfout)"][0]
-    steps = np.diff(time)
-    if steps.size == 0 or np.max(np.abs(steps - STEP)) > 1e-3 * STEP:
-        raise BenchError(f"{path}: the samples are not {STEP * 1e12:g} ps apart")
-    window = int(round(PERIOD / STEP))
-    if volts.size < 2 * window:
-        raise BenchError(f"{path}: {volts.size} samples, the test reads {2 * window}")
-    return volts[-2 * window:-window], volts[-window:]
-
-
-def products(samples, tones=TONES):
-    low, high = tones
-    return {"fundamental": [tone_dbm(samples, low), tone_dbm(samples, high)],
-            "third": [tone_dbm(samples, 2 * low - high), tone_dbm(samples, 2 * high - low)]}
-
-
 def two_tone(folder, prefix="twotone", tones=TONES):
     """IIP3 at the first level, and the slopes between the two levels."""
-    levels = {}
-    for level in LEVELS:
-        earlier, last = read_output(folder / f"{prefix}_{-level}")
-        before, after = products(earlier, tones), products(last, tones)
-        for kind, tolerance in (("fundamental", SETTLED_FUNDAMENTAL), ("third", SETTLED_PRODUCT)):
-            drift = max(abs(x - y) for x, y in zip(before[kind], after[kind]))
-            if drift > tolerance:
-                raise BenchError(f"the {kind} products at {level} dBm moved {drift:.3g} dB "
-                                 "between the last two windows, so the run has not settled")
-        levels[level] = after
-
-    first, second = LEVELS
-    fundamental = {level: float(np.mean(levels[level]["fundamental"])) for level in LEVELS}
-    # The stronger product sets IIP3
-    side = int(np.argmax(levels[first]["third"]))
-    third = {level: levels[level]["third"][side] for level in LEVELS}
-    span = first - second
-    result = {
-        "iip3_dbm": first + (fundamental[first] - third[first]) / 2,
-        "gain_two_tone_db": fundamental[first] - first,
-        "im3_dbc": third[first] - fundamental[first],
-        "fundamental_slope": (fundamental[first] - fundamental[second]) / span,
-        "im3_slope": (third[first] - third[second]) / span,
-    }
-    for name, (low, high) in (("fundamental_slope", FUNDAMENTAL_SLOPE),
-                              ("im3_slope", PRODUCT_SLOPE)):
-        if not low <= result[name] <= high:
-            raise BenchError(f"{name} is {result[name]:.3g} between {second} and {first} dBm, "
-                             f"outside {low:g} to {high:g}, so no intercept is taken")
-    return result
+    levels = {level: settled_products(folder / f"{prefix}_{-level}", tones) for level in LEVELS}
+    return intercept(levels, LEVELS[0])
 
 
 def compression(folder):
@@ -202,7 +140,7 @@ def compression(folder):
         simulate(folder, "benches/model_compression.sp")
         earlier, last = read_output(folder / "compression")
         before, after = tone_dbm(earlier, SPOT), tone_dbm(last, SPOT)
-        if abs(before - after) > SETTLED_FUNDAMENTAL:
+        if abs(before - after) > SETTLED_TONE:
             raise BenchError(f"the tone at {level:g} dBm moved {abs(before - after):.3g} dB "
                              "between the last two windows")
         gain = after - level
@@ -283,7 +221,7 @@ def main(argv):
         return 2
     try:
         figures = run(records)
-    except (BenchError, model.ModelError, OSError, ValueError) as error:
+    except (BenchError, TwoToneError, model.ModelError, OSError, ValueError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

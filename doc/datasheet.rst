@@ -429,7 +429,20 @@ The equations are those of a hybrid-pi cell with its pads:
 
 Every parameter is an instance parameter, so one compiled model serves both
 cells at every corner. The model holds no noise source and no
-temperature, and it uses no event or delay function.
+temperature, and it uses no event or delay function. In ngspice it is
+loaded with ``osdi build/brand_cell.osdi`` in the .spiceinit and placed as
+below, here with cell A's parameters at tt from Section 8.2. The model
+bench writes such a view of each cell in its run folder
+(``model/cells.spice``).
+
+::
+
+   .model brand_cell_model brand_cell
+   .subckt brand_cell_a IN OUT VB VE VSS
+   NCELL IN OUT VE VSS brand_cell_model rb=3.67 rpi=1044 cpi=47.5f cin=148.1f
+   + rin=1.03 lin=2.86p cmu=18.67f gm=0.121 tau=0.470p go=31.1u co=156.2f
+   + ro=0.39 lo=4.91p gm2=0.581 gm3=-1.246 vce=1.4
+   .ends brand_cell_a
 
 8.2 Fit
 ~~~~~~~
@@ -528,6 +541,25 @@ Slope of the products                           3.003   3.002      3.002     3.0
 
 The slope of the fundamental lies within 0.997 to 0.999 dB/dB. IIP3 is
 lowest at the fast corners, where gm3 is largest, and highest when hot.
+
+The same two-tone test was run on the extracted circuit, after the bias has
+settled as in the function bench, with reltol tightened to 1e-6 (make
+iip3-circuit, extracted, recorded in ``doc/results/iip3_circuit.txt``). Its
+figures are listed below beside the model's.
+
+==========  =============  ===========  =================  ==========
+Corner      IIP3, circuit  IIP3, model  Slope of products  Difference
+==========  =============  ===========  =================  ==========
+tt          0.83 dBm       1.46 dBm     2.97 dB/dB         0.63 dB
+fast_cold   -2.96 dBm      -2.37 dBm    2.90 dB/dB         0.59 dB
+==========  =============  ===========  =================  ==========
+
+The model's IIP3 is thus about 0.6 dB above the circuit's. The model
+leaves out the nonlinearity of Cpi, Cmu and the base current, which is the
+likely cause, although the shares were not separated. At slow_hot the
+circuit's products, 68 dB under the tones, still moved by about 1 dB
+between the last two periods of the run, so no circuit figure is given
+there.
 
 8.4 Compression and IIP3 across the band
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

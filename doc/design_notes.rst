@@ -514,6 +514,18 @@ two-tone test.
    unit, so the fitted gm of cell B over cell A's stands at 0.901 to 0.908
    at every corner against nine units over ten, and the project row
    ``model_gm_ratio`` holds it within 0.88 to 0.92. The slip takes it to
-   0.850 and 0.851 (model bench on a patched copy, fast_cold and
-   fast_hot). Its shift of current and \|Y21\| is from cell_y21 at tt on
-   the same copy.
+   0.850 to 0.857 at every corner (the fault run of ``signoff run
+   signoff/brand.toml``). Its shift of current and \|Y21\| is from
+   cell_y21 at tt on a patched copy.
+
+8.8 IIP3 of the model against the circuit
+   The two-tone test on the extracted amplifier (``make iip3-circuit``)
+   first ran with the sign-off's reltol of 1e-4. At tt it gave an IIP3 of
+   0.57 dBm with a product slope of 2.90, and raising the levels to -25
+   and -20 dBm took the slope to 2.81. With reltol 1e-6 in its own deck
+   the tt slope came to 2.97 and IIP3 to 0.83 dBm, against 1.46 dBm of the
+   model, and fast_cold gave -2.96 dBm against -2.37 dBm. At slow_hot the
+   products, 68 dB under the tones, moved by about 1 dB between the last
+   two periods with either reltol, which the settling check refuses, so
+   that corner is not recorded. A longer tone than the 6 ns of the run was
+   not tried.

@@ -6,11 +6,11 @@ import math
 import numpy as np
 import pytest
 
-from brand import model_bench
+from brand import model_bench, twotone
 from test_model import CELL
 
-STEP = model_bench.STEP
-LOW, HIGH = model_bench.TONES
+STEP = twotone.STEP
+LOW, HIGH = twotone.TONES
 GAIN_DB = 10.0
 IIP3_DBM = 2.0
 
@@ -22,7 +22,7 @@ def amplitude(dbm):
 
 def two_tone_output(level, iip3=IIP3_DBM, product_slope=3.0, settled=True):
     """Output of an amplifier with the given IIP3, over three common periods."""
-    time = np.arange(int(round(3 * model_bench.PERIOD / STEP))) * STEP
+    time = np.arange(int(round(3 * twotone.PERIOD / STEP))) * STEP
     fundamental = amplitude(level + GAIN_DB)
     product = amplitude(level + GAIN_DB - (product_slope - 1) * (iip3 - level))
     volts = fundamental * (np.cos(2 * math.pi * LOW * time) + np.cos(2 * math.pi * HIGH * time))
@@ -51,8 +51,8 @@ def write_two_tone(folder, **options):
 def test_tone_power_of_a_known_sine():
     time = np.arange(10000) * STEP
     volts = amplitude(-20) * np.sin(2 * math.pi * 26e9 * time + 0.4)
-    assert model_bench.tone_dbm(volts, 26e9) == pytest.approx(-20, abs=1e-6)
-    assert model_bench.tone_dbm(volts, 25e9) < -200
+    assert twotone.tone_dbm(volts, 26e9) == pytest.approx(-20, abs=1e-6)
+    assert twotone.tone_dbm(volts, 25e9) < -200
 
 
 def test_intercept_of_a_known_amplifier(tmp_path):
@@ -64,12 +64,12 @@ def test_intercept_of_a_known_amplifier(tmp_path):
 
 
 def test_wrong_product_slope_is_refused(tmp_path):
-    with pytest.raises(model_bench.BenchError, match="im3_slope"):
+    with pytest.raises(twotone.TwoToneError, match="im3_slope"):
         model_bench.two_tone(write_two_tone(tmp_path, product_slope=2.0))
 
 
 def test_unsettled_run_is_refused(tmp_path):
-    with pytest.raises(model_bench.BenchError, match="settled"):
+    with pytest.raises(twotone.TwoToneError, match="settled"):
         model_bench.two_tone(write_two_tone(tmp_path, settled=False))
 
 
@@ -79,14 +79,27 @@ def test_uneven_samples_are_refused(tmp_path):
     time, volts = two_tone_output(model_bench.LEVELS[0])
     time[100:] += 0.3 * STEP
     write_output(path, time, volts)
-    with pytest.raises(model_bench.BenchError, match="apart"):
+    with pytest.raises(twotone.TwoToneError, match="apart"):
         model_bench.two_tone(tmp_path)
+
+
+def test_intercept_from_the_command_line(tmp_path, capsys):
+    write_two_tone(tmp_path)
+    arguments = [f"{tmp_path / f'twotone_{-level}'}:{level}" for level in model_bench.LEVELS]
+    assert twotone.main(["twotone", "-30", *arguments]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["iip3_dbm"]) == pytest.approx(IIP3_DBM, abs=1e-3)
+
+
+def test_command_line_needs_two_levels(tmp_path):
+    write_two_tone(tmp_path)
+    assert twotone.main(["twotone", "-30", f"{tmp_path / 'twotone_30'}:-30"]) == 1
 
 
 def test_missing_level_is_refused(tmp_path):
     write_two_tone(tmp_path)
     (tmp_path / f"twotone_{-model_bench.LEVELS[1]}").unlink()
-    with pytest.raises(model_bench.model.ModelError, match="missing"):
+    with pytest.raises(twotone.TwoToneError, match="missing"):
         model_bench.two_tone(tmp_path)
 
 

@@ -156,6 +156,7 @@ The other targets are listed below. Their results are committed in
 | `make noise-sweep` | the noise figure from 18 to 36 GHz in 1 GHz steps at every corner (`doc/results/nf_sweep.txt`) |
 | `make touchstone` | the sparam bench at every corner, copied to `build/touchstone/brand_CORNER.s2p` (0.5 to 90 GHz, 50 ohm, trim code 2) for system simulation, not committed |
 | `make model-records` | the model amplifier's 1 dB compression at 26 GHz and IIP3 from 22 to 29 GHz at every corner (`doc/results/model_records.txt`) |
+| `make iip3-circuit` | the same two-tone test on the extracted amplifier at tt and fast_cold, beside the model's IIP3 (`doc/results/iip3_circuit.txt`) |
 | `make plots` | the plots in `doc/plots` from the last sign-off run, `doc/results/nf_sweep.txt` and the GDS |
 
 `python3 -m brand.synth` prints the filter synthesis and rewrites
