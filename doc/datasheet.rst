@@ -542,6 +542,11 @@ Slope of the products                           3.003   3.002      3.002     3.0
 The slope of the fundamental lies within 0.997 to 0.999 dB/dB. IIP3 is
 lowest at the fast corners, where gm3 is largest, and highest when hot.
 
+.. figure:: plots/model_s21.png
+
+   Figure 6. S21 in band of the extracted circuit and of the model
+   amplifier at the five corners (signoff run, model).
+
 The same two-tone test was run on the extracted circuit, after the bias has
 settled as in the function bench, with reltol tightened to 1e-6 (make
 iip3-circuit, extracted, recorded in ``doc/results/iip3_circuit.txt``). Its

@@ -279,3 +279,10 @@ def test_fit_bench_carries_the_top_level_emitter_return():
     bench_damping = {" ".join(line.split()[4:]) for line in bench.splitlines()
                      if line.startswith(("xrvea", "xrveb", "xrvez"))}
     assert bench_damping == damping
+
+
+def test_model_is_continuous_time():
+    source = (ROOT / "veriloga" / "brand_cell.va").read_text()
+    code = "\n".join(line.split("//")[0] for line in source.splitlines())
+    for name in ("cross", "timer", "transition", "idtmod", "absdelay", "last_crossing", "@"):
+        assert name not in code, name

@@ -127,6 +127,7 @@ that it shows.
 | `mu_frequency.png` | stability factors mu (load side) and mu' (source side), 1 to 80 GHz, every corner | signoff run, extracted |
 | `s21_mismatch.png` | histogram of the least S21 from 22 to 29 GHz over the fifty seeds of the s21_mismatch_50 row | signoff run, extracted |
 | `nf_frequency.png` | noise figure from 18 to 36 GHz, every corner | `make noise-sweep`, extracted |
+| `model_s21.png` | S21 from 22 to 29 GHz of the extracted circuit and of the model amplifier, every corner | signoff run, model |
 | `layout.png` | the drawn blocks | `make layout` |
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. The
