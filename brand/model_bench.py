@@ -148,9 +148,9 @@ def compression(folder):
             small = gain
         elif gain <= small - 1:
             low, low_gain = previous
-            level = low + (low_gain - (small - 1)) / (low_gain - gain) * (level - low)
-            return {"gain_small_db": small, "p1db_in_dbm": level,
-                    "p1db_out_dbm": level + small - 1}
+            point = low + (low_gain - (small - 1)) / (low_gain - gain) * (level - low)
+            return {"gain_small_db": small, "p1db_in_dbm": point,
+                    "p1db_out_dbm": point + small - 1}
         previous = (level, gain)
     raise BenchError(f"the gain never fell by 1 dB up to {COMPRESSION_LEVELS[-1]:g} dBm")
 
@@ -193,11 +193,11 @@ def run(records=False):
     amplifier = prepare(folder / "model", header, model_netlist(extracted, fits, vdd))
     simulate(amplifier, "benches/model_sparam.sp")
     model_db, model_network = s21_db(amplifier)
-    band = np.abs(20 * np.log10(np.abs(model_network.s[:, 1, 0]))
-                  - 20 * np.log10(np.abs(circuit_network.s[:, 1, 0])))
+    difference = np.abs(20 * np.log10(np.abs(model_network.s[:, 1, 0]))
+                        - 20 * np.log10(np.abs(circuit_network.s[:, 1, 0])))
     figures.update({"s21_26g_circuit_db": circuit_db, "s21_26g_model_db": model_db,
                     "s21_26g_error_db": abs(model_db - circuit_db),
-                    "s21_band_error_db": float(np.max(band))})
+                    "s21_band_error_db": float(np.max(difference))})
 
     # Two tones into the model amplifier
     simulate(amplifier, "benches/model_twotone.sp")
@@ -208,8 +208,8 @@ def run(records=False):
     # Longer records: IIP3 across the band and compression at 26 GHz
     simulate(amplifier, "benches/model_band.sp")
     for ghz in range(22, 30):
-        band = two_tone(amplifier, f"band_{ghz}", (ghz * 1e9 - 0.5e9, ghz * 1e9 + 0.5e9))
-        figures[f"iip3_{ghz}g_dbm"] = band["iip3_dbm"]
+        centre = two_tone(amplifier, f"band_{ghz}", (ghz * 1e9 - 0.5e9, ghz * 1e9 + 0.5e9))
+        figures[f"iip3_{ghz}g_dbm"] = centre["iip3_dbm"]
     figures.update(compression(amplifier))
     return figures
 

@@ -613,7 +613,10 @@ hold at the corner they were fitted at, with trim code 2.
 The canonical band-pass distributed amplifier is that of Section II of "A
 Compact 77% Fractional Bandwidth CMOS Band-Pass Distributed Amplifier With
 Mirror-Symmetric Norton Transforms" (IEEE Journal of Solid-State Circuits,
-2015). BRAND keeps its principle and changes the parts below.
+2015). BRAND keeps its principle and changes the parts below. The values
+of single kit devices quoted in this section (the rppd resistors and the
+C2' plates) come from one ngspice deck of the kit's models alone at tt,
+run while this datasheet was written and not kept.
 
 9.1 Dual Norton lines
 ~~~~~~~~~~~~~~~~~~~~~

@@ -122,6 +122,23 @@ Section 5.
    tone and resumes at a 1 ps step limit with trapezoidal integration,
    and prints the largest step it took during the tone.
 
+3.6 Bias lost in a DC sweep after a transient
+   In the model fit's deck, a DC sweep of the base run after the isothermal
+   ramp (with the ports switched off and the chokes shorted by alter) came
+   out with VB at 0.23 V and 54 mA of collector current, while the same
+   sweep before the ramp held the bias (model_cells at tt, by hand). The
+   cause was not found. The DC sweeps now run before the ports are
+   altered, and the fit refuses a transfer whose collector current does
+   not rise with the base voltage, as that one's fell.
+
+3.7 Control-language names in the model decks
+   In ngspice's control language, ``$level.txt`` reads as a variable named
+   level.txt, and a vector made with let lives in the plot that was current
+   when it was made, so it is gone after the next analysis. The decks
+   write ``{$level}`` where a name follows, and keep values across
+   analyses as control variables (set) or read them through the plot's
+   name (op1.vbase_a).
+
 4. Decisions
 ------------
 
