@@ -5,7 +5,9 @@ SHELL   := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 PYTHON  ?= python3
 PDK_ROOT ?= /opt/pdk
-PDK     ?= ihp-sg13g2
+# BRAND targets one kit, so a PDK set in the shell or on the command line is
+# overridden rather than taken
+override PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
 CELLS   := brand_cell_a brand_cell_b brand_bias brand_term_in brand_term_out

@@ -11,8 +11,9 @@ rref    vdd     iref    50k
 * Code 2 through the pad wiring
 rtrim1  vdd     trim1   1k
 rtrim0  0       trim0   1k
+ren     vdd     en      1k
 
-xdut    iref trim1 trim0 vb vdd 0  brand_bias
+xdut    iref trim1 trim0 en vb vdd 0  brand_bias
 
 * Replica of one cell unit, collector sensed at VDD
 vsense  vdd     collector  0

@@ -40,9 +40,10 @@ RSUP   vdd   vddi  0.05
 BREF   sup   iref  i = 0.5m*(temper+273.15)/300.15*min(max(v(sup)/{vdd}, 0), 1)
 RREF   sup   iref  50k
 
-* Trim code 2
+* Trim code 2, enabled
 RT1    sup   trim1 1k
 RT0    0     trim0 1k
+REN    sup   en    1k
 
 * ----------------------------------------------------------------------------
 * Tone source, load and amplifier
@@ -55,7 +56,7 @@ BTONE  src   0     v = {vopen}*sin(6.283185307*{ftone}*(time-{tstart}))
 RSRC   src   rfin  50
 ROUT   rfout 0     50
 
-XDUT   rfin rfout iref trim1 trim0 vddi 0 brand_bpda
+XDUT   rfin rfout iref trim1 trim0 en vddi 0 brand_bpda
 
 .options method=trap
 

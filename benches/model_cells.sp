@@ -17,11 +17,13 @@ bref     vdd      iref     i = 0.5m * (temper + 273.15) / 300.15
 rref     vdd      iref     50k
 vtrim1   trim1    0        {vdd}
 vtrim0   trim0    0        0
+ven      enable   0        {vdd}
+ren      enable   en       1k
 
 * ----------------------------------------------------------------------------
 * Bias and cells
 * ----------------------------------------------------------------------------
-xbias    iref trim1 trim0 vb vdd 0   brand_bias
+xbias    iref trim1 trim0 en vb vdd 0   brand_bias
 xcella   base_a col_a vb ve_a 0      brand_cell_a
 xcellb   base_b col_b vb ve_b 0      brand_cell_b
 

@@ -25,6 +25,7 @@ BREF   sup   iref  i = 0.5m*(temper+273.15)/300.15
 RREF   sup   iref  50k
 RT1    sup   trim1 1k
 RT0    0     trim0 1k
+REN    sup   en    1k
 
 * ----------------------------------------------------------------------------
 * Tones, 50 ohm into 50 ohm
@@ -35,7 +36,7 @@ BSRC   src   0     v = tone_volts * (time < rise ? 0.5 * (1 - cos(pi * time / ri
 +                    * (sin(2 * pi * f_low * time) + sin(2 * pi * f_high * time))
 RSRC   src   rfin  50
 RLOAD  rfout 0     50
-XDUT   rfin rfout iref trim1 trim0 vddi 0 brand_bpda
+XDUT   rfin rfout iref trim1 trim0 en vddi 0 brand_bpda
 
 .control
 set num_threads=1

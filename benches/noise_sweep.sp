@@ -17,6 +17,7 @@ BREF   sup   iref  i = 0.5m*(temper+273.15)/300.15
 RREF   sup   iref  50k
 RT1    sup   trim1 1k
 RT0    0     trim0 1k
+REN    sup   en    1k
 
 * ----------------------------------------------------------------------------
 * Source at 290 K and noiseless load
@@ -25,7 +26,7 @@ RT0    0     trim0 1k
 VIN    src   0     dc 0 ac 1
 RSRC   src   rfin  50 temp=16.85
 RLOAD  rfout 0     50 noisy=0
-XDUT   rfin rfout iref trim1 trim0 vddi 0 brand_bpda
+XDUT   rfin rfout iref trim1 trim0 en vddi 0 brand_bpda
 
 .control
 set num_threads=1

@@ -17,9 +17,10 @@ RSUP   vdd   vddi  0.05
 * PTAT reference, 0.5 mA at 27 C, with a finite output resistance
 BREF   sup   iref  i = 0.5m*(temper+273.15)/300.15
 RREF   sup   iref  50k
-* Trim code 2
+* Trim code 2, enabled
 RT1    sup   trim1 1k
 RT0    0     trim0 1k
+REN    sup   en    1k
 
 * ----------------------------------------------------------------------------
 * Ports and amplifier
@@ -27,7 +28,7 @@ RT0    0     trim0 1k
 
 V1     rfin  0     dc 0 ac 1 portnum 1 z0 50
 V2     rfout 0     dc 0 ac 0 portnum 2 z0 50
-XDUT   rfin rfout iref trim1 trim0 vddi 0 brand_bpda
+XDUT   rfin rfout iref trim1 trim0 en vddi 0 brand_bpda
 
 .control
 set num_threads=1

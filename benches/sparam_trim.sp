@@ -24,6 +24,7 @@ VT1    drive1 0     {vdd*floor(code/2)}
 VT0    drive0 0     {vdd*(code - 2*floor(code/2))}
 RT1    drive1 trim1 1k
 RT0    drive0 trim0 1k
+REN    sup   en    1k
 
 * ----------------------------------------------------------------------------
 * Ports and amplifier
@@ -31,7 +32,7 @@ RT0    drive0 trim0 1k
 
 V1     rfin   0     dc 0 ac 1 portnum 1 z0 50
 V2     rfout  0     dc 0 ac 0 portnum 2 z0 50
-XDUT   rfin rfout iref trim1 trim0 vddi 0 brand_bpda
+XDUT   rfin rfout iref trim1 trim0 en vddi 0 brand_bpda
 
 .control
 set num_threads=1

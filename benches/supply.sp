@@ -15,10 +15,11 @@ BREF   sup   iref  i = 0.5m*(temper+273.15)/300.15
 RREF   sup   iref  50k
 RT1    sup   trim1 1k
 RT0    0     trim0 1k
+REN    sup   en    1k
 RIN    rfin  0     50
 ROUT   rfout 0     50
 ITEST  0     vddi  dc 0 ac 1
-XDUT   rfin rfout iref trim1 trim0 vddi 0 brand_bpda
+XDUT   rfin rfout iref trim1 trim0 en vddi 0 brand_bpda
 
 .control
 set num_threads=1

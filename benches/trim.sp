@@ -25,10 +25,14 @@ vtrim0  drive0  0       {vdd * (code - 2 * floor(code / 2))}
 rtrim1  drive1  trim1   1k
 rtrim0  drive0  trim0   1k
 
+* Enabled, driven as TRIM1 is
+ven     enable  0       {vdd}
+ren     enable  en      1k
+
 * ------------------------------------------------------------------------------
 * Bias block and cells
 * ------------------------------------------------------------------------------
-xbias   iref trim1 trim0 vb vddbias 0 brand_bias
+xbias   iref trim1 trim0 en vb vddbias 0 brand_bias
 xcella  base_a col_a vb 0 0        brand_cell_a
 xcellb  base_b col_b vb 0 0        brand_cell_b
 

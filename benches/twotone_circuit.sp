@@ -35,6 +35,7 @@ BREF   sup   iref  i = 0.5m*(temper+273.15)/300.15*min(max(v(sup)/{vdd}, 0), 1)
 RREF   sup   iref  50k
 RT1    sup   trim1 1k
 RT0    0     trim0 1k
+REN    sup   en    1k
 
 * ----------------------------------------------------------------------------
 * Tones, 50 ohm into 50 ohm
@@ -46,7 +47,7 @@ BSRC   src   0     v = {tone_volts}
 +                  + sin(6.283185307 * {f_high} * (time - {tstart})))
 RSRC   src   rfin  50
 RLOAD  rfout 0     50
-XDUT   rfin rfout iref trim1 trim0 vddi 0 brand_bpda
+XDUT   rfin rfout iref trim1 trim0 en vddi 0 brand_bpda
 
 * The products lie 60 to 70 dB under the tones, near the floor that reltol
 * 1e-4 leaves, so this deck tightens it

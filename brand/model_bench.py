@@ -102,7 +102,7 @@ def model_netlist(extracted, fits, vce):
     parts += [model_view(CELLS[cell], fits[cell], vce) for cell in CELLS]
 
     # The model cells take their bias from the fit, so VB feeds nothing here
-    parts.append(".subckt brand_bias IREF TRIM1 TRIM0 VB VDD VSS\n"
+    parts.append(".subckt brand_bias IREF TRIM1 TRIM0 EN VB VDD VSS\n"
                  "RIREF IREF VSS 1k\nRVB VB VSS 1k\n.ends brand_bias\n")
     return "".join(parts)
 

@@ -20,7 +20,7 @@
 * with the drawn blocks extracted. Each LP is longer than the Norton 74.6 pH
 * because its RF ground is still capacitive at 25.3 GHz. The base-line LX
 * came out 16 % above the Norton 128.5 pH in that tuning.
-.subckt brand_bpda RFIN RFOUT IREF TRIM1 TRIM0 VDD VSS
+.subckt brand_bpda RFIN RFOUT IREF TRIM1 TRIM0 EN VDD VSS
 + lp_base=102.6p lp_coll=109.3p ls_coll=76.3p lx_coll=125.6p
 + ls_base=71.8p  lx_base=149.6p
 + c2_base=9.080u c2_coll=9.310u rs_w=34.7u rp_l=2.45u
@@ -96,7 +96,7 @@ XLEB   eb   VSS       brand_coil l={le_b}
 XRVEA  ea   VSS   VSS rppd w=50u l=0.5u
 XRVEB  eb   VSS   VSS rppd w=50u l=0.5u
 
-XBIAS  IREF TRIM1 TRIM0 vb VDD VSS brand_bias
+XBIAS  IREF TRIM1 TRIM0 EN vb VDD VSS brand_bias
 
 * ----------------------------------------------------------------------------
 * Supply decoupling

@@ -10,6 +10,7 @@ brand_bias.sch    Cell bias reference with two-bit trim
 C {ipin.sym} -680 -900 0 0 {name=p1 lab=IREF}
 C {ipin.sym} -680 -870 0 0 {name=p2 lab=TRIM1}
 C {ipin.sym} -680 -840 0 0 {name=p3 lab=TRIM0}
+C {ipin.sym} -680 -720 0 0 {name=p7 lab=EN}
 C {opin.sym} -680 -810 0 0 {name=p4 lab=VB}
 C {iopin.sym} -680 -780 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -680 -750 0 0 {name=p6 lab=VSS}
@@ -69,12 +70,12 @@ ps=435.6u
 pd=419u
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N -360 -310 -360 -330 {lab=IREF}
-C {lab_pin.sym} -360 -330 0 1 {name=l9 sig_type=std_logic lab=IREF}
+N -360 -310 -360 -330 {lab=NGATE}
+C {lab_pin.sym} -360 -330 0 1 {name=l9 sig_type=std_logic lab=NGATE}
 N -360 -250 -360 -230 {lab=SOURCE0}
 C {lab_pin.sym} -360 -230 0 1 {name=l10 sig_type=std_logic lab=SOURCE0}
-N -400 -280 -420 -280 {lab=IREF}
-C {lab_pin.sym} -420 -280 0 0 {name=l11 sig_type=std_logic lab=IREF}
+N -400 -280 -420 -280 {lab=NGATE}
+C {lab_pin.sym} -420 -280 0 0 {name=l11 sig_type=std_logic lab=NGATE}
 N -360 -280 -340 -280 {lab=VSS}
 C {lab_pin.sym} -340 -280 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} -380 -120 0 0 {name=M2
@@ -113,8 +114,8 @@ N -100 -310 -100 -330 {lab=PGATE}
 C {lab_pin.sym} -100 -330 0 1 {name=l17 sig_type=std_logic lab=PGATE}
 N -100 -250 -100 -230 {lab=SOURCE1}
 C {lab_pin.sym} -100 -230 0 1 {name=l18 sig_type=std_logic lab=SOURCE1}
-N -140 -280 -160 -280 {lab=IREF}
-C {lab_pin.sym} -160 -280 0 0 {name=l19 sig_type=std_logic lab=IREF}
+N -140 -280 -160 -280 {lab=NGATE}
+C {lab_pin.sym} -160 -280 0 0 {name=l19 sig_type=std_logic lab=NGATE}
 N -100 -280 -80 -280 {lab=VSS}
 C {lab_pin.sym} -80 -280 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} -120 -120 0 0 {name=M4
@@ -153,8 +154,8 @@ N 160 -310 160 -330 {lab=PGATE}
 C {lab_pin.sym} 160 -330 0 1 {name=l25 sig_type=std_logic lab=PGATE}
 N 160 -250 160 -230 {lab=SOURCE2}
 C {lab_pin.sym} 160 -230 0 1 {name=l26 sig_type=std_logic lab=SOURCE2}
-N 120 -280 100 -280 {lab=IREF}
-C {lab_pin.sym} 100 -280 0 0 {name=l27 sig_type=std_logic lab=IREF}
+N 120 -280 100 -280 {lab=NGATE}
+C {lab_pin.sym} 100 -280 0 0 {name=l27 sig_type=std_logic lab=NGATE}
 N 160 -280 180 -280 {lab=VSS}
 C {lab_pin.sym} 180 -280 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 140 -120 0 0 {name=M6
@@ -193,8 +194,8 @@ N 420 -310 420 -330 {lab=PGATE}
 C {lab_pin.sym} 420 -330 0 1 {name=l33 sig_type=std_logic lab=PGATE}
 N 420 -250 420 -230 {lab=SOURCE3}
 C {lab_pin.sym} 420 -230 0 1 {name=l34 sig_type=std_logic lab=SOURCE3}
-N 380 -280 360 -280 {lab=IREF}
-C {lab_pin.sym} 360 -280 0 0 {name=l35 sig_type=std_logic lab=IREF}
+N 380 -280 360 -280 {lab=NGATE}
+C {lab_pin.sym} 360 -280 0 0 {name=l35 sig_type=std_logic lab=NGATE}
 N 420 -280 440 -280 {lab=VSS}
 C {lab_pin.sym} 440 -280 0 1 {name=l36 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 -120 0 0 {name=M8
@@ -353,3 +354,196 @@ N 560 -590 560 -570 {lab=VSS}
 C {lab_pin.sym} 560 -570 0 1 {name=l64 sig_type=std_logic lab=VSS}
 T {VB decoupling 3 pF
 Holds the reference loop stable. Larger slows the start-up at slow_cold.} 600 -720 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -380 400 0 0 {name=M11
+model=sg13_hv_nmos
+w=1u
+l=20u
+ng=1
+m=1
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N -360 370 -360 350 {lab=EN}
+C {lab_pin.sym} -360 350 0 1 {name=l100 sig_type=std_logic lab=EN}
+N -360 430 -360 450 {lab=VSS}
+C {lab_pin.sym} -360 450 0 1 {name=l101 sig_type=std_logic lab=VSS}
+N -400 400 -420 400 {lab=VDD}
+C {lab_pin.sym} -420 400 0 0 {name=l102 sig_type=std_logic lab=VDD}
+N -360 400 -340 400 {lab=VSS}
+C {lab_pin.sym} -340 400 0 1 {name=l103 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} -120 480 0 0 {name=M12
+model=sg13_hv_nmos
+w=2u
+l=0.45u
+ng=1
+m=1
+as=0.68p
+ad=0.68p
+ps=4.68u
+pd=4.68u
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N -100 450 -100 430 {lab=ENB}
+C {lab_pin.sym} -100 430 0 1 {name=l104 sig_type=std_logic lab=ENB}
+N -100 510 -100 530 {lab=VSS}
+C {lab_pin.sym} -100 530 0 1 {name=l105 sig_type=std_logic lab=VSS}
+N -140 480 -160 480 {lab=EN}
+C {lab_pin.sym} -160 480 0 0 {name=l106 sig_type=std_logic lab=EN}
+N -100 480 -80 480 {lab=VSS}
+C {lab_pin.sym} -80 480 0 1 {name=l107 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} -120 320 0 0 {name=M13
+model=sg13_hv_pmos
+w=4u
+l=0.4u
+ng=1
+m=1
+as=1.36p
+ad=1.36p
+ps=8.68u
+pd=8.68u
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N -100 290 -100 270 {lab=VDD}
+C {lab_pin.sym} -100 270 0 1 {name=l108 sig_type=std_logic lab=VDD}
+N -100 350 -100 370 {lab=ENB}
+C {lab_pin.sym} -100 370 0 1 {name=l109 sig_type=std_logic lab=ENB}
+N -140 320 -160 320 {lab=EN}
+C {lab_pin.sym} -160 320 0 0 {name=l110 sig_type=std_logic lab=EN}
+N -100 320 -80 320 {lab=VDD}
+C {lab_pin.sym} -80 320 0 1 {name=l111 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 140 480 0 0 {name=M14
+model=sg13_hv_nmos
+w=1u
+l=0.45u
+ng=1
+m=1
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 160 450 160 430 {lab=ENON}
+C {lab_pin.sym} 160 430 0 1 {name=l112 sig_type=std_logic lab=ENON}
+N 160 510 160 530 {lab=VSS}
+C {lab_pin.sym} 160 530 0 1 {name=l113 sig_type=std_logic lab=VSS}
+N 120 480 100 480 {lab=ENB}
+C {lab_pin.sym} 100 480 0 0 {name=l114 sig_type=std_logic lab=ENB}
+N 160 480 180 480 {lab=VSS}
+C {lab_pin.sym} 180 480 0 1 {name=l115 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 140 320 0 0 {name=M15
+model=sg13_hv_pmos
+w=2u
+l=0.4u
+ng=1
+m=1
+as=0.68p
+ad=0.68p
+ps=4.68u
+pd=4.68u
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 160 290 160 270 {lab=VDD}
+C {lab_pin.sym} 160 270 0 1 {name=l116 sig_type=std_logic lab=VDD}
+N 160 350 160 370 {lab=ENON}
+C {lab_pin.sym} 160 370 0 1 {name=l117 sig_type=std_logic lab=ENON}
+N 120 320 100 320 {lab=ENB}
+C {lab_pin.sym} 100 320 0 0 {name=l118 sig_type=std_logic lab=ENB}
+N 160 320 180 320 {lab=VDD}
+C {lab_pin.sym} 180 320 0 1 {name=l119 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 320 0 0 {name=M16
+model=sg13_hv_pmos
+w=200u
+l=0.4u
+ng=20
+m=1
+as=41p
+ad=38p
+ps=228.2u
+pd=207.6u
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 420 290 420 270 {lab=IREF}
+C {lab_pin.sym} 420 270 0 1 {name=l120 sig_type=std_logic lab=IREF}
+N 420 350 420 370 {lab=NGATE}
+C {lab_pin.sym} 420 370 0 1 {name=l121 sig_type=std_logic lab=NGATE}
+N 380 320 360 320 {lab=ENB}
+C {lab_pin.sym} 360 320 0 0 {name=l122 sig_type=std_logic lab=ENB}
+N 420 320 440 320 {lab=IREF}
+C {lab_pin.sym} 440 320 0 1 {name=l123 sig_type=std_logic lab=IREF}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 480 0 0 {name=M17
+model=sg13_hv_nmos
+w=2u
+l=0.45u
+ng=1
+m=1
+as=0.68p
+ad=0.68p
+ps=4.68u
+pd=4.68u
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 420 450 420 430 {lab=NGATE}
+C {lab_pin.sym} 420 430 0 1 {name=l124 sig_type=std_logic lab=NGATE}
+N 420 510 420 530 {lab=VSS}
+C {lab_pin.sym} 420 530 0 1 {name=l125 sig_type=std_logic lab=VSS}
+N 380 480 360 480 {lab=ENB}
+C {lab_pin.sym} 360 480 0 0 {name=l126 sig_type=std_logic lab=ENB}
+N 420 480 440 480 {lab=VSS}
+C {lab_pin.sym} 440 480 0 1 {name=l127 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 660 320 0 0 {name=M18
+model=sg13_hv_pmos
+w=4u
+l=0.4u
+ng=1
+m=1
+as=1.36p
+ad=1.36p
+ps=8.68u
+pd=8.68u
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 680 290 680 270 {lab=VDD}
+C {lab_pin.sym} 680 270 0 1 {name=l128 sig_type=std_logic lab=VDD}
+N 680 350 680 370 {lab=PGATE}
+C {lab_pin.sym} 680 370 0 1 {name=l129 sig_type=std_logic lab=PGATE}
+N 640 320 620 320 {lab=ENON}
+C {lab_pin.sym} 620 320 0 0 {name=l130 sig_type=std_logic lab=ENON}
+N 680 320 700 320 {lab=VDD}
+C {lab_pin.sym} 700 320 0 1 {name=l131 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 660 480 0 0 {name=M19
+model=sg13_hv_nmos
+w=4u
+l=0.45u
+ng=1
+m=1
+as=1.36p
+ad=1.36p
+ps=8.68u
+pd=8.68u
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 680 450 680 430 {lab=VB}
+C {lab_pin.sym} 680 430 0 1 {name=l132 sig_type=std_logic lab=VB}
+N 680 510 680 530 {lab=VSS}
+C {lab_pin.sym} 680 530 0 1 {name=l133 sig_type=std_logic lab=VSS}
+N 640 480 620 480 {lab=ENB}
+C {lab_pin.sym} 620 480 0 0 {name=l134 sig_type=std_logic lab=ENB}
+N 680 480 700 480 {lab=VSS}
+C {lab_pin.sym} 700 480 0 1 {name=l135 sig_type=std_logic lab=VSS}
+T {EN pull-down, 1/20
+A floating EN reads off. About 1 uA at EN = VDD, so the 1 kohm
+drive loses under 2 mV.} -700 560 0 0 0.25 0.25 {}
+T {Enable buffer, two hv inverters
+EN only sees the small first stage, whose output ENB drives the
+switch gates. Trip points lie between 0.3 and 0.7 of VDD at every corner.} -200 560 0 0 0.25 0.25 {}
+T {Series switch M16, 20 fingers 10/0.4, well on the pin
+The pin keeps 0.34 V to VDD at ss, 105 C and 0.63 mA with its
+0.1 V drop. A well on VDD lifts the threshold and doubles the drop.
+Clamp M17 holds NGATE at VSS behind it, so the pin draws nothing
+and no trim finger conducts in power-down.} 340 560 0 0 0.25 0.25 {}
+T {PGATE pull-up M18 and VB pull-down M19
+M10 off, and the reference and both cell bases discharged.} 600 640 0 0 0.25 0.25 {}
