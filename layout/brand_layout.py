@@ -356,7 +356,7 @@ def draw_cell_b(layout, top):
 
 # Bar lengths in um, as in the schematics
 TERM_IN_BAR_LENGTH  = 5.415
-TERM_OUT_BAR_LENGTH = 4.045
+TERM_OUT_BAR_LENGTH = 4.45
 
 TERM_BAR_WIDTH   = 10.0     # each rppd bar
 TERM_BAR_GAP     = 2.0      # between the two bodies
@@ -486,14 +486,10 @@ def draw_term_out(layout, top):
 # Devices as in xschem/brand_bias.sch (fingers, and finger sizes in um)
 BIAS_PMOS_L          = 1.0
 BIAS_PMOS_FINGER     = 20.0
-BIAS_PMOS_DIODE      = 16       # M9
-BIAS_PMOS_OUTPUT     = 80       # M10, in two halves either side of M9
+BIAS_PMOS_DIODE      = 16       # M9, half in each row
+BIAS_PMOS_OUTPUT     = 80       # M10, a quarter either side of M9 in each row
 BIAS_MIRROR_L        = 2.0
 BIAS_MIRROR_FINGER   = 8.0
-BIAS_MIRROR_DIODE    = 50       # M1
-BIAS_MIRROR_FIXED    = 21       # M3
-BIAS_MIRROR_TRIM0    = 2        # M5
-BIAS_MIRROR_TRIM1    = 4        # M7
 BIAS_SWITCH_L        = 0.45     # M2, M4, M6 and M8 have the fingers of M1, M3, M5 and M7
 BIAS_SWITCH_FINGER   = 4.0
 BIAS_UNITS           = 2        # Q1, Q2
@@ -503,63 +499,102 @@ BIAS_FEED_SEGMENTS   = 5
 BIAS_FEED_W          = 1.0
 BIAS_FEED_L          = 0.845
 BIAS_CAP_SIZE        = 44.7
+BIAS_LOGIC_NMOS_L    = 0.45     # M12, M14, M17, M19
+BIAS_LOGIC_PMOS_L    = 0.4      # M13, M15, M16, M18
+BIAS_SERIES_FINGERS  = 20       # M16
+BIAS_SERIES_FINGER   = 10.0
+BIAS_PULLDOWN_W      = 1.0      # M11
+BIAS_PULLDOWN_L      = 20.0
 
-# Rows, as the y of each channel's lower edge (um)
-BIAS_SWITCH_Y        = 66.5
-BIAS_MIRROR_Y        = 75.0
-BIAS_PMOS_Y          = 91.5
-BIAS_TAP_ROWS        = (72.2, 85.5)
-BIAS_RING_BOTTOM     = -6.8
-BIAS_CAP_Y           = -4.0
+# Lower NMOS mirror row, left to right, as (fingers, device). The upper row is
+# the lower one turned about the array centre, so that every device has its
+# centroid there. M3's odd finger takes the middle of the lower row and faces
+# an empty slot.
+BIAS_MIRROR_ROW = [(12, "M1"), (5, "M3"), (1, "M7"), (1, "M5"), (1, "M3"), (1, "M7"), (5, "M3"), (13, "M1")]
+BIAS_MIRROR_NETS = {
+    "M1": ("SOURCE0", "NGATE"),
+    "M3": ("SOURCE1", "PGATE"),
+    "M5": ("SOURCE2", "PGATE"),
+    "M7": ("SOURCE3", "PGATE"),
+}
+BIAS_SWITCH_GATE_OF = {"SOURCE0": "VDD", "SOURCE1": "VDD", "SOURCE2": "TRIM0", "SOURCE3": "TRIM1"}
 
-# Columns (um)
-BIAS_ROW_LEFT        = 6.0
-BIAS_DEVICE_GAP      = 1.0
-BIAS_VDD_STRAP       = (2.5, 4.5)
-BIAS_CAP_GAP         = 3.0
-BIAS_SPINE_WIDTH     = 6.0
-BIAS_FEED_PITCH      = 2.5
-BIAS_FEED_TO_UNITS   = 10.6     # last feed segment to the first dummy's centre
-BIAS_UNIT_PITCH      = 7.05     # the units' pSD 0.35 um apart (pSD.b); filling the gap hides the npn from Magic
-BIAS_PGATE_STRAPS    = (105.0, 125.0, 138.0)
-BIAS_SOURCE_STRAPS   = 8.0      # most spacing of the switch drain straps
+# NMOS array, as distances above its middle line for the upper half, the lower
+# half mirrored (um)
+BIAS_MIRROR_EDGE     = 1.0      # gate end of the mirror fingers
+BIAS_TIE_ROW         = (10.8, 11.8)
+BIAS_SWITCH_EDGE     = 13.5     # drain end of the switch fingers
+BIAS_NMOS_TRACKS = {
+    "NGATE":   (-1.6, 1.6),
+    "PGATE":   (2.2, 2.8),
+    "SOURCE0": (3.4, 4.0),
+    "SOURCE1": (4.6, 5.2),
+    "SOURCE2": (5.8, 6.4),
+    "SOURCE3": (7.0, 7.6),
+    "DRAIN":   (13.7, 15.1),    # switch drains, each on its group's source net
+    "VSS":     (15.9, 17.3),
+    "VDD":     (18.5, 18.9),    # switch gate rails
+    "TRIM0":   (19.2, 19.6),
+    "TRIM1":   (19.9, 20.3),
+}
 
-# Metal2 tracks above each row's channel edge: net to (y1, y2)
+# Metal2 tracks of a PMOS row above its channel edge (um)
 BIAS_PMOS_TRACKS = {
     "PGATE": (-0.65, 1.0),
     "VB":    (1.6, 4.0),
     "VDD":   (17.6, 22.4),
 }
-BIAS_MIRROR_TRACKS = {
-    "SOURCE3": (1.9, 2.4),
-    "SOURCE2": (3.0, 3.5),
-    "SOURCE1": (4.1, 4.6),
-    "SOURCE0": (5.2, 5.7),
-    "PGATE":   (6.3, 6.8),
-    "IREF":    (7.4, 8.65),
-}
-BIAS_SWITCH_TRACKS = {
-    "VSS":     (0.2, 1.6),
-    "SOURCE0": (2.4, 3.8),
-    "SOURCE1": (2.4, 3.8),
-    "SOURCE2": (2.4, 3.8),
-    "SOURCE3": (2.4, 3.8),
-}
+BIAS_PMOS_PITCH      = 23.5     # an ntap row under each row's gates and one over the top row (LU.a)
+BIAS_PMOS_TAP        = -2.3
 
-# Switch gate rails below the switch row, and the rail of each group
-BIAS_SWITCH_GATES = {
-    "VDD":   (-1.4, -1.0),
-    "TRIM0": (-2.1, -1.7),
-    "TRIM1": (-2.8, -2.4),
+# Floor plan, reference units centred at y = 0 (um). The capacitor, the
+# reference and the PMOS mirror lie in a row over the NMOS array, and the
+# enable devices take the NMOS array's left end.
+BIAS_CAP_Y           = 1.95     # clear of the feed's stack
+BIAS_REFERENCE_LEFT  = 46.5     # outer edge of the reference's left ptap column
+BIAS_PMOS_LEFT       = 82.5
+BIAS_PMOS_Y          = -2.0     # channel edge of the lower PMOS row
+BIAS_NMOS_LEFT       = 49.0
+BIAS_NMOS_MIDDLE     = -26.0
+BIAS_COLUMN_BASE     = -48.0
+BIAS_DEVICE_GAP      = 1.0
+BIAS_SOURCE_STRAPS   = 5.0      # most spacing of the switch drain straps
+BIAS_RISER_WIDTH     = 1.0
+
+# Metal3 risers in the enable column onto the NMOS array's tracks (x, um)
+BIAS_RISERS = {
+    "NGATE": 13.0,
+    "PGATE": 15.0,
+    "VDD":   17.0,
 }
-BIAS_SWITCH_GATE_OF = {"SOURCE0": "VDD", "SOURCE1": "VDD", "SOURCE2": "TRIM0", "SOURCE3": "TRIM1"}
+BIAS_VSS_RISER       = (23.25, 23.75)   # Metal1, the column's ties to the array's
+BIAS_SOURCE_JOINS    = 43.5     # first of four Metal3 joins between the halves' source tracks
+BIAS_TRIM_JOINS      = {"TRIM0": 2.5, "TRIM1": 4.0}   # Metal3 joins of the gate rails, in from the right end
+
+# Enable column, above its base (um)
+BIAS_LOGIC_X         = (2.0, 4.6, 7.2, 9.8)   # M12 and M13, M14 and M15, M19 and M18, M17
+BIAS_LOGIC_NMOS_TOP  = 8.0
+BIAS_LOGIC_GAP       = 2.4      # NMOS tops to PMOS bottoms, where the gates meet
+BIAS_SERIES_Y        = 19.3
+BIAS_PULLDOWN_Y      = 32.2
+BIAS_COLUMN_TAPS     = (1.8, 35.0)
+BIAS_COLUMN_RIGHT    = 22.4
+BIAS_ENB_RISER       = (19.85, 20.35)
+BIAS_EN_RISER        = (0.9, 1.4)
 
 # Reference row, relative to the unit centres (um)
 BIAS_BALLAST_Y       = 5.0
 BIAS_BASE_BUS        = (-4.6, -3.2)
 BIAS_COLLECTOR_BUS   = (-1.6, 4.4)
 BIAS_NPN_TOP_TAP     = (BIAS_BALLAST_Y + BIAS_BALLAST_W + 1.2, BIAS_BALLAST_Y + BIAS_BALLAST_W + 2.2)
+BIAS_SIDE_BOTTOM     = -5.2
 BIAS_FEED_Y          = -3.0
+BIAS_FEED_PITCH      = 2.5
+BIAS_FEED_TO_UNITS   = 10.6     # last feed segment to the first dummy's centre
+BIAS_UNIT_PITCH      = 7.05     # the units' pSD 0.35 um apart (pSD.b); filling the gap hides the npn from Magic
+BIAS_VB_STACK        = 2.4      # Metal2 to TopMetal1 stacks of the PMOS drains
+BIAS_CLAMP_STACK     = (7.5, 9.3)   # M19's drain up to TopMetal1
+
 
 def bias_boxes(cell, layer):
     layout = cell.layout()
@@ -567,28 +602,39 @@ def bias_boxes(cell, layer):
     return sorted((box.bbox().to_dtype(layout.dbu) for box in region.merged().each()), key=lambda box: box.left)
 
 
-def bias_mos_row(top, kind, length, finger, x, y, groups, tracks, gate_below, centres=None):
-    """One PCell a group (fingers, source net, drain net), left to right from x
-    or centred on the given x.
+def bias_span(middle, pair, upper):
+    """Distances above the NMOS array's middle line as y, mirrored for the lower half."""
+    y1, y2 = pair
+    return (middle + y1, middle + y2) if upper else (middle - y2, middle - y1)
 
-    Every source and drain strip is widened for Via1 and dropped to its net's
-    Metal2 track. Each group gets a contacted poly strap along its gate end.
-    Returns the Activ span of every group.
+
+def bias_mos_row(top, kind, length, finger, y, groups, tracks, gate_below, x=0.0, centres=None):
+    """One PCell a group (fingers, source net, drain net), left to right from x
+    or each centred on its given x. A group without nets is an empty slot.
+
+    Every source and drain strip is widened for Via1 onto its net's Metal2
+    track (y1, y2), and each group gets a contacted poly strap along its gate
+    end. Returns the Activ span of every group.
     """
+    layout = top.layout()
     spans = []
     for index, (fingers, source, drain) in enumerate(groups):
-        cell = top.layout().create_cell(kind, "SG13_dev", {"w": fingers * finger * 1e-6, "l": length * 1e-6, "ng": fingers})
+        cell = layout.create_cell(kind, "SG13_dev", {"w": fingers * finger * 1e-6, "l": length * 1e-6, "ng": fingers})
         activ = bias_boxes(cell, (1, 0))[0]
         if centres:
             x = snap(centres[index] - activ.width() / 2)
+        spans.append((x, x + activ.width()))
+        if source is None:
+            x += activ.right + BIAS_DEVICE_GAP
+            continue
         top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(0, False, x, y)))
         strips = bias_boxes(cell, (8, 0))
         gates = bias_boxes(cell, (5, 0))
-        for index, strip in enumerate(strips):
+        for number, strip in enumerate(strips):
             middle = x + strip.center().x
-            y1, y2 = tracks[source if index % 2 == 0 else drain]
+            y1, y2 = tracks[source if number % 2 == 0 else drain]
             rect(top, "Metal1", middle - 0.155, y, middle + 0.155, y + finger)
-            centre = y + (max(y1, 0.0) + min(y2, finger)) / 2
+            centre = (max(y1, y) + min(y2, y + finger)) / 2
             rect(top, "Via1", middle - 0.095, centre - 0.095, middle + 0.095, centre + 0.095)
 
         # Gate strap, its contacts centred on each finger
@@ -598,7 +644,6 @@ def bias_mos_row(top, kind, length, finger, x, y, groups, tracks, gate_below, ce
         for gate in gates:
             middle = x + gate.center().x
             rect(top, "Cont", middle - 0.08, edge + sign * 0.37, middle + 0.08, edge + sign * 0.53)
-        spans.append((x + activ.left, x + activ.right))
         x += activ.right + BIAS_DEVICE_GAP
     return spans
 
@@ -613,30 +658,172 @@ def bias_gate_strap(top, x1, x2, edge, gate_below, vias=True):
     return min(y1, y2), max(y1, y2)
 
 
-def bias_rails(top, tracks, nets, x1, x2, y):
-    for net in nets:
-        y1, y2 = tracks[net]
-        rect(top, "Metal2", x1, y + y1, x2, y + y2)
-
-
 def bias_ptap(top, x1, y1, x2, y2):
     device(top, "ptap1", {"w": (x2 - x1) * 1e-6, "l": (y2 - y1) * 1e-6}, x1, y1)
 
 
-def bias_mirror_groups():
-    """M1, M3, M5 and M7 fingers mirrored about the row centre, odd ones in the middle."""
-    devices = [
-        (BIAS_MIRROR_DIODE, "SOURCE0", "IREF"),
-        (BIAS_MIRROR_FIXED, "SOURCE1", "PGATE"),
-        (BIAS_MIRROR_TRIM1, "SOURCE3", "PGATE"),
-        (BIAS_MIRROR_TRIM0, "SOURCE2", "PGATE"),
-    ]
-    half = [(count // 2, source, drain) for count, source, drain in devices if count // 2]
-    odd = [(1, source, drain) for count, source, drain in devices if count % 2]
-    trim = [group for group in half if group[1] == "SOURCE2"]
-    middle = trim + odd + trim if odd else []
-    outer = [group for group in half if not (odd and group[1] == "SOURCE2")]
-    return outer + middle + outer[::-1]
+def bias_tap_row(top, x1, x2, y):
+    bias_ptap(top, x1, y, x2, y + 1.0)
+    rect(top, "Metal1", x1 + 0.08, y + 0.08, x2 - 0.08, y + 0.92)
+
+
+def bias_riser(top, net, y1, y2):
+    x = BIAS_RISERS[net]
+    rect(top, "Metal3", x - BIAS_RISER_WIDTH / 2, y1, x + BIAS_RISER_WIDTH / 2, y2)
+
+
+def bias_tap_riser(top, net, y1, y2):
+    """Via2 from a Metal2 track under a riser up to it."""
+    x = BIAS_RISERS[net]
+    via(top, "Metal2", x - BIAS_RISER_WIDTH / 2, y1, x + BIAS_RISER_WIDTH / 2, y2)
+
+
+def bias_mirror_rows():
+    """Lower and upper mirror rows as (fingers, source net, drain net)."""
+    lower = [(count, *BIAS_MIRROR_NETS[name]) for count, name in BIAS_MIRROR_ROW]
+    total, seen, centre = sum(group[0] for group in lower), 0, None
+    for index, (count, _, _) in enumerate(lower):
+        if seen <= total // 2 < seen + count:
+            centre = index
+        seen += count
+    upper = [(count, None, None) if index == centre else (count, source, drain)
+             for index, (count, source, drain) in reversed(list(enumerate(lower)))]
+    return lower, upper
+
+
+def bias_nmos_array(top, right_end):
+    """Mirror rows either side of the middle line, each with its switch row
+    outside it, every switch group centred under its mirror group.
+
+    Returns the switch spans of both halves.
+    """
+    middle = BIAS_NMOS_MIDDLE
+    left = BIAS_NMOS_LEFT
+    vss_left = BIAS_VSS_RISER[0] - 0.25
+    switch_spans = []
+    for groups, upper in zip(bias_mirror_rows(), (False, True)):
+        def span(net):
+            return bias_span(middle, BIAS_NMOS_TRACKS[net], upper)
+
+        # Mirror row, gates facing the middle line
+        y = middle + BIAS_MIRROR_EDGE if upper else middle - BIAS_MIRROR_EDGE - BIAS_MIRROR_FINGER
+        tracks = {net: span(net) for net in ("NGATE", "PGATE", "SOURCE0", "SOURCE1", "SOURCE2", "SOURCE3")}
+        mirror = bias_mos_row(top, "nmosHV", BIAS_MIRROR_L, BIAS_MIRROR_FINGER, y, groups, tracks,
+                              gate_below=upper, x=left)
+        mirror_left, mirror_right = mirror[0][0], mirror[-1][1]
+        edge = y if upper else y + BIAS_MIRROR_FINGER
+        bias_gate_strap(top, mirror_left, mirror_right, edge, gate_below=upper)
+        for net in ("SOURCE0", "SOURCE1", "SOURCE2", "SOURCE3"):
+            rect(top, "Metal2", mirror_left, tracks[net][0], mirror_right, tracks[net][1])
+        start = BIAS_RISERS["PGATE"] - BIAS_RISER_WIDTH / 2 if upper else mirror_left
+        rect(top, "Metal2", start, tracks["PGATE"][0], mirror_right, tracks["PGATE"][1])
+
+        # Switch row, gates outwards
+        switch_groups = [(count, "VSS", source) for count, source, _ in groups if source]
+        centres = [sum(position) / 2 for position, group in zip(mirror, groups) if group[1]]
+        y = middle + BIAS_SWITCH_EDGE if upper else middle - BIAS_SWITCH_EDGE - BIAS_SWITCH_FINGER
+        drain = span("DRAIN")
+        tracks = {"VSS": span("VSS")} | {net: drain for net in BIAS_SWITCH_GATE_OF}
+        switches = bias_mos_row(top, "nmosHV", BIAS_SWITCH_L, BIAS_SWITCH_FINGER, y, switch_groups, tracks,
+                                gate_below=not upper, centres=centres)
+        switch_spans += switches
+        edge = y + BIAS_SWITCH_FINGER if upper else y
+        for (x1, x2), (_, _, net) in zip(switches, switch_groups):
+            rect(top, "Metal2", x1, drain[0], x2, drain[1])
+            gate = bias_gate_strap(top, x1, x2, edge, gate_below=not upper, vias=False)
+            rail = span(BIAS_SWITCH_GATE_OF[net])
+            centre = (x1 + x2) / 2
+            rect(top, "Metal1", centre - 0.2, min(rail[0], gate[0]), centre + 0.2, max(rail[1], gate[1]))
+            rect(top, "Via1", centre - 0.095, sum(rail) / 2 - 0.095, centre + 0.095, sum(rail) / 2 + 0.095)
+        for net in ("VDD", "TRIM0", "TRIM1"):
+            rail = span(net)
+            start = BIAS_RISERS["VDD"] - BIAS_RISER_WIDTH / 2 if net == "VDD" and not upper else mirror_left
+            rect(top, "Metal2", start, rail[0], right_end, rail[1])
+        vss = span("VSS")
+        rect(top, "Metal2", vss_left, vss[0], mirror_right + 0.5, vss[1])
+        via(top, "Metal1", BIAS_VSS_RISER[0], vss[0], BIAS_VSS_RISER[1], vss[1])
+
+        # Tie row between the switches and the mirror, and the switch sources up to it
+        tie = bias_span(middle, BIAS_TIE_ROW, upper)
+        bias_tap_row(top, vss_left, mirror_right + 0.5, tie[0])
+        for (_, x1), (x2, _) in zip(switches, switches[1:]):
+            centre = (x1 + x2) / 2
+            rect(top, "Metal2", centre - 0.3, min(vss[0], tie[0] + 0.08), centre + 0.3, max(vss[1], tie[1] - 0.08))
+            via(top, "Metal1", centre - 0.3, tie[0], centre + 0.3, tie[1])
+
+        # Switch drains across the tie row to the mirror's source tracks
+        for (x1, x2), (_, _, net) in zip(switches, switch_groups):
+            source = span(net)
+            count = max(1, int((x2 - x1) / BIAS_SOURCE_STRAPS))
+            for k in range(count):
+                centre = x1 + (k + 0.5) * (x2 - x1) / count
+                rect(top, "Metal3", centre - 0.3, min(drain[0], source[0]), centre + 0.3, max(drain[1], source[1]))
+                via(top, "Metal2", centre - 0.3, drain[0], centre + 0.3, drain[1])
+                via(top, "Metal2", centre - 0.3, source[0], centre + 0.3, source[1])
+
+        # Thick oxide over the switch row
+        oxide = bias_span(middle, (BIAS_SWITCH_EDGE - 0.6, BIAS_SWITCH_EDGE + BIAS_SWITCH_FINGER + 1.0), upper)
+        rect(top, "ThickGateOx", switches[0][0] - 0.7, oxide[0], switches[-1][1] + 0.7, oxide[1])
+
+    # NGATE between the rows, thick oxide over both mirror rows
+    ngate = BIAS_NMOS_TRACKS["NGATE"]
+    rect(top, "Metal2", BIAS_RISERS["NGATE"] - BIAS_RISER_WIDTH / 2, middle + ngate[0], mirror_right, middle + ngate[1])
+    reach = BIAS_MIRROR_EDGE + BIAS_MIRROR_FINGER + 0.6
+    rect(top, "ThickGateOx", mirror_left - 0.7, middle - reach, mirror_right + 0.7, middle + reach)
+
+    # Source tracks of both halves joined past the left end of the rows
+    for k, net in enumerate(("SOURCE0", "SOURCE1", "SOURCE2", "SOURCE3")):
+        x = BIAS_SOURCE_JOINS + k
+        lower, upper = bias_span(middle, BIAS_NMOS_TRACKS[net], False), bias_span(middle, BIAS_NMOS_TRACKS[net], True)
+        rect(top, "Metal3", x - 0.3, lower[0], x + 0.3, upper[1])
+        for y1, y2 in (lower, upper):
+            rect(top, "Metal2", x - 0.3, y1, mirror_left, y2)
+            via(top, "Metal2", x - 0.3, y1, x + 0.3, y2)
+
+    # Trim rails of both halves joined at the right end
+    for net, inset in BIAS_TRIM_JOINS.items():
+        x = right_end - inset
+        lower, upper = bias_span(middle, BIAS_NMOS_TRACKS[net], False), bias_span(middle, BIAS_NMOS_TRACKS[net], True)
+        rect(top, "Metal3", x - 0.5, lower[0], x + 0.5, upper[1])
+        for y1, y2 in (lower, upper):
+            via(top, "Metal2", x - 0.5, y1, x + 0.5, y2)
+        text(top, "Metal2", net, x, sum(upper) / 2)
+
+    # VSS from the enable column's ties past both switch rows
+    lower, upper = bias_span(middle, BIAS_NMOS_TRACKS["VSS"], False), bias_span(middle, BIAS_NMOS_TRACKS["VSS"], True)
+    rect(top, "Metal1", BIAS_VSS_RISER[0], BIAS_COLUMN_BASE + BIAS_COLUMN_TAPS[0] + 0.08, BIAS_VSS_RISER[1], upper[1])
+    return switch_spans
+
+
+def bias_pmos_array(top, stack_x, right_end):
+    """Two rows of M10 quarters either side of half of M9.
+
+    Returns the rows' channel edges.
+    """
+    quarter = BIAS_PMOS_OUTPUT // 4
+    groups = [(quarter, "VDD", "VB"), (BIAS_PMOS_DIODE // 2, "VDD", "PGATE"), (quarter, "VDD", "VB")]
+    rows = [BIAS_PMOS_Y + k * BIAS_PMOS_PITCH for k in range(2)]
+    for y in rows:
+        tracks = {net: (y + y1, y + y2) for net, (y1, y2) in BIAS_PMOS_TRACKS.items()}
+        spans = bias_mos_row(top, "pmosHV", BIAS_PMOS_L, BIAS_PMOS_FINGER, y, groups, tracks,
+                             gate_below=True, x=BIAS_PMOS_LEFT)
+        left, right = spans[0][0], spans[-1][1]
+        bias_gate_strap(top, left, right, y, True)
+        rect(top, "Metal2", left, tracks["PGATE"][0], right, tracks["PGATE"][1])
+        rect(top, "Metal2", stack_x, tracks["VB"][0], right, tracks["VB"][1])
+        rect(top, "Metal2", left, tracks["VDD"][0], right_end, tracks["VDD"][1])
+        via_stack(top, "Metal2", "TopMetal1", stack_x, tracks["VB"][0], stack_x + BIAS_VB_STACK, tracks["VB"][1])
+        rect(top, "ThickGateOx", left - 0.7, y - 1.0, right + 0.7, y + BIAS_PMOS_FINGER + 0.7)
+
+    # ntap rows under both rows' gates and over the upper row, VDD on Metal2
+    taps = [BIAS_PMOS_Y + BIAS_PMOS_TAP + k * BIAS_PMOS_PITCH for k in range(3)]
+    for y in taps:
+        device(top, "ntap1", {"w": (right_end - BIAS_PMOS_LEFT) * 1e-6, "l": 1e-6}, BIAS_PMOS_LEFT, y)
+        via(top, "Metal1", BIAS_PMOS_LEFT + 0.3, y + 0.03, right_end - 0.3, y + 0.97)
+    rect(top, "Metal2", BIAS_PMOS_LEFT, taps[0], right_end, taps[0] + 1.0)
+    rect(top, "NWell", BIAS_PMOS_LEFT - 0.62, taps[0] - 0.24, right_end + 0.24, taps[-1] + 1.24)
+    text(top, "Metal2", "VDD", (BIAS_PMOS_LEFT + right_end) / 2, rows[-1] + BIAS_PMOS_TRACKS["VDD"][1] - 0.5)
+    return rows, taps
 
 
 def bias_reference(top, x0):
@@ -654,7 +841,7 @@ def bias_reference(top, x0):
         dummy = k in (0, len(columns) - 1)
         top.insert(pya.DCellInstArray(npn.cell_index(), pya.DTrans(snap(x), 0)))
         device(top, "rppd", {"w": BIAS_BALLAST_W * 1e-6, "l": BIAS_BALLAST_L * 1e-6, "b": 0},
-                   x + BIAS_BALLAST_L / 2, BIAS_BALLAST_Y, rotation=1)
+               x + BIAS_BALLAST_L / 2, BIAS_BALLAST_Y, rotation=1)
 
         # Emitter up to its ballast, ballast into the VSS plane
         rect(top, "Metal2", x - 0.925, -0.5, x - 0.15, top_y)
@@ -687,10 +874,10 @@ def bias_reference(top, x0):
     rect(top, "Metal3", row_left - 1.6, middle + 0.5, row_right + 1.6, top_y + 0.4)
     for x in columns:
         rect(top, "Metal3", x - 1.0, middle - 0.5, x + 1.53, middle + 0.5)
-    length = BIAS_NPN_TOP_TAP[0] - 0.6 - (BIAS_RING_BOTTOM + 1.6)
+    length = BIAS_NPN_TOP_TAP[0] - 0.6 - BIAS_SIDE_BOTTOM
     for x in (row_left - 1.6, row_right + 0.6):
-        bias_ptap(top, x, BIAS_RING_BOTTOM + 1.6, x + 1.0, BIAS_RING_BOTTOM + 1.6 + length)
-        rect(top, "Metal1", x + 0.08, BIAS_RING_BOTTOM + 0.5, x + 0.92, BIAS_NPN_TOP_TAP[1] - 0.5)
+        bias_ptap(top, x, BIAS_SIDE_BOTTOM, x + 1.0, BIAS_SIDE_BOTTOM + length)
+        rect(top, "Metal1", x + 0.08, BIAS_SIDE_BOTTOM + 0.08, x + 0.92, BIAS_NPN_TOP_TAP[1] - 0.5)
         via_stack(top, "Metal1", "Metal3", x, BIAS_BALLAST_Y, x + 1.0, top_y)
     bias_ptap(top, row_left - 1.0, BIAS_NPN_TOP_TAP[0], row_right + 1.0, BIAS_NPN_TOP_TAP[1])
     rect(top, "Metal1", row_left - 1.52, BIAS_NPN_TOP_TAP[0] + 0.08, row_right + 1.52, BIAS_NPN_TOP_TAP[1] - 0.08)
@@ -715,152 +902,231 @@ def bias_feed(top, x0):
     return xs, lower, upper
 
 
-def bias_ring(top, x1, y1, x2, y2):
-    """ptap ring with its outer edge on the box, corners bridged on Metal1."""
-    bias_ptap(top, x1, y1, x1 + 1.0, y2)
-    bias_ptap(top, x2 - 1.0, y1, x2, y2)
-    for y in (y1, y2 - 1.0):
-        bias_ptap(top, x1 + 1.6, y, x2 - 1.6, y + 1.0)
-        rect(top, "Metal1", x1 + 0.08, y + 0.08, x2 - 0.08, y + 0.92)
+def bias_single(top, kind, width, length, x, y):
+    """A single-finger hv MOS. Returns its two strips and its gate."""
+    cell = pcell(top.layout(), kind, w=width * 1e-6, l=length * 1e-6, ng=1)
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(0, False, snap(x), snap(y))))
+    strips = [box.moved(x, y) for box in bias_boxes(cell, (8, 0))]
+    return strips, bias_boxes(cell, (5, 0))[0].moved(x, y)
 
 
-def bias_tap_row(top, x1, x2, y):
-    bias_ptap(top, x1 + 1.6, y, x2 - 1.6, y + 1.0)
-    rect(top, "Metal1", x1 + 0.08, y + 0.08, x2 - 0.08, y + 0.92)
+def bias_widen(top, strip):
+    rect(top, "Metal1", strip.center().x - 0.155, strip.bottom, strip.center().x + 0.155, strip.top)
+
+
+def bias_cut(top, name, x, y):
+    rect(top, name, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def bias_enable(top):
+    """EN pull-down, both inverters, the clamps, the PGATE pull-up and the
+    series switch, in a column at the left end of the NMOS array."""
+    base = BIAS_COLUMN_BASE
+    nmos_top = base + BIAS_LOGIC_NMOS_TOP
+    pmos_bottom = nmos_top + BIAS_LOGIC_GAP
+    landing = (nmos_top + 0.45, nmos_top + 0.76)    # Via1 onto the NMOS-side gates
+    join = (nmos_top + 1.05, nmos_top + 1.35)       # Metal1 across the gap
+    output = (nmos_top + 1.6, nmos_top + 1.91)      # Via1 onto the first inverter's output
+    vss_tap, top_tap = (base + y for y in BIAS_COLUMN_TAPS)
+    series_y, pulldown_y = base + BIAS_SERIES_Y, base + BIAS_PULLDOWN_Y
+
+    # NMOS row, tops aligned under the gap, sources down to the tie row
+    x12, x14, x19, x17 = BIAS_LOGIC_X
+    nmos = {}
+    for name, x, width in (("M12", x12, 2.0), ("M14", x14, 1.0), ("M19", x19, 4.0), ("M17", x17, 2.0)):
+        nmos[name] = bias_single(top, "nmosHV", width, BIAS_LOGIC_NMOS_L, x, nmos_top - width)
+        source = nmos[name][0][0]
+        rect(top, "Metal1", source.left, vss_tap + 0.5, source.right, source.bottom)
+
+    # PMOS row, sources up to the ntap row. The PMOS PCell's gate lies 25 nm
+    # left of the NMOS one's, so the row is shifted to line up the joined gates.
+    pmos = {}
+    shift = 0.025
+    for name, x, width in (("M13", x12, 4.0), ("M15", x14, 2.0), ("M18", x19, 4.0)):
+        pmos[name] = bias_single(top, "pmosHV", width, BIAS_LOGIC_PMOS_L, x + shift, pmos_bottom)
+        source = pmos[name][0][0]
+        rect(top, "Metal1", source.left, source.top, source.right, pmos_bottom + 5.4)
+    vdd_tap = pmos_bottom + 5.2
+    device(top, "ntap1", {"w": 7.5e-6, "l": 1e-6}, 1.5, vdd_tap)
+    riser = (BIAS_RISERS["VDD"] - BIAS_RISER_WIDTH / 2, BIAS_RISERS["VDD"] + BIAS_RISER_WIDTH / 2)
+    rect(top, "Metal1", 8.0, vdd_tap + 0.1, riser[1], vdd_tap + 0.9)
+    via_stack(top, "Metal1", "Metal3", riser[0], vdd_tap, riser[1], vdd_tap + 1.0)
+    rect(top, "NWell", 1.26, pmos_bottom - 0.62, 9.24, vdd_tap + 1.24)
+    rect(top, "ThickGateOx", 1.4, nmos_top - 4.6, 11.6, pmos_bottom + 4.7)
+
+    # Inverters: gates joined across the gap, drains joined beside them
+    for n, p in (("M12", "M13"), ("M14", "M15")):
+        gate = pmos[p][1]
+        centre = gate.center().x
+        rect(top, "GatPoly", gate.left, nmos_top, gate.right, pmos_bottom)
+        rect(top, "Cont", centre - 0.08, sum(join) / 2 - 0.08, centre + 0.08, sum(join) / 2 + 0.08)
+        drain_n, drain_p = nmos[n][0][1], pmos[p][0][1]
+        rect(top, "Metal1", drain_p.left, nmos_top, drain_n.right, pmos_bottom)
+
+    # EN to the first inverter, ENB to the second, ENON to the PGATE pull-up
+    gate1, gate2 = pmos["M13"][1].center().x, pmos["M15"][1].center().x
+    drain1, drain2 = pmos["M13"][0][1].left, pmos["M15"][0][1].left
+    rect(top, "Metal1", BIAS_EN_RISER[0], join[0], gate1 + 0.13, join[1])
+    rect(top, "Metal1", drain1, join[0], gate2 + 0.13, join[1])
+    pullup = pmos["M18"][1]
+    centre = pullup.center().x
+    rect(top, "GatPoly", pullup.left, pmos_bottom - 0.45, pullup.right, pmos_bottom)
+    rect(top, "Cont", centre - 0.08, pmos_bottom - 0.33, centre + 0.08, pmos_bottom - 0.17)
+    rect(top, "Metal1", centre - 0.08, join[0], centre + 0.08, pmos_bottom - 0.12)
+    rect(top, "Metal1", drain2, join[0], centre + 0.08, join[1])
+
+    # ENB on a Metal2 band over the gap: clamp gates, the inverter output and up to M16
+    for name in ("M19", "M17"):
+        gate = nmos[name][1]
+        centre = gate.center().x
+        rect(top, "GatPoly", gate.left, nmos_top, gate.right, nmos_top + 0.45)
+        rect(top, "Cont", centre - 0.08, nmos_top + 0.17, centre + 0.08, nmos_top + 0.33)
+        rect(top, "Metal1", centre - 0.08, nmos_top + 0.12, centre + 0.08, landing[1])
+        rect(top, "Metal1", centre - 0.155, landing[0], centre + 0.155, landing[1])
+        bias_cut(top, "Via1", centre, sum(landing) / 2)
+    output_x = pmos["M13"][0][1].center().x
+    rect(top, "Metal1", output_x - 0.155, output[0], output_x + 0.155, output[1])
+    bias_cut(top, "Via1", output_x, sum(output) / 2)
+    rect(top, "Metal2", output_x - 0.2, landing[0] - 0.05, BIAS_ENB_RISER[1], output[1] + 0.05)
+    rect(top, "Metal2", BIAS_ENB_RISER[0], landing[0] - 0.05, BIAS_ENB_RISER[1], series_y - 0.3)
+
+    # EN from the pin down to the first inverter and up to the pull-down
+    rect(top, "Metal1", BIAS_EN_RISER[0], join[0], BIAS_EN_RISER[1], join[1])
+    bias_cut(top, "Via1", sum(BIAS_EN_RISER) / 2, sum(join) / 2)
+    rect(top, "Metal2", BIAS_EN_RISER[0], join[0] - 0.05, BIAS_EN_RISER[1], pulldown_y + 0.8)
+    text(top, "Metal2", "EN", sum(BIAS_EN_RISER) / 2, series_y)
+
+    # Clamp drains: M19 up to the VB collector bus on TopMetal1, M17 to NGATE
+    drain = nmos["M19"][0][1]
+    bias_widen(top, drain)
+    bias_cut(top, "Via1", drain.center().x, drain.bottom + 0.5)
+    via_stack(top, "Metal2", "TopMetal1", BIAS_CLAMP_STACK[0], drain.bottom, BIAS_CLAMP_STACK[1], drain.bottom + 2.0)
+    rect(top, "TopMetal1", BIAS_CLAMP_STACK[0], drain.bottom, BIAS_CLAMP_STACK[1], BIAS_COLLECTOR_BUS[1])
+    drain = nmos["M17"][0][1]
+    bias_widen(top, drain)
+    bias_cut(top, "Via1", drain.center().x, drain.center().y)
+    rect(top, "Metal2", drain.center().x - 0.2, drain.center().y - 0.3, BIAS_RISERS["NGATE"] + BIAS_RISER_WIDTH / 2, drain.center().y + 0.3)
+    bias_tap_riser(top, "NGATE", drain.center().y - 0.3, drain.center().y + 0.3)
+
+    # PGATE pull-up drain
+    drain = pmos["M18"][0][1]
+    bias_widen(top, drain)
+    bias_cut(top, "Via1", drain.center().x, drain.center().y)
+    rect(top, "Metal2", drain.center().x - 0.2, drain.center().y - 0.3, BIAS_RISERS["PGATE"] + BIAS_RISER_WIDTH / 2, drain.center().y + 0.3)
+    bias_tap_riser(top, "PGATE", drain.center().y - 0.3, drain.center().y + 0.3)
+    pgate_bottom = drain.center().y - 0.3
+
+    # Series switch in its own n-well on IREF
+    y = series_y
+    tracks = {"NGATE": (y + 0.3, y + 2.3), "IREF": (y + 7.0, y + 12.0)}
+    series = bias_mos_row(top, "pmosHV", BIAS_LOGIC_PMOS_L, BIAS_SERIES_FINGER, y,
+                          [(BIAS_SERIES_FINGERS, "IREF", "NGATE")], tracks, gate_below=True, x=x12)[0]
+    bias_gate_strap(top, series[0] + 0.34, BIAS_ENB_RISER[1] + 0.05, y, True, vias=False)
+    bias_cut(top, "Via1", sum(BIAS_ENB_RISER) / 2, y - 0.45)
+    for net, (y1, y2) in tracks.items():
+        rect(top, "Metal2", series[0], y1, series[1], y2)
+    iref_tap = y + BIAS_SERIES_FINGER + 1.0
+    device(top, "ntap1", {"w": (series[1] - series[0]) * 1e-6, "l": 1e-6}, series[0], iref_tap)
+    via(top, "Metal1", series[0] + 0.3, iref_tap + 0.03, series[1] - 0.3, iref_tap + 0.97)
+    rect(top, "NWell", series[0] - 0.62, y - 0.62, series[1] + 0.62, iref_tap + 1.24)
+    text(top, "Metal2", "IREF", series[0] + 1.0, sum(tracks["IREF"]) / 2)
+
+    # EN pull-down, its long gate strapped to VDD along the top
+    y = pulldown_y
+    strips, gate = bias_single(top, "nmosHV", BIAS_PULLDOWN_W, BIAS_PULLDOWN_L, BIAS_EN_RISER[0] + 0.1, y)
+    top_edge = y + BIAS_PULLDOWN_W
+    rect(top, "GatPoly", gate.left, top_edge + 0.1, gate.right, top_edge + 0.8)
+    cuts(top, "Cont", gate.left + 0.2, top_edge + 0.37, gate.right - 0.45, top_edge + 0.53, 0.16, 0.34)
+    rect(top, "Metal1", gate.left + 0.2, top_edge + 0.25, strips[1].left - 0.45, top_edge + 0.65)
+    via_stack(top, "Metal1", "Metal3", riser[0], top_edge + 0.25, riser[1], top_edge + 0.65)
+    bias_widen(top, strips[0])
+    bias_cut(top, "Via1", strips[0].center().x, strips[0].center().y)
+    rect(top, "Metal1", strips[1].left, strips[1].top, strips[1].right, top_tap + 0.5)
+
+    # Tie rows under the NMOS row and over the pull-down, out to the VSS riser
+    for tap in (vss_tap, top_tap):
+        bias_ptap(top, 0.3, tap, BIAS_COLUMN_RIGHT, tap + 1.0)
+        rect(top, "Metal1", 0.38, tap + 0.08, BIAS_VSS_RISER[1], tap + 0.92)
+
+    # Risers onto the NMOS array's NGATE band, upper PGATE track and lower VDD rail
+    middle = BIAS_NMOS_MIDDLE
+    bias_riser(top, "NGATE", nmos["M17"][0][1].center().y - 0.3, middle + BIAS_NMOS_TRACKS["NGATE"][1])
+    bias_riser(top, "PGATE", pgate_bottom, middle + BIAS_NMOS_TRACKS["PGATE"][1])
+    bias_riser(top, "VDD", middle - BIAS_NMOS_TRACKS["VDD"][1], top_edge + 0.65)
 
 
 def draw_bias(layout, top):
-    left = BIAS_ROW_LEFT
-
-    # Mirror row in common centroid, gates on IREF
-    mirror_groups = bias_mirror_groups()
-    y = BIAS_MIRROR_Y
-    mirror = bias_mos_row(top, "nmosHV", BIAS_MIRROR_L, BIAS_MIRROR_FINGER, left, y,
-                          mirror_groups, BIAS_MIRROR_TRACKS, gate_below=False)
-    mirror_left, mirror_right = mirror[0][0], mirror[-1][1]
-    ring_right = mirror_right + 3.0
-    bias_gate_strap(top, mirror_left, mirror_right, y + BIAS_MIRROR_FINGER, False)
-    bias_rails(top, BIAS_MIRROR_TRACKS, BIAS_MIRROR_TRACKS, mirror_left, mirror_right, y)
-    iref = BIAS_MIRROR_TRACKS["IREF"]
-    text(top, "Metal2", "IREF", mirror_left + 1.0, y + sum(iref) / 2)
-
-    # Switches, each group centred under its mirror group, gates on VDD or a trim pin
-    switch_groups = [(count, "VSS", source) for count, source, _ in mirror_groups]
-    y = BIAS_SWITCH_Y
-    switches = bias_mos_row(top, "nmosHV", BIAS_SWITCH_L, BIAS_SWITCH_FINGER, left, y, switch_groups,
-                            BIAS_SWITCH_TRACKS, gate_below=True, centres=[sum(span) / 2 for span in mirror])
-    vss = BIAS_SWITCH_TRACKS["VSS"]
-    rect(top, "Metal2", 0.1, y + vss[0], ring_right - 0.1, y + vss[1])
-    for x in (0.1, ring_right - 0.9):
-        via(top, "Metal1", x, y + vss[0], x + 0.8, y + vss[1])
-    for (x1, x2), (_, _, net) in zip(switches, switch_groups):
-        rect(top, "Metal2", x1, y + BIAS_SWITCH_TRACKS[net][0], x2, y + BIAS_SWITCH_TRACKS[net][1])
-        gate = bias_gate_strap(top, x1, x2, y, True, vias=False)
-        rail = BIAS_SWITCH_GATES[BIAS_SWITCH_GATE_OF[net]]
-        middle = (x1 + x2) / 2
-        rect(top, "Metal1", middle - 0.2, y + rail[0], middle + 0.2, gate[1])
-        rect(top, "Via1", middle - 0.095, y + sum(rail) / 2 - 0.095, middle + 0.095, y + sum(rail) / 2 + 0.095)
-    for net, (y1, y2) in BIAS_SWITCH_GATES.items():
-        start = BIAS_VDD_STRAP[0] if net == "VDD" else left - 0.5
-        rect(top, "Metal2", start, y + y1, mirror_right, y + y2)
-        if net != "VDD":
-            text(top, "Metal2", net, left, y + (y1 + y2) / 2)
-    rail = BIAS_SWITCH_GATES["VDD"]
-    via_stack(top, "Metal2", "Metal3", BIAS_VDD_STRAP[0], y + rail[0], BIAS_VDD_STRAP[1], y + rail[1])
-
-    # VSS from the switch sources up to the tap row, between the groups
-    for (_, right), (next_left, _) in zip(switches, switches[1:]):
-        middle = (right + next_left) / 2
-        rect(top, "Metal2", middle - 0.3, y + vss[0], middle + 0.3, BIAS_TAP_ROWS[0] + 0.92)
-        via(top, "Metal1", middle - 0.3, BIAS_TAP_ROWS[0], middle + 0.3, BIAS_TAP_ROWS[0] + 1.0)
-
-    # Switch drains up to the mirror's source rails
-    for (x1, x2), (_, _, net) in zip(switches, switch_groups):
-        count = max(1, int((x2 - x1) / BIAS_SOURCE_STRAPS))
-        for k in range(count):
-            middle = x1 + (k + 0.5) * (x2 - x1) / count
-            lower = BIAS_SWITCH_Y + BIAS_SWITCH_TRACKS[net][0]
-            upper = BIAS_MIRROR_Y + BIAS_MIRROR_TRACKS[net][1]
-            rect(top, "Metal3", middle - 0.3, lower, middle + 0.3, upper)
-            via(top, "Metal2", middle - 0.3, lower, middle + 0.3, BIAS_SWITCH_Y + BIAS_SWITCH_TRACKS[net][1])
-            via(top, "Metal2", middle - 0.3, BIAS_MIRROR_Y + BIAS_MIRROR_TRACKS[net][0], middle + 0.3, upper)
-
-    # PMOS mirror, M10 halves either side of M9
-    half = BIAS_PMOS_OUTPUT // 2
-    pmos_groups = [(half, "VDD", "VB"), (BIAS_PMOS_DIODE, "VDD", "PGATE"), (BIAS_PMOS_OUTPUT - half, "VDD", "VB")]
-    y = BIAS_PMOS_Y
-    pmos = bias_mos_row(top, "pmosHV", BIAS_PMOS_L, BIAS_PMOS_FINGER, left, y,
-                        pmos_groups, BIAS_PMOS_TRACKS, gate_below=True)
-    pmos_left, pmos_right = pmos[0][0], pmos[-1][1]
-    bias_gate_strap(top, pmos_left, pmos_right, y, True)
-    bias_rails(top, BIAS_PMOS_TRACKS, ("PGATE", "VB"), pmos_left, pmos_right, y)
-    vdd = BIAS_PMOS_TRACKS["VDD"]
-    rect(top, "Metal2", BIAS_VDD_STRAP[0], y + vdd[0], pmos_right, y + vdd[1])
-    via_stack(top, "Metal2", "Metal3", BIAS_VDD_STRAP[0], y + vdd[0], BIAS_VDD_STRAP[1], y + vdd[1])
-    rect(top, "Metal3", BIAS_VDD_STRAP[0], BIAS_SWITCH_Y + BIAS_SWITCH_GATES["VDD"][0], BIAS_VDD_STRAP[1], y + vdd[1])
-    text(top, "Metal2", "VDD", (pmos_left + pmos_right) / 2, y + vdd[1] - 0.5)
-
-    # NWell tied to VDD along the top of the PMOS
-    tap_y = y + BIAS_PMOS_FINGER + 1.2
-    device(top, "ntap1", {"w": (pmos_right - pmos_left) * 1e-6, "l": 1e-6}, pmos_left, tap_y)
-    via(top, "Metal1", pmos_left + 0.3, tap_y + 0.03, pmos_right - 0.3, tap_y + 0.97)
-
-    # A second row under the gates, since no PMOS channel may lie 20 um from a tie (LU.a)
-    low_y = y - 2.3
-    device(top, "ntap1", {"w": (pmos_right - BIAS_VDD_STRAP[0] - 0.1) * 1e-6, "l": 1e-6}, BIAS_VDD_STRAP[0] + 0.1, low_y)
-    via_stack(top, "Metal1", "Metal3", BIAS_VDD_STRAP[0] + 0.1, low_y + 0.03, BIAS_VDD_STRAP[1], low_y + 0.97)
-    rect(top, "NWell", BIAS_VDD_STRAP[0] - 0.3, low_y - 0.45, pmos_right + 1.2, tap_y + 1.8)
-
-    # Thick oxide over each MOS row
-    rect(top, "ThickGateOx", switches[0][0] - 0.7, BIAS_SWITCH_Y - 1.0, switches[-1][1] + 0.7, BIAS_SWITCH_Y + BIAS_SWITCH_FINGER + 0.6)
-    rect(top, "ThickGateOx", left - 0.7, BIAS_MIRROR_Y - 0.6, mirror_right + 0.7, BIAS_MIRROR_Y + BIAS_MIRROR_FINGER + 1.0)
-    rect(top, "ThickGateOx", left - 0.7, y - 1.0, pmos_right + 0.7, y + BIAS_PMOS_FINGER + 0.7)
-
-    # PGATE from the mirror drains to the PMOS gates
-    for x in BIAS_PGATE_STRAPS:
-        lower = BIAS_MIRROR_Y + BIAS_MIRROR_TRACKS["PGATE"][0]
-        upper = BIAS_PMOS_Y + BIAS_PMOS_TRACKS["PGATE"][1]
-        rect(top, "Metal3", x - 0.5, lower, x + 0.5, upper)
-        via(top, "Metal2", x - 0.5, lower, x + 0.5, BIAS_MIRROR_Y + BIAS_MIRROR_TRACKS["PGATE"][1])
-        via(top, "Metal2", x - 0.5, BIAS_PMOS_Y + BIAS_PMOS_TRACKS["PGATE"][0], x + 0.5, upper)
-
-    # VB decoupling below the switches, bottom plate to the ring
-    cap_x = left
-    size = BIAS_CAP_SIZE
-    device(top, "cmim", {"w": size * 1e-6, "l": size * 1e-6}, cap_x, BIAS_CAP_Y)
-    rect(top, "Metal5", cap_x + 10.0, BIAS_RING_BOTTOM + 0.1, cap_x + size - 10.0, BIAS_CAP_Y)
-    via_stack(top, "Metal1", "Metal5", cap_x + 10.0, BIAS_RING_BOTTOM + 0.1, cap_x + size - 10.0, BIAS_RING_BOTTOM + 0.9)
-
-    # Base feed and reference units right of the capacitor
-    spine = (cap_x + size + BIAS_CAP_GAP, cap_x + size + BIAS_CAP_GAP + BIAS_SPINE_WIDTH)
-    feeds, lower, upper = bias_feed(top, spine[0] + 1.0)
-    bus = bias_reference(top, feeds[-1] + BIAS_FEED_TO_UNITS)[2]
+    # Reference units with their feed, enable devices at the NMOS array's left end
+    first = BIAS_REFERENCE_LEFT + 1.6 + 3.5
+    ref_left, ref_right, bus = bias_reference(top, first)
+    feeds, lower, upper = bias_feed(top, first - BIAS_FEED_TO_UNITS - (BIAS_FEED_SEGMENTS - 1) * BIAS_FEED_PITCH)
+    bias_enable(top)
 
     # REFBASE from the last segment to the base bus
     last = feeds[-1]
     rect(top, "Metal2", last + 0.02, BIAS_BASE_BUS[0], bus[0] + 1.0, lower[1] + 0.05)
     rect(top, "Via1", last + 0.405, lower[0] + 0.035, last + 0.595, lower[0] + 0.225)
 
-    # VB: first segment, capacitor plate, PMOS drains and units on one TopMetal1 spine
+    # VB from the first segment to the collector bus
     first = feeds[0]
     rect(top, "Metal1", first + 0.02, upper[1] - 0.05, first + 0.98, -1.3)
     via_stack(top, "Metal1", "TopMetal1", first - 0.7, -1.3, first + 1.7, 1.1)
-    vb = BIAS_PMOS_TRACKS["VB"]
-    via_stack(top, "Metal2", "TopMetal1", spine[0] + 0.5, BIAS_PMOS_Y + vb[0], spine[1] - 0.5, BIAS_PMOS_Y + vb[1])
-    rect(top, "TopMetal1", spine[0], BIAS_COLLECTOR_BUS[0], spine[1], BIAS_PMOS_Y + vb[1])
-    rect(top, "TopMetal1", cap_x + size - 1.0, 5.0, spine[0] + 0.5, 35.0)
 
-    # Ring and the rows between the MOS rows
-    ring_top = BIAS_PMOS_Y + BIAS_PMOS_FINGER + 5.5
-    bias_ring(top, 0.0, BIAS_RING_BOTTOM, ring_right, ring_top)
-    for tap in BIAS_TAP_ROWS:
-        bias_tap_row(top, 0.0, ring_right, tap)
+    # PMOS mirror right of the reference, NMOS array under both
+    stack_x = ref_right + 0.3
+    right_end = BIAS_PMOS_LEFT + 71.0
+    rows, taps = bias_pmos_array(top, stack_x, right_end)
+    switches = bias_nmos_array(top, right_end)
 
-    # VB leaves at the right edge on the collector bus
-    rect(top, "TopMetal1", spine[0], BIAS_COLLECTOR_BUS[0], ring_right, BIAS_COLLECTOR_BUS[1])
-    text(top, "TopMetal1", "VB", ring_right - 2.0, sum(BIAS_COLLECTOR_BUS) / 2)
+    # VDD down the right end from the ntap rows to both gate rails
+    vdd_x = right_end - 1.0
+    lower_rail = bias_span(BIAS_NMOS_MIDDLE, BIAS_NMOS_TRACKS["VDD"], False)
+    upper_rail = bias_span(BIAS_NMOS_MIDDLE, BIAS_NMOS_TRACKS["VDD"], True)
+    vdd_top = rows[-1] + BIAS_PMOS_TRACKS["VDD"][1]
+    rect(top, "Metal3", vdd_x, lower_rail[0], right_end, vdd_top)
+    for y1, y2 in (lower_rail, upper_rail, (taps[0], taps[0] + 1.0)) + tuple(
+            (y + BIAS_PMOS_TRACKS["VDD"][0], y + BIAS_PMOS_TRACKS["VDD"][1]) for y in rows):
+        via(top, "Metal2", vdd_x, y1, right_end, y2)
+
+    # PGATE from the mirror rows up to both PMOS rows, clear of every switch
+    busy = [(x1 - 1.2, x2 + 1.2) for x1, x2 in switches]
+    candidates = [snap(BIAS_PMOS_LEFT + 2.0 + k * 0.5) for k in range(int((vdd_x - BIAS_PMOS_LEFT - 4.0) / 0.5))]
+    free = [x for x in candidates if all(not (x1 - 0.5 < x < x2 + 0.5) for x1, x2 in busy)]
+    straps = [min(free, key=lambda x: abs(x - target)) for target in
+              (BIAS_PMOS_LEFT + 12.0, (BIAS_PMOS_LEFT + vdd_x) / 2, vdd_x - 12.0)]
+    pgate = [bias_span(BIAS_NMOS_MIDDLE, BIAS_NMOS_TRACKS["PGATE"], upper) for upper in (False, True)]
+    pgate += [(y + BIAS_PMOS_TRACKS["PGATE"][0], y + BIAS_PMOS_TRACKS["PGATE"][1]) for y in rows]
+    for x in straps:
+        rect(top, "Metal3", x - 0.5, pgate[0][0], x + 0.5, pgate[-1][1])
+        for y1, y2 in pgate:
+            via(top, "Metal2", x - 0.5, y1, x + 0.5, y2)
+
+    # Enable column risers onto the NMOS array's tracks
+    ngate = BIAS_NMOS_TRACKS["NGATE"]
+    bias_tap_riser(top, "NGATE", BIAS_NMOS_MIDDLE + ngate[0], BIAS_NMOS_MIDDLE + ngate[1])
+    bias_tap_riser(top, "PGATE", *pgate[1])
+    bias_tap_riser(top, "VDD", *lower_rail)
+
+    # VSS from the upper tie row to the reference's left ptap column
+    tie = bias_span(BIAS_NMOS_MIDDLE, BIAS_TIE_ROW, True)
+    rect(top, "Metal1", ref_left + 0.08, tie[0] + 0.08, ref_left + 0.92, BIAS_SIDE_BOTTOM + 0.5)
+
+    # VB: collector bus from the clamp's stack past the feed and the units to the PMOS drain stacks
+    vb_top = rows[-1] + BIAS_PMOS_TRACKS["VB"][1]
+    rect(top, "TopMetal1", BIAS_CLAMP_STACK[0], BIAS_COLLECTOR_BUS[0], stack_x + BIAS_VB_STACK, BIAS_COLLECTOR_BUS[1])
+    rect(top, "TopMetal1", ref_right - 1.35, BIAS_COLLECTOR_BUS[0], stack_x + BIAS_VB_STACK, vb_top)
+    text(top, "TopMetal1", "VB", stack_x + BIAS_VB_STACK / 2, (BIAS_COLLECTOR_BUS[1] + vb_top) / 2)
+
+    # VB decoupling left of the reference, its bottom plate tied to the
+    # reference's left ptap column along the ballast
+    size = BIAS_CAP_SIZE
+    device(top, "cmim", {"w": size * 1e-6, "l": size * 1e-6}, 0.6, BIAS_CAP_Y)
+    top_y = BIAS_BALLAST_Y + BIAS_BALLAST_W
+    rect(top, "Metal5", 0.6 + size, BIAS_BALLAST_Y, ref_left + 1.0, top_y)
+    via_stack(top, "Metal3", "Metal5", ref_left, BIAS_BALLAST_Y, ref_left + 1.0, top_y)
+
     size = top.dbbox()
-    print(f"brand_bias: {size.width():.1f} x {size.height():.1f} um")
+    print(f"brand_bias: {size.width():.1f} x {size.height():.1f} um, {size.width() * size.height():.0f} um2")
 
 
 BLOCKS = {
