@@ -23,7 +23,7 @@
 .subckt brand_bpda RFIN RFOUT IREF TRIM1 TRIM0 EN VDD VSS
 + lp_base=102.6p lp_coll=109.3p ls_coll=76.3p lx_coll=125.6p
 + ls_base=71.8p  lx_base=149.6p
-+ c2_base=9.080u c2_coll=9.310u rs_w=34.7u rp_l=2.45u
++ c2_base=9.080u c2_coll=9.310u rs_w=100u rp_l=1.4u
 + le_a=3p       le_b=3p
 
 * ----------------------------------------------------------------------------
@@ -68,10 +68,11 @@ XLXC2  mc2  nc2       brand_coil l={lx_coll}
 XLPC2  nc2  VDD       brand_coil l={lp_coll}
 XLSC2  nc2  b2        brand_coil l={ls_coll}
 
-* Output damping on either side of the DC block. Rs (about 6 ohm) and Rp
-* (about 700 ohm) keep RFOUT lossy where the lines are reactive, below the
-* band and above it, and hold mu at 1.18 or more at every corner and 1.09
-* at the stability crossing.
+* Output damping on either side of the DC block. Rs (about 2 ohm) and Rp
+* (about 430 ohm) keep RFOUT lossy where the lines are reactive, below the
+* band and above it. Rs costs gain at every frequency and Rp mostly below
+* the band, so most of the damping sits in Rp, which holds the gain of slow
+* HBTs at 105 C with mu at about 1.09 at the stability crossing.
 XRS    b2   od    VSS rppd w={rs_w} l=0.5u
 XCOUT  od   RFOUT VSS cap_rfcmim w=30u l=30u wfeed=10u
 XRP    RFOUT VSS  VSS rppd w=1u l={rp_l}
