@@ -5,7 +5,7 @@ BRAND bias output current into a replica cell unit
 
 * Supply and reference current
 vdd     vdd     0       {vdd}
-bref    vdd     iref    i = 0.5m * (temper + 273.15) / 300.15
+bref    vdd     iref    i = 0.5m * (temper + 273.15) / 300.15 * tanh(max(v(vdd) - v(iref), 0) / 0.05)
 rref    vdd     iref    50k
 
 * Code 2 through the pad wiring

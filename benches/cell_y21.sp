@@ -16,7 +16,7 @@ BRAND gain cell admittances
 * Supply, reference current and trim at code 2
 * ------------------------------------------------------------------------------
 vdd     vdd     0       {vdd}
-bref    vdd     iref    i = scale * 0.5m * (temper + 273.15) / 300.15
+bref    vdd     iref    i = scale * 0.5m * (temper + 273.15) / 300.15 * tanh(max(v(vdd) - v(iref), 0) / 0.05)
 rref    vdd     iref    50k
 vtrim1  trim1   0       {vdd}
 vtrim0  trim0   0       0

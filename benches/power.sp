@@ -19,8 +19,9 @@ LSUP   sup   vdd   0.3n
 RSUP   vdd   vddi  0.05
 
 * PTAT reference, 0.5 mA at 27 C, with a finite output resistance. It follows
-* the supply ramp, since a real reference cannot deliver before its supply.
-BREF   sup   iref  i = 0.5m*(temper+273.15)/300.15*min(max(v(sup)/{vdd}, 0), 1)
+* the supply ramp, since a real reference cannot deliver before its supply,
+* and saturates at its supply as a PMOS source does.
+BREF   sup   iref  i = 0.5m*(temper+273.15)/300.15*min(max(v(sup)/{vdd}, 0), 1)*tanh(max(v(sup)-v(iref), 0)/0.05)
 RREF   sup   iref  50k
 
 * Trim code 2, enabled

@@ -14,8 +14,9 @@ BRAND sparam bench
 VSUP   sup   0     {vdd}
 LSUP   sup   vdd   0.3n
 RSUP   vdd   vddi  0.05
-* PTAT reference, 0.5 mA at 27 C, with a finite output resistance
-BREF   sup   iref  i = 0.5m*(temper+273.15)/300.15
+* PTAT reference, 0.5 mA at 27 C, with a finite output resistance, saturating
+* at its supply as a PMOS source does
+BREF   sup   iref  i = 0.5m*(temper+273.15)/300.15*tanh(max(v(sup)-v(iref), 0)/0.05)
 RREF   sup   iref  50k
 * Trim code 2, enabled
 RT1    sup   trim1 1k

@@ -16,7 +16,7 @@ BRAND sparam bench over trim codes
 VSUP   sup    0     {vdd}
 LSUP   sup    vdd   0.3n
 RSUP   vdd    vddi  0.05
-BREF   sup    iref  i = 0.5m*(temper+273.15)/300.15
+BREF   sup    iref  i = 0.5m*(temper+273.15)/300.15*tanh(max(v(sup)-v(iref), 0)/0.05)
 RREF   sup    iref  50k
 
 * Each pin through 1k to the supply or to ground, as the sparam bench at code 2

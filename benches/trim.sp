@@ -14,7 +14,7 @@ BRAND bias trim steps
 vdd     vdd     0       {vdd}
 vddbias vddbias 0       {vdd}
 vsupref supref  0       {vdd}
-bref    supref  iref    i = 0.5m * (temper + 273.15) / 300.15
+bref    supref  iref    i = 0.5m * (temper + 273.15) / 300.15 * tanh(max(v(supref) - v(iref), 0) / 0.05)
 rref    supref  iref    50k
 
 * ------------------------------------------------------------------------------

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# sparams.py    S-parameter figures of the sparam bench
+# sparams.py    S-parameter figures of the sparam and isolation benches
 # ----------------------------------------------------------------------------
 import math
 import os
@@ -38,6 +38,7 @@ FIGURES = ("s21_min_db", "s21_min_freq_ghz", "s11_max_db", "s22_max_db",
            "rejection_10g_db", "rejection_50g_db", "mu_min", "mu_min_freq_ghz",
            "ripple_db", "s21_26g_db", "rejection_below_db", "rejection_below_freq_ghz")
 HIGH_FIGURES = ("mu_min_high", "mu_min_high_freq_ghz", "s11_max_high", "s22_max_high")
+ISOLATION_FIGURES = ("pd_isolation_db", "pd_isolation_freq_ghz")
 
 
 class SparamError(ValueError):
@@ -70,7 +71,7 @@ def _data_rows(path):
     return count
 
 
-def load(path, high=False):
+def load(path, high=False, band_only=False):
     path = Path(path)
     if not path.is_file():
         raise SparamError(f"{path} does not exist")
@@ -98,6 +99,8 @@ def load(path, high=False):
 
     if high:
         _check_cover(freq, *HIGH, HIGH_STEP, "sweep above the band")
+    elif band_only:
+        _check_cover(freq, *BAND, BAND_STEP, "band")
     else:
         _check_cover(freq, *SWEEP, SWEEP_STEP, "stability sweep")
         _check_cover(freq, *BAND, BAND_STEP, "band")
@@ -196,6 +199,21 @@ def high_figures(network):
     return {name: float(result[name]) for name in HIGH_FIGURES}
 
 
+def isolation_figures(network):
+    """Greatest S21 in band, with the amplifier powered down."""
+    inside = _window(network.f, *BAND)
+    s21_db = db(network.s[inside, 1, 0])
+    worst = np.argmax(s21_db)
+    result = {
+        "pd_isolation_db": s21_db[worst],
+        "pd_isolation_freq_ghz": network.f[inside][worst] / GHZ,
+    }
+    undefined = [name for name in ISOLATION_FIGURES if math.isnan(result[name])]
+    if undefined:
+        raise SparamError(f"{', '.join(undefined)} came out undefined (NaN)")
+    return {name: float(result[name]) for name in ISOLATION_FIGURES}
+
+
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
@@ -207,22 +225,35 @@ def default_path(name="brand.s2p"):
     return Path(folder) / name
 
 
+MODES = {
+    None: ("brand.s2p", FIGURES),
+    "--high": ("brand_high.s2p", HIGH_FIGURES),
+    "--isolation": ("brand_off.s2p", ISOLATION_FIGURES),
+}
+
+
 def main(argv=None):
     arguments = sys.argv[1:] if argv is None else list(argv)
-    high = bool(arguments) and arguments[0] == "--high"
-    if high:
+    mode = arguments[0] if arguments and arguments[0] in MODES else None
+    if mode:
         arguments = arguments[1:]
+    file_name, names = MODES[mode]
     try:
         if len(arguments) > 1:
-            raise SparamError("takes at most one argument, the Touchstone file, after --high if given")
-        path = Path(arguments[0]) if arguments else default_path("brand_high.s2p" if high else "brand.s2p")
-        network = load(path, high)
-        values = high_figures(network) if high else figures(network)
+            raise SparamError("takes at most one argument, the Touchstone file, after --high or "
+                              "--isolation if given")
+        path = Path(arguments[0]) if arguments else default_path(file_name)
+        if mode == "--high":
+            values = high_figures(load(path, high=True))
+        elif mode == "--isolation":
+            values = isolation_figures(load(path, band_only=True))
+        else:
+            values = figures(load(path))
     except SparamError as error:
         print(f"brand.sparams: {error}", file=sys.stderr)
         return 1
 
-    for name in (HIGH_FIGURES if high else FIGURES):
+    for name in names:
         value = values[name]
         print(f"{name} = {value:.4f}" if math.isfinite(value) else f"{name} = {value}")
     return 0

@@ -472,3 +472,65 @@ def test_high_refuses_a_coarse_grid(tmp_path, capsys):
     path = write_touchstone(tmp_path / "brand_high.s2p", freq, two_port(freq, s21=2.0))
     assert sparams.main(["--high", str(path)]) != 0
     assert "step in the sweep above the band" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Isolation
+# ----------------------------------------------------------------------------
+
+OFF_BAND_GRID = np.linspace(20 * GHZ, 31 * GHZ, 111)
+
+
+def isolation_of(tmp_path, freq, s):
+    path = write_touchstone(tmp_path / "brand_off.s2p", freq, s)
+    return sparams.isolation_figures(sparams.load(path, band_only=True))
+
+
+# A peak at each band edge, higher at one, and a higher one just outside
+@pytest.mark.parametrize("low_height, high_height, expected, where", [
+    (12.0, 6.0, -18.0, 22.0), (6.0, 14.0, -16.0, 29.0)])
+def test_isolation_peak_at_either_band_edge(tmp_path, low_height, high_height, expected, where):
+    s21_db = (-30 + low_height * bump(OFF_BAND_GRID, 22 * GHZ, 0.3 * GHZ)
+              + high_height * bump(OFF_BAND_GRID, 29 * GHZ, 0.3 * GHZ)
+              + 25 * bump(OFF_BAND_GRID, 21.5 * GHZ, 0.1 * GHZ)
+              + 25 * bump(OFF_BAND_GRID, 29.5 * GHZ, 0.1 * GHZ))
+    values = isolation_of(tmp_path, OFF_BAND_GRID, two_port(OFF_BAND_GRID, s21=from_db(s21_db), s12=0.01))
+    assert values["pd_isolation_db"] == pytest.approx(expected, abs=1e-3)
+    assert values["pd_isolation_freq_ghz"] == pytest.approx(where, abs=1e-6)
+
+
+def test_isolation_reads_s21_not_s12(tmp_path):
+    values = isolation_of(tmp_path, OFF_BAND_GRID, two_port(OFF_BAND_GRID, s21=0.1, s12=0.5, s11=0.9, s22=0.9))
+    assert values["pd_isolation_db"] == pytest.approx(-20, abs=1e-6)
+
+
+def test_isolation_reads_signoff_dir(tmp_path, run_module):
+    write_touchstone(tmp_path / "brand_off.s2p", OFF_BAND_GRID, two_port(OFF_BAND_GRID, s21=0.125))
+    result = run_module("brand.sparams", "--isolation", env={"SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == ["pd_isolation_db = -18.0618", "pd_isolation_freq_ghz = 22.0000"]
+
+
+def test_isolation_fails_on_missing_file(tmp_path, run_module):
+    write_touchstone(tmp_path / "brand.s2p", GRID, two_port(GRID, s21=0.1))
+    result = run_module("brand.sparams", "--isolation", env={"SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "brand_off.s2p does not exist" in result.stderr
+
+
+@pytest.mark.parametrize("low, high", [(23, 31), (20, 28)], ids=["low-edge", "high-edge"])
+def test_isolation_refuses_a_grid_short_of_the_band(tmp_path, capsys, low, high):
+    freq = np.linspace(low * GHZ, high * GHZ, 10 * (high - low) + 1)
+    path = write_touchstone(tmp_path / "brand_off.s2p", freq, two_port(freq, s21=0.1))
+    assert sparams.main(["--isolation", str(path)]) != 0
+    assert "does not cover the band" in capsys.readouterr().err
+
+
+def test_isolation_refuses_garbled_line(tmp_path, capsys):
+    path = write_touchstone(tmp_path / "brand_off.s2p", OFF_BAND_GRID, two_port(OFF_BAND_GRID, s21=0.1))
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 2)
+    path.write_text("\n".join(lines) + "\n")
+    assert sparams.main(["--isolation", str(path)]) != 0
+    assert capsys.readouterr().err.strip()
