@@ -442,6 +442,39 @@ Section 5.
    of the run folder). Its source was not found, and it is listed here as
    open.
 
+7.13 S21 over mismatch at the worst crossing
+   Fifty seeds at slow HBTs with bcs passives, 105 C and 1.33 V gave S21 a
+   mean of 8.20 dB and a sigma of 0.12 dB, so three of fifty fell below
+   8 dB. Two causes were found in tuning runs (``signoff sim sparam`` at
+   that crossing on copies of the run folder with single groups of
+   resistors scaled, and fifty seeds through a scratch configuration):
+
+   * The loss against slow_hot is the bcs sheet of the terminations.
+     Rt1 and Rt2 at the wcs sheet alone gave back 0.64 dB of the 0.79 dB,
+     while the capacitor corner and the rhigh feeds gave under 0.1 dB
+     each. The ballast was not tried apart.
+   * The spread is the reference's. With the two reference units' own
+     mismatch off, sigma fell from 0.142 to 0.039 dB. The gain at 105 C
+     barely follows the current (2 % more current gave 0.05 dB, not the
+     0.2 dB of the hand estimate in 7.10), so more current buys little and
+     the 0.43 mW left under 20.5 mW at tt pays for no third reference unit.
+
+   Every lever that raises the gain there lowers mu at the stability
+   crossing, so the levers were ranked by gain at the worst crossing per
+   unit of mu at the stability crossing: Rs about 10 dB per unit of mu,
+   Rt2 about 6, Rt1 about 3, Rp about 2 and the emitter return about 1.
+   The damping was therefore moved from Rs into Rp (Rs from 6 to 2 ohm,
+   Rp from 700 to 430 ohm), which gave 0.24 dB at the crossing and raised
+   mu at the stability crossing from 1.09 to 1.14, and that mu was spent on
+   Rt2, raised by 10 % (4.45 um bars, 61 ohm). In the tuning runs the
+   crossing then held 8.53 dB, mu at the stability crossing 1.087, and
+   fifty seeds a mean of 8.54 dB with a sigma of 0.141 dB, so mean less
+   three sigma came to 8.11 dB. Rs cannot go lower: a 1000 um rppd, nearly
+   a short, adds so much body capacitance at b2 that S22 rose to -3.6 dB.
+   The row ``s21_mismatch_50`` of ``signoff/crossings.toml`` holds it,
+   with that crossing listed first, because a row's seeds are drawn at
+   the first corner of its configuration only.
+
 8. Gain-cell model
 ------------------
 
@@ -546,3 +579,34 @@ two-tone test.
    two periods with either reltol, which the settling check refuses, so
    that corner is not recorded. A longer tone than the 6 ns of the run was
    not tried.
+
+9. Power-down mode
+------------------
+
+9.1 No NMOS pass device for the gate net
+   The mirror's gate net sits near 0.88 V at ss and -40 C, and the hv
+   NMOS threshold there is 0.71 to 0.74 V (a DC sweep of a 10 x 0.45 um
+   device at 1 uA and at 0.22 uA per square), so an NMOS switch with its
+   gate at 1.33 V would have under 0.5 V of gate drive and pass nothing.
+   The series switch M16 is therefore a PMOS with its gate pulled to VSS
+   by the buffer.
+
+9.2 Switch well on the pin
+   With its n-well on VDD the switch's threshold rises by the body effect,
+   and a 100 um switch dropped 0.26 V at ss, 105 C and 0.63 mA, leaving the
+   IREF pin only 0.19 V below VDD. M16 sits in an n-well of its own tied to
+   the pin, and at 200 um it drops about 0.1 V and leaves 0.34 V (hand runs
+   of the switch, the diode M1 and its source switch alone). The drawn
+   block leaves 0.33 V at slow_hot (the bias_current bench with one more
+   print, extracted with resistance).
+
+9.3 A floating EN read on at power-up
+   With EN open, the long gate of the pull-down M11 and the gate of M13
+   coupled EN up with a 5 ns supply ramp, to 2.0 V at tt, and the amplifier
+   stayed on for about 40 ns before the 1 uA pull-down turned it off again
+   (power-down bench with EN open, and a copy of its run folder cut to
+   80 ns). A smaller pull-down (0.3 x 3 um) still lifted EN to 0.48 V. A
+   0.5 pF cmim from EN to VSS, drawn over the enable column, holds a
+   floating EN at 0.07 V through the ramp, so ENB stays high from
+   power-up. Its 0.5 ns with the 1 kohm drive is negligible beside the
+   wake-up.

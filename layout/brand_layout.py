@@ -581,6 +581,10 @@ BIAS_COLUMN_TAPS     = (1.8, 35.0)
 BIAS_COLUMN_RIGHT    = 22.4
 BIAS_ENB_RISER       = (19.85, 20.35)
 BIAS_EN_RISER        = (0.9, 1.4)
+BIAS_EN_CAP          = (11.0, -43.9)   # lower left corner of its MIM, over the enable column
+BIAS_EN_CAP_SIZE     = 18.0
+BIAS_EN_CAP_STRAP    = (-30.25, -29.75)   # Metal4 from its stack to the EN riser
+BIAS_EN_CAP_STACK    = (31.0, 33.0)
 
 # Reference row, relative to the unit centres (um)
 BIAS_BALLAST_Y       = 5.0
@@ -1042,6 +1046,22 @@ def bias_enable(top):
     bias_widen(top, strips[0])
     bias_cut(top, "Via1", strips[0].center().x, strips[0].center().y)
     rect(top, "Metal1", strips[1].left, strips[1].top, strips[1].right, top_tap + 0.5)
+
+    # EN capacitor over the column. Its top plate reaches the EN riser on
+    # Metal4 under its own plate, because TopMetal1 would cross M19's stack.
+    x, y = BIAS_EN_CAP
+    size = BIAS_EN_CAP_SIZE
+    device(top, "cmim", {"w": size * 1e-6, "l": size * 1e-6}, x, y)
+    strap = BIAS_EN_CAP_STRAP
+    stack = BIAS_EN_CAP_STACK
+    rect(top, "TopMetal1", x + size - 1.0, strap[0] - 0.75, stack[1], strap[1] + 0.75)
+    via_stack(top, "Metal4", "TopMetal1", stack[0], strap[0] - 0.75, stack[1], strap[1] + 0.75)
+    rect(top, "Metal4", BIAS_EN_RISER[0], strap[0], stack[0], strap[1])
+    via_stack(top, "Metal2", "Metal4", BIAS_EN_RISER[0], strap[0], BIAS_EN_RISER[1], strap[1])
+
+    # Its bottom plate down to the lower tie row
+    rect(top, "Metal5", 19.5, vss_tap + 0.08, 23.5, y)
+    via_stack(top, "Metal1", "Metal5", 19.5, vss_tap + 0.08, 23.5, vss_tap + 0.92)
 
     # Tie rows under the NMOS row and over the pull-down, out to the VSS riser
     for tap in (vss_tap, top_tap):

@@ -537,6 +537,20 @@ C {lab_pin.sym} 700 480 0 1 {name=l135 sig_type=std_logic lab=VSS}
 T {EN pull-down, 1/20
 A floating EN reads off. About 1 uA at EN = VDD, so the 1 kohm
 drive loses under 2 mV.} -700 560 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} -560 400 0 0 {name=C2
+model=cap_cmim
+w=18u
+l=18u
+m=1
+spiceprefix=X}
+N -560 370 -560 350 {lab=EN}
+C {lab_pin.sym} -560 350 0 1 {name=l200 sig_type=std_logic lab=EN}
+N -560 430 -560 450 {lab=VSS}
+C {lab_pin.sym} -560 450 0 1 {name=l201 sig_type=std_logic lab=VSS}
+T {EN capacitor 0.5 pF
+The pull-down's long gate and M13's gate couple a floating EN up
+with the supply ramp, to 2.0 V without it and 0.07 V with it, so
+a floating EN reads off from power-up.} -700 660 0 0 0.25 0.25 {}
 T {Enable buffer, two hv inverters
 EN only sees the small first stage, whose output ENB drives the
 switch gates. Trip points lie between 0.3 and 0.7 of VDD at every corner.} -200 560 0 0 0.25 0.25 {}
