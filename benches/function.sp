@@ -14,7 +14,7 @@ BRAND function bench
 * lowest and the bias nets charge slowest. The settling check confirms it.
 .param tramp  = 5n
 .param tstart = 150n
-.param tstop  = 175n
+.param tstop  = 160n
 .param ftone  = 26g
 .param ptone  = -30
 .param nrise  = 10
@@ -69,10 +69,11 @@ save v(rfout) i(l.xdut.xlea.l1) i(l.xdut.xleb.l1)
 * Transient
 * ----------------------------------------------------------------------------
 
-* The power-up runs under the step limit of tstop/50. The run is stopped 6 ns
-* ahead of the tone, just before the first settling window, and resumed with
-* the limit back at tstep (1 ps), because resume reads the limit again.
-let tfine = tstart - 6n
+* The power-up runs under the step limit of tstop/50. The run is stopped 1 ns
+* ahead of the tone and resumed with the limit back at tstep (1 ps), because
+* resume reads the limit again. The settling window before the tone averages
+* a DC current, which the coarse steps serve.
+let tfine = tstart - 1n
 set nostepsizelimit
 stop when time gt $&tfine
 tran 1p $&tstop 0 uic

@@ -352,6 +352,12 @@ Section 5.
    takes the fine part from 60 to 31 ns. The function bench then took
    2.5 minutes of CPU at fast_cold (ngspice on a copy of the run folder,
    damping in place).
+   The tone now runs for 10 ns and the fine step starts 1 ns ahead of it,
+   since the window before the tone averages a DC current that the coarse
+   steps serve. At tt and slow_cold the two gain windows then agree within
+   0.002 dB and the cell currents within 0.32 %, and the pair of runs took
+   1 min 49 s side by side against 2 min 47 s for tt alone before
+   (``signoff sim function``).
 
 7.10 Margins
    The margins of S21 (against 8 dB) and NF (against 7 dB) on the
