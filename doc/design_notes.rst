@@ -12,7 +12,7 @@ kept; every figure of the finished design comes from ``signoff``.
 1.1 Gain budget short by about 2 dB
    The first cut, with the cells at 5.5 and 4.9 mA, gave a least S21 of
    4.9 dB at tt before tuning and about 8 dB after it (tuning runs). The
-   cell bench gave 199 mS of |Y21| at 26 GHz for both cells together at
+   cell bench gave 199 mS of \|Y21\| at 26 GHz for both cells together at
    that current (cell_y21 bench, tt, first-cut bias), against the 220 mS
    of the budget,
    and the Q of 15 costs about 2.4 dB at mid-band (a tuning run with
@@ -302,7 +302,7 @@ Section 5.
    extracted core with the damping of 7.8, on a copy with the coils set to
    0.001 pH), the least S21 falls from 10.89 to 10.42 dB at tt and from
    9.44 to 8.89 dB at slow_hot. The cell_y21 bench sees only 226.4 against
-   224.9 mS of |Y21| at tt and 199.6 against 198.5 mS at slow_hot, because
+   224.9 mS of \|Y21\| at tt and 199.6 against 198.5 mS at slow_hot, because
    the cost is the loading of the base line, not the transconductance.
 
 7.6 Mixed extraction skewed the mirror
@@ -330,12 +330,12 @@ Section 5.
    function bench at fast_cold after 30 minutes. Before the tone started,
    RFOUT already swung by 0.5 V peak to peak, and a spectrum of the
    transient showed a single line near 235 GHz. An S-parameter sweep to
-   400 GHz gave |S11| of 7.2 at 231 GHz and mu down to -1.5 there, while mu
+   400 GHz gave \|S11\| of 7.2 at 231 GHz and mu down to -1.5 there, while mu
    from 1 to 80 GHz stayed at 1.17. Each emitter return (3 pH) resonates
    with the capacitance of its plane and ballasts, and above that resonance
    the cell sees a capacitive emitter, whose negative input resistance
    loads the base line. A 4 ohm rppd from each VE to VSS damps it. From 0.25
-   to 400 GHz no |S11| or |S22| then exceeds 0.99 at any corner or crossing,
+   to 400 GHz no \|S11\| or \|S22\| then exceeds 0.99 at any corner or crossing,
    and the in-band cost is under 0.1 dB, with mu at the stability crossing
    at 1.09 against 1.10 (sweeps to 400 GHz on copies of the run folders,
    with 2, 3, 4 and 6 ohm tried, not kept). The project row
@@ -616,3 +616,45 @@ two-tone test.
    floating EN at 0.07 V through the ramp, so ENB stays high from
    power-up. Its 0.5 ns with the 1 kohm drive is negligible beside the
    wake-up.
+
+9.4 Step of the wake-up bench
+   With the tone on throughout, the amplifier costs about 8.8 ms of CPU a
+   time step, so a 405 ns run at 1 ps would take about an hour a corner.
+   A step limit of 4 ps alone did not help, because at the default trtol
+   the truncation error held the step near 2.5 ps whatever the limit. The
+   bench sets trtol to 100 and the limit to 4 ps during the on-intervals
+   only. Against a 1 ps run over the first 90 ns of a wake-up at tt, the
+   windowed gain then stays within 0.048 dB, the settled gain reads
+   0.026 dB high and the 1 dB time 0.29 ns late (hand runs of the deck). A
+   5 ps limit moved the settled gain by 0.18 dB and was not taken. At
+   slow_hot the 4 ps final gain still reads 0.18 dB above the function
+   bench's 1 ps figure (signoff run), which both wake-ups share, so the
+   repeat row is not moved by it. A run takes 11 to 14 minutes a corner.
+
+9.5 What the wake-up bench can confirm
+   The final gain of an on-interval is taken only if it moved by 0.1 dB
+   or less over its last 20 ns, and each on-interval is 170 ns long. A
+   wake-up slower than about 110 ns would therefore fail the reading
+   rather than report a figure, below the 150 ns of the row. The slowest
+   wake-up measured is 75.7 ns (slow MOS with fast HBTs at -40 C, signoff
+   run of the crossings).
+
+9.6 Second wake-up from a part-charged VB
+   After 50 ns of power-down at slow_cold, VB still holds 0.117 V, so the
+   second wake-up is 4 ns faster than the first (69.4 against 65.0 ns,
+   signoff run). The row takes the slower of the two, which starts from a
+   fully discharged bias.
+
+9.7 Power-down currents of a nanoampere
+   The off currents are about 0.002 uA at tt against a bar of 1 uA, which
+   the sign-off would flag as lacking a unit prefix, so the power-down
+   bench lists them as printed. Each reading is taken only where two 50 ns
+   windows from 300 to 400 ns agree within 2 % or 1 nA. With no tone the
+   step may grow to 1 ns, which took the bench from about 3 minutes to
+   about 35 s a corner with the figures within 0.05 %.
+
+9.8 Enable states from an operating point
+   A failed operating point in ngspice silently becomes a transient one.
+   The enable bench therefore checks that each operating point made a new
+   plot and that ENB sits on the rail its EN level calls for, and
+   withholds its figures otherwise.

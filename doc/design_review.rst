@@ -26,7 +26,7 @@ The first review found ten faults, listed here in the order of the plan.
        under 1 ohm of emitter ballast fits before S21 falls below 8 dB.
      - Ballast under 1 ohm, cells at 5 to 8 mA, mirror ratio set by device
        ratio and matching with self-heating on.
-     - ``make cell-y21`` (|Y21| at 26 GHz against current), sparam at
+     - ``make cell-y21`` (\|Y21\| at 26 GHz against current), sparam at
        every corner in ``signoff run``.
    * - DR-2
      - serious
@@ -238,3 +238,95 @@ cells and the sign-off.
        with resistance extracted, and the terminations' real part at 22 and
        29 GHz.
      - the configurations of kind analog, and the planted layout fault.
+
+4. Findings of the runs of the drawn core, and of the power-down plan
+---------------------------------------------------------------------
+
+The drawn and extracted core was run again at ten crossings, over fifty
+seeds at the worst one and with a transistor two-tone, and the plan of the
+power-down mode and of the 60 GHz variant was read against the built
+design. The eight findings below followed. DR-26 and DR-29 concern the
+60 GHz variant, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-22
+     - serious
+     - Slow HBTs with bcs passives at 105 C and 1.33 V, fifty seeds: S21
+       mean 8.20 dB, sigma 0.12 dB, three seeds below 8 dB, mean less three
+       sigma 7.84 dB. The seeds of a row are drawn at the first corner of
+       its configuration only.
+     - Damping moved from Rs into Rp and Rt2 raised by 10 %, which lifts
+       that crossing to 8.60 dB and keeps mu at the stability crossing at
+       1.087. A fifty-seed row at that crossing, listed first.
+     - row ``s21_mismatch_50`` of ``signoff/crossings.toml``, 8.28 dB as
+       mean less three sigma (design notes Section 7.13).
+   * - DR-23
+     - moderate
+     - The model's IIP3 was 0.9 to 1.9 dB above the extracted transistors'
+       at tt and slow_hot, and the transistor figure moved by 1.7 dB with
+       the solver tolerance.
+     - The transistor two-tone at all five corners with reltol 1e-6,
+       vntol 1e-9, 0.2 ps steps and two windows of four beat periods that
+       must agree within 0.2 dB, and the model's nonlinearity extended.
+     - ``make iip3-circuit`` (``doc/results/iip3_circuit.txt``), the model
+       within 0.22 to 0.51 dB of the circuit at every corner.
+   * - DR-24
+     - moderate
+     - ``make`` ran its benches one at a time, 4 min 30 s at tt, and took
+       the kit from the shell, so ``make layout`` failed in a shell set for
+       another kit.
+     - The benches of ``make`` run in one ``signoff sim`` call side by side,
+       the set-up builds its blocks in parallel, and the Makefile overrides
+       PDK.
+     - ``make`` timed from a clean clone, ``PDK=nokit make layout``.
+   * - DR-25
+     - serious
+     - Wake-up at slow_cold: the plan left out the restart of the MOS
+       mirror, about 33 ns for PGATE alone, so the budget of 100 ns did not
+       hold.
+     - The mirror's restart is in the budget, and the wake-up row stands at
+       150 ns at every corner and at the slow-MOS, fast-HBT cold crossing.
+     - row ``wake_1db`` of ``signoff/brand.toml`` (69.4 ns at slow_cold)
+       and of ``signoff/crossings.toml`` (75.7 ns).
+   * - DR-26
+     - serious
+     - 60 GHz gain: cell A's input loading grows with the square of
+       frequency, so the two-cell form reaches about 8.6 dB at tt and
+       6.7 dB at slow_hot.
+     - The variant starts with its budget and a recorded choice among its
+       levers.
+     - not yet covered: the 60 GHz variant is not built.
+   * - DR-27
+     - moderate
+     - A clamp on the IREF pin makes the pin a load: with the benches'
+       reference, about 28 uA flows with the source disabled and 0.39 to
+       0.63 mA with it left on.
+     - A PMOS series switch between the pin and the mirror's gate net, the
+       clamp behind it, and a bench reference that saturates at its supply.
+     - rows ``pd_current``, ``pd_current_corners`` and ``pd_iref_on``, and
+       the planted fault ``clamp_on_pin``, which draws the clamp on the pin
+       side and fails ``pd_iref_on`` with 102 to 305 uA.
+   * - DR-28
+     - moderate
+     - An enable at the gates of the source switches M2 and M4 enters the
+       mirror's finger ratio, so at 0.7 VDD and slow_cold the code-2 current
+       rises by 2.5 to 12 % and codes 0 and 1 collapse.
+     - M2 and M4 stay gated by VDD, and EN acts through the series switch,
+       the clamps and the PGATE pull-up from a two-inverter buffer. The
+       threshold rows are two-sided at codes 0 and 3.
+     - rows ``en_threshold_low`` and ``en_threshold_high`` at every corner
+       (the cell current at 0.7 VDD within 0.003 % of its value at VDD).
+   * - DR-29
+     - moderate
+     - At 60 GHz the Cmu loop is about 0.7 at the upper band edge, so
+       undamped mu would be near 0.8 to 0.9.
+     - A stability line beside the gain line in the variant's budget.
+     - not yet covered: the 60 GHz variant is not built.
