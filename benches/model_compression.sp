@@ -20,7 +20,7 @@ BRAND model amplifier compression at 26 GHz
 VSUP   sup   0     {vdd}
 LSUP   sup   vdd   0.3n
 RSUP   vdd   vddi  0.05
-BREF   sup   iref  i = 0.5m*(temper+273.15)/300.15
+BREF   sup   iref  i = 0.5m*(temper+273.15)/300.15*tanh(max(v(sup)-v(iref), 0)/0.05)
 RREF   sup   iref  50k
 RT1    sup   trim1 1k
 RT0    0     trim0 1k
@@ -35,11 +35,16 @@ RSRC   src   rfin  50
 RLOAD  rfout 0     50
 XDUT   rfin rfout iref trim1 trim0 en vddi 0 brand_bpda
 
+* The tone rises over 2 ns and settles for 18 ns before the two windows of
+* 4 ns that are read. The rectified base current charges the base line
+* through rpi with a time constant of about 5 ns, and its share grows with
+* the level (0.1 dB of gain at -14 dBm, model_compression at tt by hand).
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.2p 8n 2n 0.2p
+tran 0.2p 28n 19.6n 0.2p
 linearize v(rfout)
 wrdata compression v(rfout)
 .endc

@@ -16,7 +16,7 @@ BRAND model agreement, in-band S-parameters
 VSUP   sup   0     {vdd}
 LSUP   sup   vdd   0.3n
 RSUP   vdd   vddi  0.05
-BREF   sup   iref  i = 0.5m*(temper+273.15)/300.15
+BREF   sup   iref  i = 0.5m*(temper+273.15)/300.15*tanh(max(v(sup)-v(iref), 0)/0.05)
 RREF   sup   iref  50k
 RT1    sup   trim1 1k
 RT0    0     trim0 1k

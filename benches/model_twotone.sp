@@ -21,7 +21,7 @@ BRAND model amplifier two-tone test
 VSUP   sup   0     {vdd}
 LSUP   sup   vdd   0.3n
 RSUP   vdd   vddi  0.05
-BREF   sup   iref  i = 0.5m*(temper+273.15)/300.15
+BREF   sup   iref  i = 0.5m*(temper+273.15)/300.15*tanh(max(v(sup)-v(iref), 0)/0.05)
 RREF   sup   iref  50k
 RT1    sup   trim1 1k
 RT0    0     trim0 1k
@@ -38,6 +38,16 @@ RSRC   src   rfin  50
 RLOAD  rfout 0     50
 XDUT   rfin rfout iref trim1 trim0 en vddi 0 brand_bpda
 
+* The tones rise over 2 ns and settle for 4 ns before the two windows of
+* 4 ns that are read, as in the circuit's two-tone bench. The rectified base
+* current charges the base line through rpi, with a time constant of about
+* 5 ns, and moved the products by 0.3 dB over 30 ns (model_band at 22 GHz,
+* slow_hot, by hand). The sign-off's reltol of 1e-4 is kept, because its
+* steps stay at 0.2 ps. At reltol 1e-6 the step control cut some steps and
+* the products moved by 0.25 dB between windows (slow_hot), while 0.1 ps
+* steps at reltol 1e-6 met the figure of reltol 1e-4 within 0.005 dB (tt
+* and slow_hot, model_twotone by hand).
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -45,7 +55,7 @@ set wr_vecnames
 foreach level 30 40
   alterparam tone_dbm = -$level
   reset
-  tran 0.2p 8n 2n 0.2p
+  tran 0.2p 14n 5.6n 0.2p
   linearize v(rfout)
   wrdata twotone_{$level} v(rfout)
 end

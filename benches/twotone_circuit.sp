@@ -10,12 +10,17 @@ BRAND circuit two-tone bench
 * Timing and tones
 * ----------------------------------------------------------------------------
 
-* The tones start once the bias has settled, as in the function bench, and
-* the last two common periods of the tones and their products are kept.
+* The tones start once the bias has settled, as in the function bench. Two
+* windows of four beat periods (4 ns, two common periods of the tones and
+* their products) follow a settling time of 4 ns. From there on, IIP3 moved
+* by less than 0.02 dB from one window to the next in a run of 24 ns of
+* tones at tt and slow_hot (this deck, by hand).
 .param tramp      = 5n
 .param tstart     = 150n
 .param rise       = 2n
-.param tstop      = {tstart + rise + 4n}
+.param settle     = 4n
+.param window     = 4n
+.param tstop      = {tstart + rise + settle + 2 * window}
 .param tone_dbm   = -30
 .param f_low      = 25.5g
 .param f_high     = 26.5g
@@ -23,6 +28,7 @@ BRAND circuit two-tone bench
 
 .csparam tstart = {tstart}
 .csparam tstop  = {tstop}
+.csparam window = {window}
 .csparam tone_dbm = {tone_dbm}
 
 * ----------------------------------------------------------------------------
@@ -31,7 +37,7 @@ BRAND circuit two-tone bench
 VSUP   sup   0     pwl(0 0 0.2n 0 {0.2n+tramp} {vdd})
 LSUP   sup   vdd   0.3n
 RSUP   vdd   vddi  0.05
-BREF   sup   iref  i = 0.5m*(temper+273.15)/300.15*min(max(v(sup)/{vdd}, 0), 1)
+BREF   sup   iref  i = 0.5m*(temper+273.15)/300.15*min(max(v(sup)/{vdd}, 0), 1)*tanh(max(v(sup)-v(iref), 0)/0.05)
 RREF   sup   iref  50k
 RT1    sup   trim1 1k
 RT0    0     trim0 1k
@@ -62,7 +68,7 @@ save v(rfout)
 * Power-up under the step limit of tstop/50, then 0.2 ps from just before
 * the tones, because resume reads the limit again
 let tfine = tstart - 0.5n
-let tkeep = tstop - 4.4n
+let tkeep = tstop - 2 * window - 0.4n
 set nostepsizelimit
 stop when time gt $&tfine
 tran 0.2p $&tstop $&tkeep uic

@@ -25,17 +25,28 @@ LINEAR = {
     "ro":  1.0,
     "lo":  1e-12,
 }
+# Parameters of the weak nonlinearity, fitted from the sweeps
+NONLINEAR = ("gm2", "gm3", "gpi2", "gpi3", "tauf", "cmu1")
 # Least values. The pads and their feeds may vanish, the rest may not.
 FLOOR = {"rb": 0.01, "rpi": 1.0, "cpi": 1e-16, "cin": 0.0, "rin": 0.0, "lin": 0.0,
          "cmu": 1e-17, "gm": 1e-4, "tau": 0.0, "go": 0.0, "co": 0.0, "ro": 0.0, "lo": 0.0}
 
-# Half-width of the transfer that the fit reads about the bias point, and
-# the polynomial order that takes the derivatives from it
+# Half-widths of the sweeps that the fit reads about the bias point (V), and
+# the polynomial orders of the static current and of the capacitance
+BASE_SPAN = 0.015
+COLLECTOR_SPAN = 0.05
+STATIC_ORDER = 5
+CHARGE_ORDER = 3
+# Half-width and order of the DC transfer, read for its slope alone
 DC_SPAN = 0.015
 DC_ORDER = 5
-# Fewest frequencies and DC points that the fit accepts
+# Fewest frequencies, DC points and points of a pass that the fit accepts
 LEAST_FREQUENCIES = 8
 LEAST_DC_POINTS = 11
+LEAST_PASS_POINTS = 21
+# Worst share of the base capacitance's change that tauf times the change
+# of gm may leave unexplained (%)
+WORST_CHARGE_ERROR_PCT = 10
 # Worst error of a real or imaginary part, over its RMS value, that a fit
 # may leave (%)
 WORST_ERROR_PCT = 10
@@ -202,16 +213,154 @@ def fit_linear(frequency, y, returned=None, emitter=None):
 
 
 # ----------------------------------------------------------------------------
-# Weak nonlinearity from the DC transfer
+# Large-signal equations of the model, about the bias point
 # ----------------------------------------------------------------------------
 
-def fit_nonlinear(base_volts, collector_amps, bias_volts, params):
-    """gm2 and gm3 of the internal voltage, and the slope at the pin.
+def collector_current(params, v):
+    """Collector current of the internal base-emitter voltage, before the lag."""
+    return params["gm"] * v + params["gm2"] * v ** 2 + params["gm3"] * v ** 3
 
-    The sweep forces the base pin, so its derivatives are taken against the
-    pin voltage and referred to the internal base-emitter voltage through the
-    divider of rb and rpi.
+
+def base_current(params, v):
+    return v / params["rpi"] + params["gpi2"] * v ** 2 + params["gpi3"] * v ** 3
+
+
+def base_charge(params, v):
+    """Charge of Cpi: tauf times the collector current, and the rest of cpi."""
+    rest = params["cpi"] - params["tauf"] * params["gm"]
+    return params["tauf"] * collector_current(params, v) + rest * v
+
+
+def feedback_charge(params, u):
+    """Charge of Cmu against the internal base-collector voltage."""
+    return params["cmu"] * u + 0.5 * params["cmu1"] * u ** 2
+
+
+# ----------------------------------------------------------------------------
+# Weak nonlinearity from the sweeps
+# ----------------------------------------------------------------------------
+
+def passes(volts):
+    """Index ranges of the pass up and the pass down of a sweep.
+
+    The sweep goes down, up and down again, so the passes lie between its
+    first low, its high and its second low.
     """
+    high = int(np.argmax(volts))
+    first = int(np.argmin(volts[:high])) if high > 0 else 0
+    second = high + int(np.argmin(volts[high:]))
+    if not first < high < second:
+        raise ModelError("the sweep does not go down, up and down again")
+    return (first, high + 1), (high, second + 1)
+
+
+def fit_sweep(time, volts, amps, bias_volts, span):
+    """Static current and capacitance against the offset from the bias point.
+
+    Within span of the bias point, the current of both passes is fitted as
+    static(d) + capacitance(d) dv/dt. The charging current changes sign with
+    the pass and the static current does not, which tells them apart. Both
+    polynomials are returned lowest power first.
+    """
+    time, volts, amps = (np.asarray(column, dtype=float) for column in (time, volts, amps))
+    if not time.shape == volts.shape == amps.shape or time.ndim != 1:
+        raise ModelError("the sweep has unequal columns")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts)) and np.all(np.isfinite(amps))):
+        raise ModelError("the sweep holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise ModelError("the sweep's time does not rise")
+    delta = volts - bias_volts
+    slope = np.gradient(volts, time)
+    chosen = []
+    for (first, last), name in zip(passes(volts), ("up", "down")):
+        part = delta[first:last]
+        if part.min() > -0.99 * span or part.max() < 0.99 * span:
+            raise ModelError(f"the pass {name} does not reach {span * 1e3:g} mV either side "
+                             "of the bias point")
+        inside = first + np.flatnonzero(np.abs(part) <= span * (1 + 1e-6))
+        if inside.size < LEAST_PASS_POINTS:
+            raise ModelError(f"the pass {name} has {inside.size} points within {span * 1e3:g} mV "
+                             f"of the bias point, the fit needs {LEAST_PASS_POINTS}")
+        chosen.append(inside)
+    chosen = np.concatenate(chosen)
+
+    # Columns scaled to about one, for the conditioning of the least squares
+    offset = delta[chosen] / span
+    rate = np.max(np.abs(slope[chosen]))
+    speed = slope[chosen] / rate
+    matrix = np.column_stack([offset ** power for power in range(STATIC_ORDER + 1)]
+                             + [speed * offset ** power for power in range(CHARGE_ORDER + 1)])
+    solution = np.linalg.lstsq(matrix, amps[chosen], rcond=None)[0]
+    static = solution[:STATIC_ORDER + 1] / span ** np.arange(STATIC_ORDER + 1)
+    capacitance = solution[STATIC_ORDER + 1:] / rate / span ** np.arange(CHARGE_ORDER + 1)
+    return static, capacitance
+
+
+def transit_time(capacitance, transfer, span):
+    """tauf that best carries the change of the capacitance with the change of gm.
+
+    Both polynomials are taken at the pin. The rest, as a share of the
+    capacitance's own change, is returned beside it (%).
+    """
+    grid = np.linspace(-span, span, 61)
+    polynomial = np.polynomial.polynomial
+    change_gm = polynomial.polyval(grid, polynomial.polyder(transfer)) - transfer[1]
+    change_c = polynomial.polyval(grid, capacitance) - capacitance[0]
+    if not np.any(change_gm):
+        raise ModelError("gm does not change across the sweep, so tauf cannot be fitted")
+    tauf = float(np.dot(change_c, change_gm) / np.dot(change_gm, change_gm))
+    rest = np.sqrt(np.mean((change_c - tauf * change_gm) ** 2))
+    return tauf, 100 * float(rest / max(np.sqrt(np.mean(change_c ** 2)), 1e-30))
+
+
+def fit_nonlinear(base_sweep, collector_sweep, bias_volts, params):
+    """Nonlinear terms of the internal voltages, and the transfer's slope at the pin.
+
+    Each sweep is a dict of time, vbase, vcol, ibase and icol. The base is
+    forced at the pin, so the terms against it are referred to the internal
+    base-emitter voltage through the divider of rb and rpi. The collector
+    sweep starts at the bias point, and its base current holds the charging
+    current of Cmu.
+    """
+    gain = dc_gain(params)
+
+    # Collector swept, base held: the base current is -Cmu dvc/dt, and vbc
+    # falls as vc rises
+    collector_bias = float(np.asarray(collector_sweep["vcol"], dtype=float)[0])
+    _, feedback = fit_sweep(collector_sweep["time"], collector_sweep["vcol"],
+                            collector_sweep["ibase"], collector_bias, COLLECTOR_SPAN)
+    cmu1 = float(feedback[1])
+
+    # Base swept: the base capacitance holds Cmu too, whose change is taken
+    # out before tauf is fitted
+    transfer, _ = fit_sweep(base_sweep["time"], base_sweep["vbase"], base_sweep["icol"],
+                            bias_volts, BASE_SPAN)
+    if transfer[1] <= 0:
+        raise ModelError("the collector current does not rise with the base voltage")
+    static, capacitance = fit_sweep(base_sweep["time"], base_sweep["vbase"],
+                                    base_sweep["ibase"], bias_volts, BASE_SPAN)
+    capacitance[1] -= cmu1 * gain ** 2
+    tauf, charge_error = transit_time(capacitance, transfer, BASE_SPAN)
+    if tauf < 0:
+        raise ModelError(f"the base capacitance falls as gm rises (tauf {tauf * 1e12:.3g} ps)")
+    if charge_error > WORST_CHARGE_ERROR_PCT:
+        raise ModelError(f"tauf times gm leaves {charge_error:.3g} % of the base capacitance's "
+                         f"change unexplained, more than {WORST_CHARGE_ERROR_PCT} %")
+
+    # The base current's own cube term, about 3 nA at 15 mV, lies under the
+    # fit's rest of about 50 nA rms (model_cells at tt), so it takes the
+    # collector current's shape, as ib = ic / beta would
+    if transfer[2] <= 0:
+        raise ModelError("the collector current has no positive square term")
+    return {"gm2": transfer[2] / gain ** 2, "gm3": transfer[3] / gain ** 3,
+            "gpi2": static[2] / gain ** 2,
+            "gpi3": static[2] / transfer[2] * transfer[3] / gain ** 3,
+            "tauf": tauf, "cmu1": cmu1, "slope": transfer[1],
+            "charge_error_pct": charge_error}
+
+
+def dc_slope(base_volts, collector_amps, bias_volts):
+    """Slope of the DC transfer at the bias point, self-heating included."""
     delta = np.asarray(base_volts, dtype=float) - bias_volts
     current = np.asarray(collector_amps, dtype=float)
     if delta.shape != current.shape:
@@ -224,12 +373,7 @@ def fit_nonlinear(base_volts, collector_amps, bias_volts, params):
     delta, current = delta[inside], current[inside]
     if delta.size < LEAST_DC_POINTS:
         raise ModelError(f"the transfer has {delta.size} points, the fit needs {LEAST_DC_POINTS}")
-    coefficients = np.polynomial.polynomial.polyfit(delta, current, DC_ORDER)
-    if coefficients[1] <= 0:
-        raise ModelError("the collector current does not rise with the base voltage")
-    gain = dc_gain(params)
-    return {"gm2": coefficients[2] / gain ** 2, "gm3": coefficients[3] / gain ** 3,
-            "slope": coefficients[1]}
+    return float(np.polynomial.polynomial.polyfit(delta, current, DC_ORDER)[1])
 
 
 # ----------------------------------------------------------------------------
@@ -299,6 +443,17 @@ def emitter_impedance(folder, frequency):
     return _complex(columns, "v(zprobe)", path)
 
 
+def read_sweep(path, suffix):
+    columns = read_columns(path)
+    sweep = {}
+    for name in ("time", "vbase", "vcol", "ibase", "icol"):
+        column = name if name == "time" else f"{name}_{suffix}"
+        if column not in columns:
+            raise ModelError(f"{path}: no column {column}")
+        sweep[name] = columns[column][0]
+    return sweep
+
+
 def fit_cell(folder, suffix):
     """Every parameter of one cell, with the fit's worst error."""
     folder = Path(folder)
@@ -315,16 +470,14 @@ def fit_cell(folder, suffix):
         raise ModelError(f"{folder / 'bias.txt'}: no column {name}")
     bias_volts = bias[name][0][0]
 
-    # Derivatives from the isothermal ramp, the DC slope for comparison
-    ramp = read_columns(folder / "ramp.txt")
-    volts, amps = (f"vramp_{suffix}", f"iramp_{suffix}")
-    if volts not in ramp or amps not in ramp:
-        raise ModelError(f"{folder / 'ramp.txt'}: no columns {volts} and {amps}")
-    params.update(fit_nonlinear(ramp[volts][0], ramp[amps][0], bias_volts, params))
+    # Nonlinear terms from the isothermal sweeps, the DC slope for comparison
+    sweeps = [read_sweep(folder / name, suffix)
+              for name in ("sweep_base.txt", "sweep_collector.txt")]
+    params.update(fit_nonlinear(*sweeps, bias_volts, params))
     dc = read_columns(folder / f"dc_{suffix}.txt")
     if "v-sweep" not in dc or "ic" not in dc:
         raise ModelError(f"{folder / f'dc_{suffix}.txt'}: no sweep or current column")
-    params["dc_gm"] = fit_nonlinear(dc["v-sweep"][0], dc["ic"][0], bias_volts, params)["slope"]
+    params["dc_gm"] = dc_slope(dc["v-sweep"][0], dc["ic"][0], bias_volts)
     params["y_error_pct"] = 100 * float(max(np.max(relative_error(params, frequency, y)),
                                             np.max(relative_error(params, frequency, returned,
                                                                   emitter))))
@@ -341,25 +494,30 @@ def fit_cell(folder, suffix):
 
 # Printed figure, parameter and factor to the printed unit
 FIGURES = (
-    ("rb_{}_ohm",     "rb",          1),
-    ("rpi_{}_ohm",    "rpi",         1),
-    ("cpi_{}_ff",     "cpi",         1e15),
-    ("cin_{}_ff",     "cin",         1e15),
-    ("rin_{}_ohm",    "rin",         1),
-    ("lin_{}_ph",     "lin",         1e12),
-    ("cmu_{}_ff",     "cmu",         1e15),
-    ("gm_{}_ms",      "gm",          1e3),
-    ("tau_{}_ps",     "tau",         1e12),
-    ("go_{}_ms",      "go",          1e3),
-    ("co_{}_ff",      "co",          1e15),
-    ("ro_{}_ohm",     "ro",          1),
-    ("lo_{}_ph",      "lo",          1e12),
-    ("gm2_{}_ma_v2",  "gm2",         1e3),
-    ("gm3_{}_ma_v3",  "gm3",         1e3),
-    ("ramp_gm_{}_ms", "slope",       1e3),
-    ("dc_gm_{}_ms",   "dc_gm",       1e3),
-    ("ic_{}_ma",      "ic",          1e3),
-    ("y_error_{}_pct", "y_error_pct", 1),
+    ("rb_{}_ohm",           "rb",               1),
+    ("rpi_{}_ohm",          "rpi",              1),
+    ("cpi_{}_ff",           "cpi",              1e15),
+    ("cin_{}_ff",           "cin",              1e15),
+    ("rin_{}_ohm",          "rin",              1),
+    ("lin_{}_ph",           "lin",              1e12),
+    ("cmu_{}_ff",           "cmu",              1e15),
+    ("gm_{}_ms",            "gm",               1e3),
+    ("tau_{}_ps",           "tau",              1e12),
+    ("go_{}_ms",            "go",               1e3),
+    ("co_{}_ff",            "co",               1e15),
+    ("ro_{}_ohm",           "ro",               1),
+    ("lo_{}_ph",            "lo",               1e12),
+    ("gm2_{}_ma_v2",        "gm2",              1e3),
+    ("gm3_{}_ma_v3",        "gm3",              1e3),
+    ("gpi2_{}_ma_v2",       "gpi2",             1e3),
+    ("gpi3_{}_ma_v3",       "gpi3",             1e3),
+    ("tauf_{}_ps",          "tauf",             1e12),
+    ("cmu1_{}_ff_v",        "cmu1",             1e15),
+    ("charge_error_{}_pct", "charge_error_pct", 1),
+    ("sweep_gm_{}_ms",      "slope",            1e3),
+    ("dc_gm_{}_ms",         "dc_gm",            1e3),
+    ("ic_{}_ma",            "ic",               1e3),
+    ("y_error_{}_pct",      "y_error_pct",      1),
 )
 
 

@@ -85,9 +85,10 @@ def subcircuits(text):
 
 def model_view(name, params, vce):
     values = " ".join(f"{key}={params[key]:.6g}" for key in model.LINEAR)
+    terms = " ".join(f"{key}={params[key]:.6g}" for key in model.NONLINEAR)
     return (f".subckt {name} IN OUT VB VE VSS\n"
             f"NCELL IN OUT VE VSS brand_cell_model {values}\n"
-            f"+ gm2={params['gm2']:.6g} gm3={params['gm3']:.6g} vce={vce:.6g}\n"
+            f"+ {terms} vce={vce:.6g}\n"
             f".ends {name}\n")
 
 

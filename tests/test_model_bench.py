@@ -6,8 +6,8 @@ import math
 import numpy as np
 import pytest
 
-from brand import model_bench, twotone
-from test_model import CELL
+from brand import model, model_bench, twotone
+from test_model import CELL, NONLINEAR
 
 STEP = twotone.STEP
 LOW, HIGH = twotone.TONES
@@ -21,8 +21,8 @@ def amplitude(dbm):
 
 
 def two_tone_output(level, iip3=IIP3_DBM, product_slope=3.0, settled=True):
-    """Output of an amplifier with the given IIP3, over three common periods."""
-    time = np.arange(int(round(3 * twotone.PERIOD / STEP))) * STEP
+    """Output of an amplifier with the given IIP3, over the two windows."""
+    time = np.arange(int(round(2 * twotone.WINDOW / STEP))) * STEP
     fundamental = amplitude(level + GAIN_DB)
     product = amplitude(level + GAIN_DB - (product_slope - 1) * (iip3 - level))
     volts = fundamental * (np.cos(2 * math.pi * LOW * time) + np.cos(2 * math.pi * HIGH * time))
@@ -121,7 +121,7 @@ X0 IN VDD VSS rppd l=4u w=10u
 
 
 def fitted():
-    return dict(CELL, gm2=0.58, gm3=-1.24)
+    return dict(CELL, **NONLINEAR)
 
 
 def test_model_netlist_keeps_the_terminations():
@@ -133,7 +133,7 @@ def test_model_netlist_keeps_the_terminations():
     assert "npn13g2" not in netlist
     assert ".model brand_cell_model brand_cell" in netlist
     for name in ("brand_cell_a", "brand_cell_b"):
-        for parameter in list(CELL) + ["gm2", "gm3", "vce"]:
+        for parameter in list(CELL) + list(model.NONLINEAR) + ["vce"]:
             assert f"{parameter}=" in blocks[name]
 
 
