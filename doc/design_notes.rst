@@ -586,6 +586,41 @@ two-tone test.
    that corner is not recorded. A longer tone than the 6 ns of the run was
    not tried.
 
+8.9 IIP3 of the transistors settled at every corner
+   With reltol 1e-6, vntol 1e-9, 0.2 ps steps and two successive windows
+   of four beat periods (4 ns each, after 4 ns of settling), the circuit's
+   IIP3 settles at all five corners, the two windows agreeing within
+   0.13 dB (``make iip3-circuit``). slow_hot, which moved by about 1 dB
+   between two periods of the shorter run of 8.8, now gives 4.04 and
+   3.91 dBm in its two windows.
+
+8.10 Nonlinearity of the model beyond the collector current
+   The model now carries the diffusion charge of the base as tauf times
+   the collector current, Cmu rising by cmu1 a volt of base-collector
+   voltage, and a base current with square and cube terms. They are
+   fitted from two isothermal sweeps of each extracted cell, one of the
+   base and one of the collector, that go down, up and down again. The
+   charging current changes sign with the pass and the static current does
+   not, which separates the two in one least-squares fit. The collector
+   sweep gives the change of Cmu, which is taken out of the base
+   capacitance before tauf is fitted. The base current's own cube term,
+   about 3 nA at 15 mV, lies under the fit's rest of about 50 nA rms
+   (model_cells at tt), so it takes the collector current's shape, as
+   ib = ic / beta would. The model's IIP3 then lies 0.20 to 0.52 dB below
+   the circuit's at every corner (``make iip3-circuit``,
+   ``doc/results/iip3_circuit.txt``). The linear-capacitance model of 8.8
+   was not run again on the current design, so no figure of it is set
+   beside these.
+
+8.11 Settling of the compression record
+   With the nonlinear base current, a strong tone is rectified into a DC
+   base current that charges the base line through rpi with a time
+   constant of about 5 ns, and it moved the gain by 0.1 dB at -14 dBm
+   (model_compression at tt, run by hand). Each compression run now
+   settles for 18 ns before the two windows that it reads, and the record
+   takes up to an hour a corner (fast_hot, which compresses last, ran past
+   30 minutes).
+
 9. Power-down mode
 ------------------
 
