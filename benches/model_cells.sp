@@ -1,6 +1,6 @@
 BRAND gain cells for the model fit
 * ----------------------------------------------------------------------------
-* model_cells.sp    Cell two-ports and sweeps at the amplifier's bias
+* model_cells.sp    Cell two-ports and DC transfer at the amplifier's bias
 * ----------------------------------------------------------------------------
 .include header.spice
 .include cells.spice
@@ -53,54 +53,23 @@ xrvez    zprobe   0    0   rppd w=50u l=0.5u
 * Ports: collector fed by a choke, both ports AC coupled
 * ----------------------------------------------------------------------------
 vsensea  vdd      sense_a  0
-bslewa   sense_a  feed_a   v = -v(pick_col) * swing(time, 100m)
-lfeeda   feed_a   col_a    1u
+lfeeda   sense_a  col_a    1u
 vbasea   port_ba  0        dc 0 ac 1
 cbasea   port_ba  base_a   1u
 vcola    port_ca  0        dc 0 ac 0
 ccola    port_ca  col_a    1u
 
 vsenseb  vdd      sense_b  0
-bslewb   sense_b  feed_b   v = -v(pick_col) * swing(time, 100m)
-lfeedb   feed_b   col_b    1u
+lfeedb   sense_b  col_b    1u
 vbaseb   port_bb  0        dc 0 ac 1
 cbaseb   port_bb  base_b   1u
 vcolb    port_cb  0        dc 0 ac 0
 ccolb    port_cb  col_b    1u
 
-* ----------------------------------------------------------------------------
-* Sweeps about the bias point
-* ----------------------------------------------------------------------------
-
-* The base is swept by 30 mV and then the collector by 100 mV, each down,
-* up and down again, 300 ps a pass. That is fast against the devices'
-* thermal time constant (about 5 ns at Nx 1), so that the sweeps are
-* isothermal at the bias point as an RF signal sees it. The fit reads the
-* middle of each pass, where the pass up and the pass down together tell
-* the charging current from the static one. The swing is made of cosine
-* segments with no slope at their turns, because the sharp turns of a
-* ramp rang the input pad near 220 GHz, louder than the change of charge
-* that the fit reads (this bench at tt, by hand).
-.param half_pi = 1.570796327
-.param lead    = 60p
-.param pass    = 300p
-.csparam tsweep = {2 * (lead + pass)}
-.func swing(t, amp) {t < lead ? -amp * pwr(sin(half_pi * t / lead), 2)
-+ : t < lead + pass ? -amp * cos(2 * half_pi * (t - lead) / pass)
-+ : t < lead + 2 * pass ? amp * cos(2 * half_pi * (t - lead - pass) / pass)
-+ : t < 2 * lead + 2 * pass ? -amp * pwr(cos(half_pi * (t - lead - 2 * pass) / lead), 2)
-+ : 0}
-
-* One sweep at a time, picked by these sources
-vpickb   pick_base 0       0
-vpickc   pick_col  0       0
-
 * Base forcing, open until the bias point is known
-vforcea  force_a  sweep_a  0
-bsweepa  sweep_a  0        v = v(pick_base) * swing(time, 30m)
+vforcea  force_a  0        0
 rforcea  force_a  base_a   1e12
-vforceb  force_b  sweep_b  0
-bsweepb  sweep_b  0        v = v(pick_base) * swing(time, 30m)
+vforceb  force_b  0        0
 rforceb  force_b  base_b   1e12
 
 .control
@@ -116,7 +85,8 @@ let vbase_a = v(base_a)
 let vbase_b = v(base_b)
 let ic_a = i(vsensea)
 let ic_b = i(vsenseb)
-wrdata bias.txt vbase_a vbase_b ic_a ic_b
+let vb_bias = v(vb)
+wrdata bias.txt vbase_a vbase_b ic_a ic_b vb_bias
 
 * ----------------------------------------------------------------------------
 * Two-ports, base driven then collector driven, emitters grounded
@@ -186,40 +156,6 @@ dc vforceb $low_b $high_b 1m
 let ic = i(vsenseb)
 wrdata dc_b.txt ic
 
-* Isothermal sweeps, with the ports off and the chokes shorted, so that the
-* collector current is the feed's. With Gear integration the fit of cell
-* A's base current left 48 nA rms, with trapezoidal steps 70 nA (this bench
-* at tt, by hand).
-alter cbasea = 1e-18
-alter ccola = 1e-18
-alter cbaseb = 1e-18
-alter ccolb = 1e-18
-alter lfeeda = 1e-15
-alter lfeedb = 1e-15
-option reltol=1e-6 vntol=1e-9 method=gear
-alter vpickb dc = 1
-tran 0.2p $&tsweep 0 0.2p
-let vbase_a = v(base_a)
-let vcol_a = v(col_a)
-let ibase_a = -i(vforcea)
-let icol_a = i(vsensea)
-let vbase_b = v(base_b)
-let vcol_b = v(col_b)
-let ibase_b = -i(vforceb)
-let icol_b = i(vsenseb)
-wrdata sweep_base.txt vbase_a vcol_a ibase_a icol_a vbase_b vcol_b ibase_b icol_b
-
-alter vpickb dc = 0
-alter vpickc dc = 1
-tran 0.2p $&tsweep 0 0.2p
-let vbase_a = v(base_a)
-let vcol_a = v(col_a)
-let ibase_a = -i(vforcea)
-let icol_a = i(vsensea)
-let vbase_b = v(base_b)
-let vcol_b = v(col_b)
-let ibase_b = -i(vforceb)
-let icol_b = i(vsenseb)
-wrdata sweep_collector.txt vbase_a vcol_a ibase_a icol_a vbase_b vcol_b ibase_b icol_b
+* The isothermal sweeps follow in model_sweeps.sp, at this bias point.
 .endc
 .end

@@ -175,6 +175,18 @@ def environment():
             Path(os.environ["SIGNOFF_NETLIST"]).read_text(), float(os.environ["SIGNOFF_VDD"]))
 
 
+def sweep_bias(path):
+    """Parameters that hold the sweeps at the bias point of the cell bench."""
+    bias = model.read_columns(path)
+    names = {"vb_bias": "vb_bias", "base_bias_a": "vbase_a", "base_bias_b": "vbase_b"}
+    lines = []
+    for parameter, column in names.items():
+        if column not in bias:
+            raise BenchError(f"{path}: no column {column}")
+        lines.append(f".param {parameter} = {bias[column][0][0]:.9g}\n")
+    return "".join(lines)
+
+
 def run(records=False):
     folder, header, extracted, vdd = environment()
     figures = {}
@@ -182,6 +194,8 @@ def run(records=False):
     # Fit of both cells at the amplifier's bias
     fit = prepare(folder / "fit", header, extracted)
     simulate(fit, "benches/model_cells.sp")
+    (fit / "bias.spice").write_text(sweep_bias(fit / "bias.txt"))
+    simulate(fit, "benches/model_sweeps.sp")
     fits = {cell: model.fit_cell(fit, cell) for cell in CELLS}
     for cell, params in fits.items():
         figures.update(model.figures(params, cell))
