@@ -12,10 +12,12 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 import skrf  # noqa: E402
 
-from brand import mismatch, records, sparams  # noqa: E402
+from brand import mismatch, records, sparams, wake  # noqa: E402
 
 RUN = Path("build/signoff/brand/spec/sparam")
 MODEL_RUN = Path("build/signoff/brand/spec/model")
+WAKE_RUN = Path("build/signoff/brand/spec/wake")
+WAKE_CORNERS = ("tt", "slow_cold", "fast_hot")
 NF_SWEEP = Path("doc/results/nf_sweep.txt")
 MISMATCH_SAMPLES = 50
 GDS = Path("build/gds")
@@ -32,6 +34,7 @@ GAIN_MIN_DB = 8
 MATCH_MAX_DB = -8
 NF_MAX_DB = 7
 MU_MIN = 1.05
+WAKE_MAX_NS = 150
 
 
 def network(corner):
@@ -200,6 +203,23 @@ def plot_model():
     save(figure, "model_s21.png")
 
 
+def plot_wake():
+    figure, axis = plt.subplots(figsize=(6.4, 3.6))
+    for corner in WAKE_CORNERS:
+        data = wake.load(WAKE_RUN / corner / wake.FILE)
+        rise, end = wake.on_intervals(data)[0]
+        start = max(data["time"][0], rise - 10 * wake.NS)
+        centres, gains = wake.window_gains(data, start, end)
+        axis.plot((centres - rise) / wake.NS, gains, label=corner)
+    axis.axvline(WAKE_MAX_NS, color="k", linewidth=0.8, linestyle="--")
+    axis.grid(True, color="0.8", linewidth=0.5)
+    axis.set_xlabel("Time after EN crosses VDD/2 (ns)")
+    axis.set_ylabel("Gain at 26 GHz, 1 ns windows (dB)")
+    axis.set_title(f"Wake-up, -30 dBm tone ({NOTE})", fontsize=9)
+    axis.legend(fontsize=8)
+    save(figure, "wake.png")
+
+
 def render(path, pixels=900):
     import klayout.lay as lay
 
@@ -245,7 +265,8 @@ def main():
         plot_mu()
         plot_mismatch()
         plot_model()
-    except (sparams.SparamError, mismatch.MismatchError) as error:
+        plot_wake()
+    except (sparams.SparamError, mismatch.MismatchError, wake.WakeError) as error:
         print(f"plots: {error}; run `signoff run signoff/brand.toml` first", file=sys.stderr)
         return 1
     try:

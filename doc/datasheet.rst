@@ -20,6 +20,9 @@ and drives the output end. Each path therefore holds one whole filter, and
 the two collector currents add in phase at RFOUT. The cell current is set by
 device ratio from an external PTAT current IREF, so the transconductance
 holds over temperature, and a 2-bit trim scales it in steps of about 8 %.
+A static enable pin EN switches the whole amplifier off between radar
+frames, and it wakes up within 76 ns at every corner and crossing
+(Section 11).
 
 The key figures are listed below. Each is the worst over the five corners
 of Section 3. Every figure in this datasheet names its run and corner.
@@ -32,16 +35,16 @@ model of Section 8 to the extracted cells.
 =================================  ===========  ==========  ==================================
 Parameter                          Limit        Worst       Run and corner
 =================================  ===========  ==========  ==================================
-S21, least from 22 to 29 GHz       ≥ 8 dB       8.89 dB     signoff run, extracted, slow_hot
-S11, greatest from 22 to 29 GHz    ≤ -8 dB      -10.27 dB   signoff run, extracted, slow_hot
-S22, greatest from 22 to 29 GHz    ≤ -8 dB      -12.04 dB   signoff run, extracted, slow_cold
-Rejection at 10 GHz                ≥ 20 dB      31.95 dB    signoff run, extracted, slow_hot
-Rejection at 50 GHz                ≥ 20 dB      22.69 dB    signoff run, extracted, fast_hot
-Noise figure at 26 GHz             ≤ 7 dB       5.45 dB     signoff run, extracted, slow_hot
-Stability factor mu, 1 to 80 GHz   ≥ 1.05       1.187       signoff run, extracted, slow_hot
-Supply power                       ≤ 21 mW      20.07 mW    signoff run, extracted, tt
-Model S21 against the circuit      ≤ 1 dB       0.096 dB    signoff run, model, fast_cold
-IIP3 at 26 GHz (stretch)           ≥ -10 dBm    -2.37 dBm   signoff run, model, fast_cold
+S21, least from 22 to 29 GHz       ≥ 8 dB       9.11 dB     signoff run, extracted, slow_hot
+S11, greatest from 22 to 29 GHz    ≤ -8 dB      -9.39 dB    signoff run, extracted, slow_hot
+S22, greatest from 22 to 29 GHz    ≤ -8 dB      -12.53 dB   signoff run, extracted, fast_hot
+Rejection at 10 GHz                ≥ 20 dB      31.86 dB    signoff run, extracted, slow_hot
+Rejection at 50 GHz                ≥ 20 dB      23.24 dB    signoff run, extracted, fast_hot
+Noise figure at 26 GHz             ≤ 7 dB       5.41 dB     signoff run, extracted, fast_hot
+Stability factor mu, 1 to 80 GHz   ≥ 1.05       1.161       signoff run, extracted, slow_hot
+Supply power                       ≤ 21 mW      20.00 mW    signoff run, extracted, tt
+Model S21 against the circuit      ≤ 1 dB       0.102 dB    signoff run, model, fast_cold
+IIP3 at 26 GHz (stretch)           ≥ -10 dBm    -2.91 dBm   signoff run, model, fast_cold
 =================================  ===========  ==========  ==================================
 
 2. Block diagram and pins
@@ -73,7 +76,7 @@ SPICE element of the top level (``spice/brand_bpda.spice``).
          Rt2 to VDD     |                 |                     |
                        VDD               VDD                   VSS
 
-   IREF, TRIM1, TRIM0 --> [brand_bias] --> VB --> rhigh feed into each cell
+   IREF, TRIM1, TRIM0, EN --> [brand_bias] --> VB --> rhigh feed into each cell
    VDD: 4.8 pF of decoupling, damped by 8 ohm in series with 17 pF
 
 2.2 Pins of the IP
@@ -88,6 +91,7 @@ RFIN          input     RF input, 50 ohm                               DC blocke
 RFOUT         output    RF output, 50 ohm                              DC blocked on chip
 IREF          input     reference current into the pin                 0.5 mA at 27 C, PTAT
 TRIM1, TRIM0  input     trim code, static CMOS                         0 or VDD, code 2 nominal
+EN            input     enable, static CMOS, high for on               0 or VDD, open reads off
 VDD           supply    supply of the cells, bias and terminations     1.40 V
 VSS           ground    ground and substrate
 ============  ========  =============================================  ===============================
@@ -107,25 +111,26 @@ brand_cell_a    IN OUT VB VE VSS             ten npn13G2 Nx 1 units in one row, 
                                              feed of 1.41 kohm from VB, cap_rfcmim pads at IN and
                                              OUT returned to VSS
 brand_cell_b    IN OUT VB VE VSS             the same row with nine units and a 1.57 kohm feed
-brand_bias      IREF TRIM1 TRIM0 VB VDD VSS  hv NMOS mirror with the trim fingers, hv PMOS mirror,
-                                             two reference units with dummies, 3 pF on VB
+brand_bias      IREF TRIM1 TRIM0 EN VB       hv NMOS mirror with the trim fingers, hv PMOS mirror,
+                VDD VSS                      two reference units with dummies, 3 pF on VB, and the
+                                             enable of Section 11
 brand_term_in   IN VSS                       Rt1, two rppd bars of 148 ohm in parallel, on a
                                              cap_rfcmim RF ground of 1.9 pF
-brand_term_out  IN VDD VSS                   Rt2, two rppd bars of 112 ohm in parallel, to VDD
+brand_term_out  IN VDD VSS                   Rt2, two rppd bars of 123 ohm in parallel, to VDD
 ==============  ===========================  =====================================================
 
 The pins of the leaf blocks have the functions below.
 
-=====================  =====================================================================
-Pin                    Function
-=====================  =====================================================================
-IN                     base of a cell's row, or the line end that a termination loads
-OUT                    collector of a cell's row
-VB                     bias voltage of the reference units, fed into each cell by rhigh
-VE                     emitter return of a cell, to VSS in the top level
-IREF, TRIM1, TRIM0     the IP pins of the same name
-VDD, VSS               supply and ground, VSS also ties the substrate
-=====================  =====================================================================
+========================  =====================================================================
+Pin                       Function
+========================  =====================================================================
+IN                        base of a cell's row, or the line end that a termination loads
+OUT                       collector of a cell's row
+VB                        bias voltage of the reference units, fed into each cell by rhigh
+VE                        emitter return of a cell, to VSS in the top level
+IREF, TRIM1, TRIM0, EN    the IP pins of the same name
+VDD, VSS                  supply and ground, VSS also ties the substrate
+========================  =====================================================================
 
 3. Operating conditions
 -----------------------
@@ -140,13 +145,16 @@ Parameter                        Min      Typ      Max      Unit    Note
 Supply voltage VDD               1.33     1.40     1.47     V       fed through 0.3 nH and 0.05 ohm
 Temperature                      -40      27       105      C
 IREF                             0.388    0.500    0.630    mA      0.5 mA × T / 300.15 K
-IREF pin below VDD               0.44                       V       worst 0.442 V, see below
+IREF pin below VDD               0.33                       V       worst 0.334 V, see below
 TRIM1, TRIM0                     0                 VDD      V       static, hv switches
+EN, high                         0.7 VDD           VDD      V       Section 11
+EN, low                          0                 0.3 VDD  V       or open
 Port impedance, RFIN and RFOUT            50                ohm
 ===============================  =======  =======  =======  ======  ======================================
 
-The IREF pin sits at least 0.442 V below VDD at every corner (trim bench,
-signoff run, extracted, slow_hot), so a PMOS PTAT source fits. The
+The IREF pin sits at least 0.334 V below VDD at every corner (trim bench,
+signoff run, extracted, slow_hot), so a PMOS PTAT source fits. This
+includes the drop of the enable's series switch (Section 11). The
 S-parameter and noise figures are small-signal. The transient gain is taken
 with a -30 dBm tone at 26 GHz. The least collector-base voltage is 0.410 V
 (trim bench, signoff run, extracted, slow_cold).
@@ -196,31 +204,33 @@ three rows are from the model bench of the same run (Section 8).
 ======================================  ==========  ======  =========  ========  =========  ========  =====
 Parameter                               Limit       tt      slow_cold  slow_hot  fast_cold  fast_hot  Unit
 ======================================  ==========  ======  =========  ========  =========  ========  =====
-S21, least from 22 to 29 GHz            ≥ 8         10.42   9.97       8.89      11.43      10.92     dB
-S21 at 26 GHz                                       10.56   9.99       9.34      11.80      11.07     dB
-S11, greatest from 22 to 29 GHz         ≤ -8        -13.23  -10.89     -10.27    -12.77     -12.84    dB
-S22, greatest from 22 to 29 GHz         ≤ -8        -13.29  -12.04     -13.87    -14.14     -14.02    dB
-Rejection at 10 GHz                     ≥ 20        33.18   32.77      31.95     34.46      33.81     dB
-Rejection at 50 GHz                     ≥ 20        24.32   25.97      25.95     22.77      22.69     dB
-Rejection below the band (project)      ≥ 15        20.80   21.14      20.54     20.84      20.40     dB
-mu, least from 1 to 80 GHz              ≥ 1.05      1.190   1.190      1.187     1.197      1.194
-mu, least from 80 to 400 GHz (project)  ≥ 1.05      1.314   1.337      1.330     1.301      1.292
-Noise figure at 26 GHz                  ≤ 7         4.51    3.94       5.45      3.98       5.44      dB
-Supply power                            ≤ 21        20.07   \-         \-        \-         \-        mW
-Transient gain at 26 GHz                ≥ 8         10.55   9.98       9.34      11.78      11.05     dB
-In-band ripple, 22 to 29 GHz            ≤ 1.5       0.77    0.56       0.95      0.76       0.68      dB
-VDD node impedance, 25.3 GHz (project)  ≤ 2         0.940   0.853      0.853     1.028      1.037     ohm
-Worst trim code error (project)         ≤ 2         0.41    0.36       0.87      0.25       0.47      \%
-Model S21 against the circuit           ≤ 1         0.030   0.017      0.002     0.096      0.073     dB
-IIP3 of the model at 26 GHz (stretch)   ≥ -10       1.46    -0.96      4.45      -2.37      4.07      dBm
+S21, least from 22 to 29 GHz            ≥ 8         10.91   10.37      9.11      11.81      11.35     dB
+S21 at 26 GHz                                       11.02   10.47      9.81      12.23      11.49     dB
+S11, greatest from 22 to 29 GHz         ≤ -8        -14.00  -9.83      -9.39     -13.59     -13.17    dB
+S22, greatest from 22 to 29 GHz         ≤ -8        -13.38  -14.04     -13.65    -12.85     -12.53    dB
+Rejection at 10 GHz                     ≥ 20        33.12   32.67      31.86     34.41      33.77     dB
+Rejection at 50 GHz                     ≥ 20        24.88   26.53      26.52     23.30      23.24     dB
+Rejection below the band (project)      ≥ 15        21.01   21.30      20.71     21.08      20.65     dB
+mu, least from 1 to 80 GHz              ≥ 1.05      1.169   1.163      1.161     1.187      1.182
+mu, least from 80 to 400 GHz (project)  ≥ 1.05      1.131   1.138      1.136     1.128      1.125
+Noise figure at 26 GHz                  ≤ 7         4.44    3.85       5.34      3.95       5.41      dB
+Supply power                            ≤ 21        20.00   \-         \-        \-         \-        mW
+Transient gain at 26 GHz                ≥ 8         11.00   10.46      9.81      12.20      11.48     dB
+In-band ripple, 22 to 29 GHz            ≤ 1.5       0.65    0.65       1.23      0.81       0.67      dB
+VDD node impedance, 25.3 GHz (project)  ≤ 2         0.935   0.848      0.848     1.023      1.032     ohm
+Worst trim code error (project)         ≤ 2         0.40    0.35       0.87      0.25       0.46      \%
+Model S21 against the circuit           ≤ 1         0.035   0.020      0.005     0.102      0.080     dB
+IIP3 of the model at 26 GHz (stretch)   ≥ -10       0.76    -1.22      3.70      -2.91      2.74      dBm
 gm of cell B over cell A (project)      0.88-0.92   0.903   0.902      0.901     0.908      0.905
 ======================================  ==========  ======  =========  ========  =========  ========  =====
 
 Rejection is S21 at 25.3 GHz less S21 at 10 or 50 GHz. Rejection below the
 band is S21 at 25.3 GHz less the greatest S21 from 1 to 10 GHz, which falls
-at 2.7 to 2.8 GHz. The least in-band S21 lies at 22 GHz at tt, slow_cold and
-fast_cold, at 29 GHz at slow_hot and at 27 GHz at fast_hot. The least mu
-from 1 to 80 GHz falls at 1 GHz at every corner. The noise figure comes from
+at 2.7 to 2.8 GHz. The least in-band S21 lies at 22 GHz at tt and
+fast_cold, at 29 GHz at slow_cold and slow_hot and at 27 GHz at fast_hot.
+The least mu from 1 to 80 GHz falls at 80 GHz, the end of that sweep, at
+every corner, and the project row holds mu on from 80 to 400 GHz, where it
+falls to 1.125 to 1.138 at 111 to 124 GHz. The noise figure comes from
 ``.noise`` with the source at 290 K. The VDD node impedance is taken through
 the 0.3 nH supply feed. The supply power row is specified at tt only, and
 Section 7 gives the other corners. The transient gain at tt is also held by
@@ -236,23 +246,29 @@ The S21 and noise figure spread over fixed seeds is listed below.
 ===============  ========  =====  =====  ======  =============  =====  =========  ==========================
 Figure           Corner    Seeds  Mean   Sigma   3-sigma bound  Least  Greatest   Run
 ===============  ========  =====  =====  ======  =============  =====  =========  ==========================
-S21, least (dB)  tt        10     \-     \-      \-             9.68   10.87      signoff run, extracted
-S21, least (dB)  tt        50     10.43  0.32    9.48           \-     \-         signoff run, extracted
-S21, least (dB)  tt        200    10.39  0.30    9.48           9.48   10.88      make mismatch, extracted
-S21, least (dB)  slow_hot  200    8.90   0.086   8.64           8.64   9.16       make mismatch, extracted
-NF (dB)          tt        200    4.49   0.087   4.75           4.18   4.68       make mismatch, extracted
-NF (dB)          slow_hot  200    5.44   0.057   5.61           5.28   5.59       make mismatch, extracted
+S21, least (dB)  tt        10     \-     \-      \-             10.38  11.22      signoff run, extracted
+S21, least (dB)  tt        50     10.87  0.26    10.08          \-     \-         signoff run, extracted
+S21, least (dB)  tt        200    10.85  0.30    9.94           9.85   11.42      make mismatch, extracted
+S21, least (dB)  slow_hot  200    9.12   0.091   8.84           8.89   9.39       make mismatch, extracted
+S21, least (dB)  crossing  50     8.62   0.11    8.28           \-     \-         signoff run, extracted
+NF (dB)          tt        200    4.43   0.088   4.69           4.10   4.65       make mismatch, extracted
+NF (dB)          slow_hot  200    5.33   0.059   5.50           5.16   5.48       make mismatch, extracted
 ===============  ========  =====  =====  ======  =============  =====  =========  ==========================
 
 The 3-sigma bound is the mean less three sigma for S21 and the mean plus
 three sigma for the noise figure. The ten-seed row holds the least sample
-against 8 dB, and the fifty-seed row holds the mean less three sigma
-against 8 dB. Its mean and sigma follow from the bounds of 9.48 and
-11.39 dB that the run prints. The 200-seed figures are recorded in
-``doc/results/mismatch.txt``, and every sample there meets its limit. With the reference units' mismatch off, fifty seeds at tt
-give a sigma of 0.23 dB against 0.32 dB with it on (make mismatch,
-extracted, tt), so the common draw of the two reference units adds about
-0.22 dB of sigma.
+against 8 dB, and the fifty-seed rows hold the mean less three sigma
+against 8 dB. Their mean and sigma follow from the bounds that the run
+prints (10.08 and 11.67 dB at tt, 8.28 and 8.96 dB at the crossing). The
+crossing is slowdev_fastpass_hot, slow HBTs with bcs passives at 105 C and
+1.33 V, which holds the least S21 of every corner and crossing. It comes
+first in ``signoff/crossings.toml``, since the seeds of a row are drawn at
+the first corner of its configuration only, and its own row there holds it
+(BRAND design notes, Section 7.13). The 200-seed figures are recorded in
+``doc/results/mismatch.txt``, and every sample there meets its limit. With
+the reference units' mismatch off, fifty seeds at tt give a sigma of
+0.21 dB against 0.26 dB with it on (make mismatch, extracted, tt), so the
+common draw of the two reference units adds about 0.16 dB of sigma.
 
 4.3 Crossings
 ~~~~~~~~~~~~~
@@ -264,30 +280,37 @@ extracted core (``doc/results/crossings.txt``), with the limits of 4.1.
 ======================  =====  ======  ======  =====  ========  ====  =========  ========
 Crossing                S21    S11     S22     mu     mu, high  NF    Tran gain  Trim err
 ======================  =====  ======  ======  =====  ========  ====  =========  ========
-fast_hot_low            10.77  -13.03  -14.05  1.194  1.292     5.46  10.91      0.29
-slow_cold_high          10.13  -10.85  -12.03  1.190  1.337     3.93  10.13      0.42
-slowdev_fastpass_hot    8.16   -12.88  -13.98  1.194  1.295     6.23  8.21       0.76
-slowdev_fastpass_cold   8.89   -14.75  -14.36  1.197  1.303     4.69  8.98       0.26
-fastdev_slowpass_cold   12.63  -9.51   -10.45  1.091  1.336     3.14  12.66      0.08
-fastdev_slowpass_hot    12.05  -9.99   -11.78  1.187  1.327     4.49  12.05      0.84
-slowmos_fasthbt_cold    12.19  -9.32   -10.49  1.106  1.335     3.17  12.38      0.04
-fastmos_slowhbt_hot     8.30   -12.79  -13.94  1.194  1.295     6.23  8.35       0.88
+fast_hot_low            11.20  -13.38  -12.63  1.181  1.125     5.42  11.33      0.28
+slow_cold_high          10.52  -9.78   -14.03  1.163  1.138     3.84  10.61      0.41
+slowdev_fastpass_hot    8.60   -13.07  -12.25  1.177  1.128     6.18  8.64       0.76
+slowdev_fastpass_cold   9.33   -15.17  -12.74  1.179  1.129     4.65  9.42       0.26
+fastdev_slowpass_cold   13.14  -9.43   -12.05  1.087  1.137     3.07  13.13      0.09
+fastdev_slowpass_hot    12.44  -8.88   -13.67  1.163  1.134     4.40  12.51      0.83
+slowmos_fasthbt_cold    12.76  -9.75   -12.14  1.105  1.136     3.10  12.85      0.04
+fastmos_slowhbt_hot     8.74   -12.97  -12.23  1.177  1.128     6.18  8.79       0.88
 ======================  =====  ======  ======  =====  ========  ====  =========  ========
 
 S21 is the least from 22 to 29 GHz, S11 and S22 the greatest there, all in
 dB. "mu" is the least from 1 to 80 GHz and "mu, high" from 80 to 400 GHz.
 NF is at 26 GHz in dB, the transient gain at 26 GHz in dB and the trim error
-in %. Rejection at 10 GHz stays at 32.76 dB or more, at 50 GHz at 22.31 dB
-or more, and below the band at 19.52 dB or more at every crossing.
+in %. Rejection at 10 GHz stays at 32.66 dB or more, at 50 GHz at 22.88 dB
+or more, and below the band at 19.79 dB or more at every crossing. The
+power-down figures of Section 11 hold at every crossing too: isolation
+-16.66 dB or better (slow_cold_high), off current 0.024 uA or less with the
+reference on, off or EN open (fastdev_slowpass_hot), and the IREF pin
+0.334 V or more below VDD (slowdev_fastpass_hot).
 
 The rows that failed at a crossing in the first cut or stand near their
 limit there, and mu at the stability crossing, are held by ``signoff run
 signoff/crossings.toml`` on the extracted core, which passes. Its worst
-figures are S21 8.16 dB, NF 6.23 dB and transient gain 8.21 dB at
-slowdev_fastpass_hot, trim error 0.88 % at fastmos_slowhbt_hot and mu 1.091
-at fastdev_slowpass_cold. The S21 margin against 8 dB is 0.16 dB at
-slowdev_fastpass_hot and 0.30 dB at fastmos_slowhbt_hot. Both combine the lowest transit frequency with the bcs
-resistor and capacitor corners.
+figures are S21 8.60 dB, NF 6.18 dB and transient gain 8.64 dB at
+slowdev_fastpass_hot, trim error 0.88 % at fastmos_slowhbt_hot, mu 1.087
+at fastdev_slowpass_cold, S21 over fifty seeds 8.28 dB as mean less three
+sigma at slowdev_fastpass_hot, and the wake-up 75.7 ns at
+slowmos_fasthbt_cold. The S21 margin against 8 dB is 0.60 dB at
+slowdev_fastpass_hot and 0.74 dB at fastmos_slowhbt_hot. Both combine the
+lowest transit frequency with the bcs resistor corner, which lowers both
+terminations (BRAND design notes, Section 7.13).
 
 5. Typical curves
 -----------------
@@ -306,9 +329,9 @@ recorded runs that each caption names.
    noise-sweep, extracted, ``doc/results/nf_sweep.txt``).
 
 The noise figure is specified at 26 GHz only. Toward the band edges it
-rises, and at slow_hot it reaches 7.08 dB at 22 GHz and 7.83 dB at 29 GHz
+rises, and at slow_hot it reaches 7.05 dB at 22 GHz and 7.72 dB at 29 GHz
 (make noise-sweep, extracted, slow_hot). Across 22 to 29 GHz it stays at
-6.39 dB or less at the other corners.
+6.37 dB or less at the other corners.
 
 .. figure:: plots/mu_frequency.png
 
@@ -317,7 +340,7 @@ rises, and at slow_hot it reaches 7.08 dB at 22 GHz and 7.83 dB at 29 GHz
 
 Either factor above 1 at every frequency is enough for unconditional
 stability, and the specification holds mu. The source-side mu' comes
-closer to 1. Its least is 1.012 to 1.018 at 1 GHz, and 1.040 to 1.041
+closer to 1. Its least is 1.012 to 1.018 at 1 GHz, and 1.039 to 1.041
 between 145 and 161 GHz above the sweep (signoff run, extracted, the five
 corners).
 
@@ -361,20 +384,22 @@ tt, recorded in ``doc/results/trim_s21.txt``).
 ====  ==============  =============  ===========  ===========  ============
 Code  S21, least      S21 at 26 GHz  S11, worst   S22, worst   Supply power
 ====  ==============  =============  ===========  ===========  ============
-0     9.48 dB         10.04 dB       -12.24 dB    -13.16 dB    17.04 mW
-1     9.98 dB         10.32 dB       -12.74 dB    -13.22 dB    18.56 mW
-2     10.42 dB        10.56 dB       -13.23 dB    -13.29 dB    20.07 mW
-3     10.74 dB        10.77 dB       -13.39 dB    -13.35 dB    21.57 mW
+0     9.99 dB         10.50 dB       -12.84 dB    -14.01 dB    16.98 mW
+1     10.48 dB        10.78 dB       -13.43 dB    -13.69 dB    18.50 mW
+2     10.91 dB        11.02 dB       -14.00 dB    -13.38 dB    20.00 mW
+3     11.20 dB        11.22 dB       -13.95 dB    -13.10 dB    21.50 mW
 ====  ==============  =============  ===========  ===========  ============
 
-The specification takes every figure at code 2. Code 3 draws 21.57 mW at
+The specification takes every figure at code 2. Code 3 draws 21.50 mW at
 tt, above the 21 mW that the power row holds at code 2.
 
 7. Supply power
 ---------------
 
-The supply power at tt is 20.07 mW at 14.34 mA, with cell A at 6.44 mA and
-cell B at 5.80 mA (power bench, signoff run, extracted, tt). The limit of
+The supply power at tt is 20.00 mW at 14.29 mA, with cell A at 6.42 mA and
+cell B at 5.78 mA (power bench, signoff run, extracted, tt). The enable
+draws no current from VDD when on, and its pull-down about 1 uA from the EN
+driver. The limit of
 21 mW holds at tt only. The other corners are listed below from the trim
 bench's operating point at code 2, whose supply current includes IREF, the
 bias block and both cells, and from the cell bench of ``make cell-y21``.
@@ -382,18 +407,18 @@ bias block and both cells, and from the cell bench of ``make cell-y21``.
 ==========  ======  ======  ========  ======  ======  ========  ========  ===========
 Corner      VDD     Temp    IREF      Cell A  Cell B  Supply    Power     Y21, cells
 ==========  ======  ======  ========  ======  ======  ========  ========  ===========
-tt          1.40 V  27 C    0.500 mA  6.51    5.86    14.38 mA  20.13 mW  224.9 mS
-slow_cold   1.33 V  -40 C   0.388 mA  4.85    4.36    10.76 mA  14.31 mW  197.9 mS
-slow_hot    1.33 V  105 C   0.630 mA  7.58    6.82    16.90 mA  22.47 mW  198.5 mS
-fast_cold   1.47 V  -40 C   0.388 mA  5.46    4.92    11.97 mA  17.60 mW  258.4 mS
-fast_hot    1.47 V  105 C   0.630 mA  8.70    7.84    19.10 mA  28.08 mW  255.2 mS
+tt          1.40 V  27 C    0.500 mA  6.48    5.84    14.33 mA  20.06 mW  224.5 mS
+slow_cold   1.33 V  -40 C   0.388 mA  4.83    4.35    10.71 mA  14.24 mW  197.5 mS
+slow_hot    1.33 V  105 C   0.630 mA  7.55    6.80    16.84 mA  22.40 mW  198.2 mS
+fast_cold   1.47 V  -40 C   0.388 mA  5.44    4.90    11.93 mA  17.53 mW  258.0 mS
+fast_hot    1.47 V  105 C   0.630 mA  8.68    7.82    19.05 mA  28.00 mW  254.8 mS
 ==========  ======  ======  ========  ======  ======  ========  ========  ===========
 
 Cell currents are in mA (trim bench, signoff run, extracted, at each
 corner). The power is VDD times the supply current. \|Y21\| is that of both
 cells together at 26 GHz (make cell-y21, extracted, at each corner,
 recorded in ``doc/results/cell_y21.txt``). At tt the trim bench gives
-20.13 mW against the 20.07 mW of the power bench, because it feeds the
+20.06 mW against the 20.00 mW of the power bench, because it feeds the
 collectors through stand-ins for the line coils.
 
 The power rises when hot because the bias is PTAT. The transconductance of
@@ -403,8 +428,8 @@ ratio, so Ic/VT and with it gm stay constant while the current rises. From
 -40 to 105 C the absolute temperature rises by a factor of 1.62, and cell
 A's current by 1.56 at the slow corners and 1.59 at the fast ones. Over the
 same span \|Y21\| moves by 0.3 % at the slow corners and 1.3 % at the fast
-ones. The fast corners also run at 1.47 V. The power is therefore 22.47 mW
-at slow_hot and 28.08 mW at fast_hot, above 21 mW, which the limit at tt
+ones. The fast corners also run at 1.47 V. The power is therefore 22.40 mW
+at slow_hot and 28.00 mW at fast_hot, above 21 mW, which the limit at tt
 allows.
 
 8. Gain-cell model
@@ -421,11 +446,16 @@ model carries no bias, and its voltages are changes from the bias point.
 The equations are those of a hybrid-pi cell with its pads:
 
 - i(b, bi) = v(b, bi) / rb
-- i(bi, e) = v(bi, e) / rpi + Cpi dv(bi, e)/dt
-- i(bi, c) = Cmu dv(bi, c)/dt
-- v(x) + tau dv(x)/dt = v(bi, e)
-- i(c, e) = gm v(x) + gm2 v(x)² + gm3 v(x)³ + go (v(c, e) - vce)
+- ic(v) = gm v + gm2 v² + gm3 v³, with v = v(bi, e)
+- i(bi, e) = v / rpi + gpi2 v² + gpi3 v³ + d/dt [tauf ic(v) + (Cpi - tauf gm) v]
+- i(bi, c) = d/dt [Cmu u + cmu1 u² / 2], with u = v(bi, c) + vce
+- v(x) + tau dv(x)/dt = v
+- i(c, e) = ic(v(x)) + go (v(c, e) - vce)
 - each pad: a plate cin (co) to s behind rin and lin (ro and lo) from b (c)
+
+The base charge is tauf times the collector current plus the rest of Cpi,
+so the small-signal Cpi is kept while the charge follows the current. Cmu
+rises by cmu1 for each volt that the base rises against the collector.
 
 Every parameter is an instance parameter, so one compiled model serves both
 cells at every corner. The model holds no noise source and no
@@ -439,9 +469,10 @@ bench writes such a view of each cell in its run folder
 
    .model brand_cell_model brand_cell
    .subckt brand_cell_a IN OUT VB VE VSS
-   NCELL IN OUT VE VSS brand_cell_model rb=3.67 rpi=1044 cpi=47.5f cin=148.1f
-   + rin=1.03 lin=2.86p cmu=18.67f gm=0.121 tau=0.470p go=31.1u co=156.2f
-   + ro=0.39 lo=4.91p gm2=0.581 gm3=-1.246 vce=1.4
+   NCELL IN OUT VE VSS brand_cell_model rb=3.67 rpi=1045 cpi=47.5f cin=148.1f
+   + rin=1.03 lin=2.86p cmu=18.67f gm=0.1208 tau=0.470p go=31.1u
+   + co=156.2f ro=0.39 lo=4.91p gm2=0.577 gm3=-1.308
+   + gpi2=0.00153 gpi3=-0.00346 tauf=0.202p cmu1=1.39f vce=1.4
    .ends brand_cell_a
 
 8.2 Fit
@@ -453,11 +484,14 @@ amplifier, with VB from the bias block at code 2 and the collector at VDD.
 Its two-port from 5 to 60 GHz is taken twice, once with VE grounded and
 once with VE through the 3 pH emitter return and its 4 ohm damping, and
 all linear parameters are fitted to both by least squares. The second
-condition separates the pad capacitance cin from the device's Cpi. gm2 and
-gm3 come from a ramp of the base voltage, ±30 mV in 300 ps, read within
-15 mV of the bias point. The ramp is fast against the units' thermal time
-constant of about 5 ns, so it gives the isothermal slope that an RF signal
-sees (BRAND design notes, Section 8.1). The fitted parameters are listed
+condition separates the pad capacitance cin from the device's Cpi. The
+nonlinear terms come from two sweeps that go down, up and down again, fast
+against the units' thermal time constant of about 5 ns, so they give the
+isothermal slopes that an RF signal sees (BRAND design notes, Section 8.1).
+The base sweep, read within 15 mV of the bias point, gives gm2, gm3, gpi2,
+gpi3 and tauf. The charging current changes sign with the pass and the
+static current does not, which tells them apart. The collector sweep,
+read within 50 mV, gives cmu1 (BRAND design notes, Section 8.10). The fitted parameters are listed
 below for cell A (signoff run, model, at each corner). The fit error is
 the worst \|Y model - Y circuit\| of an entry over that entry's RMS
 magnitude, over both conditions.
@@ -466,22 +500,26 @@ magnitude, over both conditions.
 Cell A      Unit    tt      slow_cold  slow_hot  fast_cold  fast_hot
 ==========  ======  ======  =========  ========  =========  ========
 rb          ohm     3.67    3.98       4.92      2.67       3.53
-rpi         ohm     1044    1450       751       1161       728
-Cpi         fF      47.5    47.0       55.5      39.7       45.5
+rpi         ohm     1045    1451       752       1161       729
+Cpi         fF      47.5    47.0       55.4      39.7       45.5
 cin         fF      148.1   155.7      161.0     136.3      142.1
 rin         ohm     1.03    0.90       1.21      0.85       1.13
 lin         pH      2.86    3.41       2.34      3.18       2.34
 Cmu         fF      18.67   20.14      20.50     16.96      17.22
-gm          mS      121.0   105.8      106.5     140.5      138.7
-tau         ps      0.470   0.515      0.625     0.339      0.405
+gm          mS      120.8   105.6      106.3     140.2      138.5
+tau         ps      0.470   0.516      0.625     0.339      0.405
 go          mS      0.031   0.025      0.040     0.025      0.056
 co          fF      156.2   168.4      169.1     143.6      143.3
 ro          ohm     0.39    0.40       0.41      0.37       0.36
 lo          pH      4.91    5.21       5.09      4.60       4.67
-gm2         mA/V²   581     535        384       952        625
-gm3         mA/V³   -1246   -2131      -676      -2376      -487
-Ic          mA      6.52    4.86       7.58      5.48       8.74
-Fit error   \%      2.31    2.09       2.71      3.19       3.00
+gm2         mA/V²   577     532        381       947        619
+gm3         mA/V³   -1308   -2170      -707      -2472      -533
+gpi2        mA/V²   1.52    1.27       3.37      0.72       1.85
+gpi3        mA/V³   -3.45   -5.19      -6.25     -1.87      -1.60
+tauf        ps      0.199   0.150      0.266     0.148      0.231
+cmu1        fF/V    1.39    1.50       2.05      1.00       1.34
+Ic          mA      6.50    4.83       7.56      5.46       8.72
+Fit error   \%      2.30    2.09       2.70      3.18       3.00
 ==========  ======  ======  =========  ========  =========  ========
 
 Cell B, of nine units, is fitted alike.
@@ -489,23 +527,27 @@ Cell B, of nine units, is fitted alike.
 ==========  ======  ======  =========  ========  =========  ========
 Cell B      Unit    tt      slow_cold  slow_hot  fast_cold  fast_hot
 ==========  ======  ======  =========  ========  =========  ========
-rb          ohm     4.56    4.74       5.87      3.61       4.94
-rpi         ohm     1158    1612       833       1285       805
-Cpi         fF      36.9    38.5       45.6      27.3       29.8
+rb          ohm     4.56    4.74       5.87      3.61       4.95
+rpi         ohm     1159    1613       834       1285       806
+Cpi         fF      36.9    38.5       45.5      27.3       29.8
 cin         fF      154.3   160.4      165.8     144.9      152.9
-rin         ohm     0.96    0.84       1.12      0.81       1.05
-lin         pH      2.92    3.59       2.59      2.96       2.13
+rin         ohm     0.96    0.84       1.12      0.80       1.05
+lin         pH      2.93    3.60       2.60      2.97       2.13
 Cmu         fF      16.81   18.14      18.47     15.26      15.51
-gm          mS      109.3   95.4       96.0      127.5      125.6
-tau         ps      0.465   0.511      0.621     0.332      0.400
+gm          mS      109.1   95.2       95.8      127.3      125.4
+tau         ps      0.465   0.512      0.621     0.332      0.400
 go          mS      0.033   0.028      0.041     0.026      0.053
 co          fF      119.3   128.9      129.0     109.7      108.2
 ro          ohm     0.36    0.41       0.40      0.32       0.25
-lo          pH      3.58    3.74       3.80      3.27       3.89
-gm2         mA/V²   524     482        346       858        564
-gm3         mA/V³   -1105   -1900      -590      -2125      -423
-Ic          mA      5.87    4.37       6.82      4.93       7.87
-Fit error   \%      2.33    2.20       2.85      3.53       3.00
+lo          pH      3.58    3.74       3.80      3.26       3.89
+gm2         mA/V²   520     479        343       853        559
+gm3         mA/V³   -1179   -1954      -637      -2228      -483
+gpi2        mA/V²   1.48    0.83       2.72      0.87       1.90
+gpi3        mA/V³   -3.36   -3.38      -5.04     -2.28      -1.64
+tauf        ps      0.200   0.147      0.263     0.149      0.232
+cmu1        fF/V    1.25    1.35       1.84      0.90       1.21
+Ic          mA      5.85    4.35       6.80      4.91       7.85
+Fit error   \%      2.33    2.20       2.84      3.53       3.00
 ==========  ======  ======  =========  ========  =========  ========
 
 The collector current Ic is that of the bias point. The fitted gm of cell
@@ -530,13 +572,13 @@ model, at each corner).
 ====================================  ========  ======  =========  ========  =========  ========  =====
 Parameter                             Limit     tt      slow_cold  slow_hot  fast_cold  fast_hot  Unit
 ====================================  ========  ======  =========  ========  =========  ========  =====
-S21 at 26 GHz, extracted circuit                10.56   9.99       9.34      11.80      11.07     dB
-S21 at 26 GHz, model amplifier                  10.59   10.01      9.34      11.90      11.14     dB
-Model S21 against the circuit         ≤ 1       0.030   0.017      0.002     0.096      0.073     dB
-Largest difference, 22 to 29 GHz                0.13    0.12       0.15      0.23       0.20      dB
-IIP3 at 26 GHz (stretch)              ≥ -10     1.46    -0.96      4.45      -2.37      4.07      dBm
-Third-order products at -30 dBm                 -62.9   -58.1      -68.9     -55.3      -68.1     dBc
-Slope of the products                           3.003   3.002      3.002     3.002      3.002     dB/dB
+S21 at 26 GHz, extracted circuit                11.02   10.47      9.81      12.23      11.49     dB
+S21 at 26 GHz, model amplifier                  11.05   10.49      9.81      12.33      11.57     dB
+Model S21 against the circuit         ≤ 1       0.035   0.020      0.005     0.102      0.080     dB
+Largest difference, 22 to 29 GHz                0.13    0.12       0.15      0.22       0.20      dB
+IIP3 at 26 GHz (stretch)              ≥ -10     0.76    -1.22      3.70      -2.91      2.74      dBm
+Third-order products at -30 dBm                 -61.5   -57.6      -67.4     -54.2      -65.5     dBc
+Slope of the products                           3.032   3.010      3.077     3.005      3.058     dB/dB
 ====================================  ========  ======  =========  ========  =========  ========  =====
 
 The slope of the fundamental lies within 0.997 to 0.999 dB/dB. IIP3 is
@@ -548,23 +590,27 @@ lowest at the fast corners, where gm3 is largest, and highest when hot.
    amplifier at the five corners (signoff run, model).
 
 The same two-tone test was run on the extracted circuit, after the bias has
-settled as in the function bench, with reltol tightened to 1e-6 (make
-iip3-circuit, extracted, recorded in ``doc/results/iip3_circuit.txt``). Its
-figures are listed below beside the model's.
+settled as in the function bench, with reltol 1e-6, vntol 1e-9, 0.2 ps
+steps and two successive windows of four beat periods, whose IIP3 must
+agree within 0.2 dB (make iip3-circuit, extracted, recorded in
+``doc/results/iip3_circuit.txt``). Its figures are listed below beside the
+model's, which the same target takes from the model bench.
 
-==========  =============  ===========  =================  ==========
-Corner      IIP3, circuit  IIP3, model  Slope of products  Difference
-==========  =============  ===========  =================  ==========
-tt          0.83 dBm       1.46 dBm     2.97 dB/dB         0.63 dB
-fast_cold   -2.96 dBm      -2.37 dBm    2.90 dB/dB         0.59 dB
-==========  =============  ===========  =================  ==========
+==========  ==============  ==============  ===========  =================  ===========
+Corner      IIP3, window 1  IIP3, window 2  IIP3, model  Slope of products  Model error
+==========  ==============  ==============  ===========  =================  ===========
+tt          0.99 dBm        0.98 dBm        0.76 dBm     2.97 dB/dB         -0.22 dB
+slow_cold   -0.93 dBm       -0.93 dBm       -1.22 dBm    2.96 dB/dB         -0.29 dB
+slow_hot    4.04 dBm        3.91 dBm        3.70 dBm     2.94 dB/dB         -0.20 dB
+fast_cold   -2.66 dBm       -2.66 dBm       -2.91 dBm    2.90 dB/dB         -0.25 dB
+fast_hot    3.19 dBm        3.19 dBm        2.74 dBm     2.98 dB/dB         -0.45 dB
+==========  ==============  ==============  ===========  =================  ===========
 
-The model's IIP3 is thus about 0.6 dB above the circuit's. The model
-leaves out the nonlinearity of Cpi, Cmu and the base current, which is the
-likely cause, although the shares were not separated. At slow_hot the
-circuit's products, 68 dB under the tones, still moved by about 1 dB
-between the last two periods of the run, so no circuit figure is given
-there.
+The two windows agree within 0.13 dB at every corner. The model's IIP3
+lies 0.20 to 0.45 dB below the circuit's, so it is slightly pessimistic,
+which is within the 1 dB aimed at. The largest error is at fast_hot, where
+the products are weakest (65 dB under the tones). Its cause was not
+separated.
 
 8.4 Compression and IIP3 across the band
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -603,8 +649,10 @@ notes, Section 8.6).
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The model leaves out the bias and its settling, the supply, self-heating,
-noise, the nonlinearity of Cpi, Cmu and the base current, and any
-frequency outside 5 to 60 GHz, where it was not fitted. Its parameters
+noise, terms of the nonlinearity beyond the cube (beyond the square for
+Cmu), the charge of the base-emitter junction apart from what Cpi holds at
+the bias point, and any frequency outside 5 to 60 GHz, where it was not
+fitted. Its parameters
 hold at the corner they were fitted at, with trim code 2.
 
 9. Changes from the canonical design
@@ -667,16 +715,19 @@ so a termination sized on it would be wrong. At tt, cell B's own input loss is 4
 resistance is 1.69 kohm, which call for 56.0 and 51.5 ohm (make cell-y21,
 extracted, tt).
 
-Rt2 is 56 ohm (two rppd bars of 10 x 4.045 um, 56.0 ohm in a DC run of the
-PDK model alone at tt), about 54 ohm with cell A's output in parallel. Rt1
+Rt2 is 61 ohm (two rppd bars of 10 x 4.45 um, 61.3 ohm in a DC run of the
+PDK model alone at tt), about 59 ohm with cell A's output in parallel. It
+sits 10 % above the 56 ohm that the match asks for, because the bcs sheet
+resistance of both terminations otherwise took slow HBTs at 105 C below
+8 dB over mismatch (BRAND design notes, Section 7.13). Rt1
 was first sized in the same way and then raised to 74 ohm (two
 bars of 10 x 5.415 um, 73.8 ohm in the same DC run) in the tuning over
 corners and crossings. Near the centre of the band its noise current
 reaches both cells in phase. Its 10 % resistor spread also moves cell B's
 share of the gain by about 0.7 dB (a hand estimate, BRAND design notes,
-Section 7.3). S11 stays at -10.27 dB or better at every corner (signoff
-run, extracted, slow_hot) and at -9.32 dB or better at every crossing (make
-crossings, extracted, slowmos_fasthbt_cold).
+Section 7.3). S11 stays at -9.39 dB or better at every corner (signoff
+run, extracted, slow_hot) and at -8.88 dB or better at every crossing (make
+crossings, extracted, fastdev_slowpass_hot).
 
 9.3 Padded cells
 ~~~~~~~~~~~~~~~~
@@ -705,15 +756,18 @@ B        234.1 fF (b1)        165.2 fF (b2)
 ~~~~~~~~~~~~~~~~~~
 
 RFOUT carries a series rppd Rs ahead of its DC block and a shunt rppd Rp
-to VSS after it. Rs is 34.7 x 0.5 um (5.8 ohm) and Rp is 1 x 2.45 um
-(700 ohm), in a DC run of the PDK model alone at tt. Where the product
+to VSS after it. Rs is 100 x 0.5 um (2.0 ohm) and Rp is 1 x 1.4 um
+(430 ohm), in a DC run of the PDK model alone at tt. Where the product
 S12 S21 is small, mu falls to 1/\|S22\|. Below the band the shunt coils, and
 above it the pads, leave RFOUT almost purely reactive, so mu would approach
 1 with lossless parts. Rs and Rp keep RFOUT lossy there. They cost 0.87 dB
 of S21 at tt and lift mu from 1.02 to 1.20 (``signoff sim sparam`` at tt on
 the first-stage schematic, on copies with both deleted, BRAND design notes,
-Section 1.4). The least mu is
-1.187 at the corners (signoff run, extracted, slow_hot) and 1.091 at the
+Section 1.4). Rs was first 5.8 ohm and Rp 700 ohm. Rs costs gain at every
+frequency, and Rp mostly below the band, so most of the damping was later
+moved into Rp, which gave 0.24 dB at the worst crossing and raised mu at
+the stability crossing (BRAND design notes, Section 7.13). The least mu is
+1.161 at the corners (signoff run, extracted, slow_hot) and 1.087 at the
 stability crossing (signoff run of the crossings, extracted,
 fastdev_slowpass_cold).
 
@@ -735,9 +789,9 @@ Each return resonates with the capacitance of its plane near 230 GHz.
 Above that the cell sees a capacitive emitter, whose negative input
 resistance made the amplifier oscillate at fast_cold. A 4 ohm rppd
 (50 x 0.5 um) across each return damps it and costs under 0.1 dB in band.
-The least mu from 80 to 400 GHz is then 1.292 (signoff run, extracted,
-fast_hot). With the damping deleted, the same row reads -1.54 (signoff
-run, extracted, fast_cold, planted fault ``no_emitter_damping``).
+The least mu from 80 to 400 GHz is then 1.125 (signoff run, extracted,
+fast_hot). With the damping deleted, the same row reads -1.32 (signoff
+run, extracted, fast_hot, planted fault ``no_emitter_damping``).
 
 9.6 Bias by device ratio
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -807,8 +861,115 @@ The figures of this datasheet leave out the effects below.
   loop gain, about 0.5 at 5 ohm of ballast.
 - Every run of the S-parameter bench prints once that the kit's
   temperature limiting function received NaN. Its source was not found.
-- Why the S21 spread at slow_hot is a quarter of that at tt was not
-  analysed.
+- The S21 spread at slow_hot is a third of that at tt because the gain
+  at 105 C follows the cell current weakly (2 % more current gives
+  0.05 dB at the worst crossing), and nearly all of the spread is the
+  reference's common draw on the current (BRAND design notes,
+  Section 7.13). This was shown at the worst crossing, not at slow_hot.
 
 No row is unmet at the five corners or at the eight crossings in the runs
 cited here, and the model rows are met at every corner.
+
+11. Power-down
+--------------
+
+11.1 Pin EN and its states
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+EN is a static CMOS input, high for on. It drives two hv CMOS inverters in
+series inside brand_bias, so every switch sees a full-swing enable whatever
+the edge at the pin. A weak pull-down (hv NMOS 1/20 um, about 1 uA at VDD)
+and 0.5 pF to VSS make an open EN read off, also while the supply ramps.
+The levels are listed below.
+
+=====  ================  ============================================
+EN     Level             State
+=====  ================  ============================================
+high   0.7 VDD to VDD    on, every figure of Section 4
+low    0 to 0.3 VDD      power-down
+open                     power-down, also during the supply ramp
+=====  ================  ============================================
+
+In power-down every bias net is held at a defined level, as listed below.
+The source switches of the NMOS mirror stay gated by VDD, because an
+enable at their gates would enter the trim's finger ratio.
+
+==================================  ===================  ===========================================
+Net                                 On                   Power-down
+==================================  ===================  ===========================================
+IREF pin to the NMOS mirror's gate  joined by the PMOS   the switch is open, so the pin draws nothing,
+                                    series switch        and a clamp holds the gate net at VSS, so no
+                                                         trim finger conducts at any code
+PGATE                               PMOS diode voltage   pulled to VDD, so the output PMOS is off
+VB                                  reference voltage    pulled to VSS, which discharges the reference
+                                                         and, through each rhigh feed, both cell bases
+==================================  ===================  ===========================================
+
+The series switch is a PMOS of 200 um in an n-well of its own on the pin,
+since no NMOS passes the mirror's gate net at the slow corners when cold.
+It drops about 0.1 V, which is included in the pin's headroom of Section 3.
+With the switch open the pin rises to the supply of the reference source,
+so that source must saturate there, as a PMOS source does. The benches'
+reference does so (its current law times a tanh of its headroom over
+50 mV).
+
+11.2 Off current, isolation and threshold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The power-down figures are listed below (signoff run, extracted, at each
+corner). The off current is that of VDD and of the IREF pin, or of the
+reference source's own supply when it is left on, read from a transient
+after the currents have settled. Isolation is the greatest S21 from 22 to
+29 GHz with EN low. The threshold rows give the current of both cells with
+EN at 0.3 VDD and at 0.7 VDD against EN at VDD, at trim codes 0 and 3.
+
+===========================================  ===========  =======  =========  ========  =========  ========  =====
+Parameter                                    Limit        tt       slow_cold  slow_hot  fast_cold  fast_hot  Unit
+===========================================  ===========  =======  =========  ========  =========  ========  =====
+Off current, reference disabled, code 3      ≤ 1 (tt),    0.0015   0.0014     0.0057    0.0016     0.023     uA
+                                             ≤ 10
+Off current, reference on, code 3            ≤ 10         0.0015   0.0014     0.0057    0.0016     0.023     uA
+Off current, EN open, reference on, code 2   ≤ 10         0.0026   0.0025     0.0078    0.0017     0.024     uA
+Isolation, greatest S21 from 22 to 29 GHz    ≤ -15        -17.74   -16.62     -16.56    -19.27     -19.24    dB
+Cell current at EN = 0.3 VDD                 ≤ 1          <1e-5    <1e-5      <1e-5     <1e-5      <1e-5     \%
+Cell current at EN = 0.7 VDD                 0.99-1.01    1.000    1.000      1.000     1.000      1.000
+Wake-up to within 1 dB                       ≤ 150        46.2     69.4       40.3      50.4       30.8      ns
+Final gain, second wake-up against first     ≤ 0.1        0.0001   0.0001     0.0000    0.0003     0.0005    dB
+===========================================  ===========  =======  =========  ========  =========  ========  =====
+
+All rows are the project's own. The isolation falls at 29 GHz at every
+corner, where about 35 fF of Cmu couples the two lines with the cells off.
+At 0.7 VDD the cell current stays within 0.003 % of its value at VDD (fast
+corners), and at 0.3 VDD it is under 3e-6 % of it. At the eight crossings
+the same figures hold (Section 4.3), and the wake-up is 75.7 ns at the
+crossing of slow MOS with fast HBTs at -40 C (signoff run of the crossings,
+extracted).
+
+11.3 Wake-up
+~~~~~~~~~~~~
+
+The wake-up bench settles the supply with EN low, then drives EN through
+1 kohm with a 100 ps edge while a -30 dBm 26 GHz tone runs from 50 ohm into
+50 ohm throughout. The gain is read from the tone's envelope over
+successive 1 ns windows. The wake-up time runs from EN crossing VDD/2 until
+the gain stays within 1 dB of its final value, which is taken at the end of
+a 170 ns on-interval once it has moved by under 0.1 dB over its last 20 ns.
+After 50 ns of power-down a second wake-up follows, and its final gain must
+agree with the first within 0.1 dB. The slower of the two wake-ups is the
+row. The bench runs at 4 ps steps, so its final gains read up to 0.18 dB
+above the function bench's (slow_hot), alike in both wake-ups.
+
+.. figure:: plots/wake.png
+
+   Figure 7. Gain of a -30 dBm 26 GHz tone against time after EN rises, at
+   tt, slow_cold and fast_hot (signoff run, extracted, first wake-up).
+
+The wake-up has three steps. The NMOS mirror's gate net charges from IREF,
+PGATE slews down from VDD as the mirror's outputs restart, and each cell
+base then charges from VB through its rhigh feed. The first two give the
+dead time of 20 to 45 ns before the gain rises, longest at slow_cold, where
+IREF is 0.39 mA. The wake-up is 30.8 to 69.4 ns over the corners against
+the 150 ns of its row. The bench confirms a wake-up up to about 110 ns,
+since a slower one leaves the gain unsettled at the end of its on-interval,
+and the reading then fails rather than reports.
+

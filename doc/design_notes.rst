@@ -606,13 +606,23 @@ two-tone test.
    capacitance before tauf is fitted. The base current's own cube term,
    about 3 nA at 15 mV, lies under the fit's rest of about 50 nA rms
    (model_cells at tt), so it takes the collector current's shape, as
-   ib = ic / beta would. The model's IIP3 then lies 0.20 to 0.52 dB below
+   ib = ic / beta would. The model's IIP3 then lies 0.20 to 0.45 dB below
    the circuit's at every corner (``make iip3-circuit``,
    ``doc/results/iip3_circuit.txt``). The linear-capacitance model of 8.8
    was not run again on the current design, so no figure of it is set
    beside these.
 
-8.11 Settling of the compression record
+8.11 Sweeps without the bias block
+   The two sweeps took 45 s of the model bench's 78 s at tt, because the
+   extracted bias block's MOS fingers were simulated at every 0.2 ps step,
+   although the forced bases leave VB only the feed currents to carry. They
+   now run in a deck of their own with VB held at the bias point that the
+   cell deck found, 2.7 s for both, and the bench takes 33 s (signoff sim
+   model at tt). tauf moved by 1.3 % at tt and 5.6 % at fast_hot, and the
+   model's IIP3 by 0.01 and 0.07 dB. At RF the cells see VB through its
+   3 pF, about 2 ohm at 26 GHz, so a held VB is the nearer case.
+
+8.12 Settling of the compression record
    With the nonlinear base current, a strong tone is rectified into a DC
    base current that charges the base line through rpi with a time
    constant of about 5 ns, and it moved the gain by 0.1 dB at -14 dBm

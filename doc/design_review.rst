@@ -277,7 +277,7 @@ design. The eight findings below followed. DR-26 and DR-29 concern the
        vntol 1e-9, 0.2 ps steps and two windows of four beat periods that
        must agree within 0.2 dB, and the model's nonlinearity extended.
      - ``make iip3-circuit`` (``doc/results/iip3_circuit.txt``), the model
-       within 0.22 to 0.51 dB of the circuit at every corner.
+       within 0.20 to 0.45 dB of the circuit at every corner.
    * - DR-24
      - moderate
      - ``make`` ran its benches one at a time, 4 min 30 s at tt, and took

@@ -11,15 +11,20 @@ are rows of npn13G2 Nx 1 units, ten in cell A and nine in cell B, each
 unit with a 5 ohm rppd ballast of its own. The bias block sets the unit
 current by device ratio: IREF (PTAT) is scaled by an hv MOS mirror whose
 2-bit trim switches 21, 23, 25 or 27 unit fingers, into a reference of two
-units identical to the cells' units.
+units identical to the cells' units. A static enable pin EN switches the
+whole amplifier off: the IREF pin opens, every bias net is held at a rail,
+the off current is a few nA, and the gain is back within 1 dB of its final
+value 31 to 76 ns after EN rises.
 
 A Verilog-A model of the gain cell, `veriloga/brand_cell.va`, is fitted
-at every corner to the extracted cells, and the amplifier built from it
-meets the extracted circuit's S21 within 0.1 dB at 26 GHz.
+at every corner to the extracted cells, with the nonlinearity of its
+collector current, base current, base charge and Cmu. The amplifier built
+from it meets the extracted circuit's S21 within 0.11 dB at 26 GHz, and its
+IIP3 lies within 0.45 dB of the transistors' at every corner.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure
 at each corner, the trim, the supply power, the model and its parameters,
-and what changed from the canonical design, and why.
+the power-down mode, and what changed from the canonical design, and why.
 
 ```
  RFIN -Cdc- a1 -LS-+-LX- C2' -LX-+-LS- b1 -[term_in: Rt1, RF ground]- VSS    base line
@@ -30,7 +35,7 @@ and what changed from the canonical design, and why.
  VDD -[term_out: Rt2]- a2 -LS-+-LX- C2' -LX-+-LS- b2 -Rs-Cdc-+- RFOUT        collector line
                               LP            LP               Rp
                              VDD           VDD              VSS
- IREF, TRIM1, TRIM0 -> [bias: MOS mirror, two reference units] -> VB -> rhigh into each cell
+ IREF, TRIM1, TRIM0, EN -> [bias: MOS mirror, two reference units] -> VB -> rhigh into each cell
 ```
 
 The pins of the IP are listed below.
@@ -38,8 +43,9 @@ The pins of the IP are listed below.
 | Pin | Type | Level |
 |---|---|---|
 | RFIN, RFOUT | RF, 50 ohm | DC blocked on chip |
-| IREF | current into the pin | 0.5 mA at 27 C, proportional to absolute temperature, at least 0.44 V below VDD (trim bench, every corner) |
+| IREF | current into the pin | 0.5 mA at 27 C, proportional to absolute temperature, at least 0.33 V below VDD (trim bench, every corner); open while EN is low |
 | TRIM1, TRIM0 | static CMOS | 0 or VDD, code 2 (TRIM1 high, TRIM0 low) is nominal |
+| EN | static CMOS | VDD for on, 0 or open for power-down; weak pull-down and 0.5 pF inside |
 | VDD | supply | 1.40 V, 1.33 to 1.47 V |
 | VSS | ground | |
 
@@ -50,7 +56,7 @@ one. Their own pins are listed below.
 |---|---|---|
 | brand_cell_a | IN OUT VB VE VSS | ten npn13G2 Nx 1 units in a row with their ballasts into the emitter plane VE, rhigh base feed, pads at IN and OUT returned to VSS |
 | brand_cell_b | IN OUT VB VE VSS | the same row with nine units |
-| brand_bias | IREF TRIM1 TRIM0 VB VDD VSS | hv NMOS and PMOS mirror with the trim fingers, two reference units with dummies, VB decoupling |
+| brand_bias | IREF TRIM1 TRIM0 EN VB VDD VSS | hv NMOS and PMOS mirror with the trim fingers, two reference units with dummies, VB decoupling, and the enable: EN buffer, PMOS series switch from IREF with its clamp, PGATE pull-up and VB pull-down |
 | brand_term_in | IN VSS | Rt1, two rppd bars, with its cap_rfcmim RF ground |
 | brand_term_out | IN VDD VSS | Rt2, two rppd bars |
 
@@ -71,26 +77,34 @@ and compares the amplifier built from it with the extracted circuit.
 
 | Row | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
-| S21, least from 22 to 29 GHz | at least 8 dB | 8.89 dB | slow_hot | signoff run, extracted | met |
-| S21 over mismatch, 10 fixed seeds | at least 8 dB | 9.68 dB | tt | signoff run, extracted | met |
-| S11, greatest from 22 to 29 GHz | at most -8 dB | -10.27 dB | slow_hot | signoff run, extracted | met |
-| S22, greatest from 22 to 29 GHz | at most -8 dB | -12.04 dB | slow_cold | signoff run, extracted | met |
+| S21, least from 22 to 29 GHz | at least 8 dB | 9.11 dB | slow_hot | signoff run, extracted | met |
+| S21 over mismatch, 10 fixed seeds | at least 8 dB | 10.38 dB | tt | signoff run, extracted | met |
+| S11, greatest from 22 to 29 GHz | at most -8 dB | -9.39 dB | slow_hot | signoff run, extracted | met |
+| S22, greatest from 22 to 29 GHz | at most -8 dB | -12.53 dB | fast_hot | signoff run, extracted | met |
 | Rejection at 10 GHz | at least 20 dB | 31.9 dB | slow_hot | signoff run, extracted | met |
-| Rejection at 50 GHz | at least 20 dB | 22.7 dB | fast_hot | signoff run, extracted | met |
-| Stability factor mu, 1 to 80 GHz | at least 1.05 | 1.187 | slow_hot | signoff run, extracted | met |
-| Noise figure at 26 GHz | at most 7 dB | 5.45 dB | slow_hot | signoff run, extracted | met |
-| Supply power | at most 21 mW | 20.07 mW | tt | signoff run, extracted | met |
-| Transient gain at 26 GHz, tt | at least 8 dB | 10.55 dB | tt | signoff run, extracted | met |
-| Transient gain at 26 GHz | at least 8 dB | 9.34 dB | slow_hot | signoff run, extracted | met |
-| In-band ripple (stretch) | at most 1.5 dB | 0.95 dB | slow_hot | signoff run, extracted | met |
-| Model S21 at 26 GHz against the circuit | at most 1 dB | 0.096 dB | fast_cold | signoff run, model | met |
-| IIP3 of the model at 26 GHz (stretch) | at least -10 dBm | -2.37 dBm | fast_cold | signoff run, model | met |
-| S21 over fifty seeds, mean less three sigma (project row) | at least 8 dB | 9.48 dB | tt | signoff run, extracted | met |
-| Stability factor mu, 80 to 400 GHz (project row) | at least 1.05 | 1.292 | fast_hot | signoff run, extracted | met |
-| VDD node impedance at 25.3 GHz (project row) | at most 2 ohm | 1.04 ohm | fast_hot | signoff run, extracted | met |
-| Rejection below the band, 1 to 10 GHz (project row) | at least 15 dB | 20.4 dB | fast_hot | signoff run, extracted | met |
+| Rejection at 50 GHz | at least 20 dB | 23.2 dB | fast_hot | signoff run, extracted | met |
+| Stability factor mu, 1 to 80 GHz | at least 1.05 | 1.161 | slow_hot | signoff run, extracted | met |
+| Noise figure at 26 GHz | at most 7 dB | 5.41 dB | fast_hot | signoff run, extracted | met |
+| Supply power | at most 21 mW | 20.00 mW | tt | signoff run, extracted | met |
+| Transient gain at 26 GHz, tt | at least 8 dB | 11.00 dB | tt | signoff run, extracted | met |
+| Transient gain at 26 GHz | at least 8 dB | 9.81 dB | slow_hot | signoff run, extracted | met |
+| In-band ripple (stretch) | at most 1.5 dB | 1.23 dB | slow_hot | signoff run, extracted | met |
+| Model S21 at 26 GHz against the circuit | at most 1 dB | 0.102 dB | fast_cold | signoff run, model | met |
+| IIP3 of the model at 26 GHz (stretch) | at least -10 dBm | -2.91 dBm | fast_cold | signoff run, model | met |
+| S21 over fifty seeds, mean less three sigma (project row) | at least 8 dB | 10.08 dB | tt | signoff run, extracted | met |
+| Stability factor mu, 80 to 400 GHz (project row) | at least 1.05 | 1.125 | fast_hot | signoff run, extracted | met |
+| VDD node impedance at 25.3 GHz (project row) | at most 2 ohm | 1.03 ohm | fast_hot | signoff run, extracted | met |
+| Rejection below the band, 1 to 10 GHz (project row) | at least 15 dB | 20.7 dB | fast_hot | signoff run, extracted | met |
 | Trim codes against their design values (project row) | at most 2 % | 0.87 % | slow_hot | signoff run, extracted | met |
 | Fitted gm of cell B over cell A (project row) | 0.88 to 0.92 | 0.908 | fast_cold | signoff run, model | met |
+| Off current, EN low, reference disabled (project row) | at most 1 uA at tt, 10 uA | 0.0015 uA at tt, 0.023 uA | fast_hot | signoff run, extracted | met |
+| Off current, EN low, reference on, code 3 (project row) | at most 10 uA | 0.023 uA | fast_hot | signoff run, extracted | met |
+| Off current, EN open (project row) | at most 10 uA | 0.024 uA | fast_hot | signoff run, extracted | met |
+| Isolation with EN low, 22 to 29 GHz (project row) | at most -15 dB | -16.56 dB | slow_hot | signoff run, extracted | met |
+| Wake-up to within 1 dB of the final gain (project row) | at most 150 ns | 69.4 ns | slow_cold | signoff run, extracted | met |
+| Final gain of a second wake-up against the first (project row) | at most 0.1 dB | 0.0005 dB | fast_hot | signoff run, extracted | met |
+| Cell current at EN = 0.3 VDD (project row) | at most 1 % | under 3e-6 % | slow_hot | signoff run, extracted | met |
+| Cell current at EN = 0.7 VDD (project row) | 0.99 to 1.01 | 0.99998 | fast_hot | signoff run, extracted | met |
 
 The crossings of the ranges that the first cut failed, or that stay
 within 0.5 dB of a limit, are held by `signoff run signoff/crossings.toml`
@@ -98,11 +112,13 @@ on the same extracted core. Its worst figures follow.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| S21, least from 22 to 29 GHz | at least 8 dB | 8.16 dB | slow devices, fast passives, 105 C | met |
-| Noise figure at 26 GHz | at most 7 dB | 6.23 dB | slow devices, fast passives, 105 C | met |
-| Transient gain at 26 GHz | at least 8 dB | 8.21 dB | slow devices, fast passives, 105 C | met |
+| S21, least from 22 to 29 GHz | at least 8 dB | 8.60 dB | slow devices, fast passives, 105 C | met |
+| S21 over fifty seeds, mean less three sigma (project row) | at least 8 dB | 8.28 dB | slow devices, fast passives, 105 C | met |
+| Noise figure at 26 GHz | at most 7 dB | 6.18 dB | slow devices, fast passives, 105 C | met |
+| Transient gain at 26 GHz | at least 8 dB | 8.64 dB | slow devices, fast passives, 105 C | met |
 | Trim codes against their design values | at most 2 % | 0.88 % | fast MOS, slow HBT, 105 C | met |
-| Stability factor mu, 1 to 80 GHz | at least 1.05 | 1.091 | fast devices, slow passives, -40 C | met |
+| Stability factor mu, 1 to 80 GHz | at least 1.05 | 1.087 | fast devices, slow passives, -40 C | met |
+| Wake-up to within 1 dB (project row) | at most 150 ns | 75.7 ns | slow MOS, fast HBT, -40 C | met |
 
 Each drawn block has a configuration of its own (DRC with the kit's deck,
 LVS, extraction and one row that a layout slip moves), and each ends
@@ -112,9 +128,9 @@ LVS, extraction and one row that a layout slip moves), and each ends
 |---|---|---|---|
 | brand_cell_a | input and output capacitance in circuit at 26 GHz | 240.2 and 209.5 fF | 3 % |
 | brand_cell_b | input and output capacitance in circuit at 26 GHz | 234.1 and 165.2 fF | 3 % |
-| brand_bias | code-2 current of a replica unit, resistance extracted | 0.688 mA | 2 % |
+| brand_bias | code-2 current of a replica unit, resistance extracted | 0.6883 mA | 2 % |
 | brand_term_in | real part at 22 and 29 GHz | 71.5 and 70.4 ohm | 3 % |
-| brand_term_out | real part at 22 and 29 GHz | 55.1 and 54.5 ohm | 3 % |
+| brand_term_out | real part at 22 and 29 GHz | 60.0 and 59.2 ohm | 3 % |
 
 The plots in `doc/plots` are made by `make plots`. Each names the run
 that it shows.
@@ -128,6 +144,7 @@ that it shows.
 | `s21_mismatch.png` | histogram of the least S21 from 22 to 29 GHz over the fifty seeds of the s21_mismatch_50 row | signoff run, extracted |
 | `nf_frequency.png` | noise figure from 18 to 36 GHz, every corner | `make noise-sweep`, extracted |
 | `model_s21.png` | S21 from 22 to 29 GHz of the extracted circuit and of the model amplifier, every corner | signoff run, model |
+| `wake.png` | gain of a 26 GHz tone after EN rises, at tt, slow_cold and fast_hot | signoff run, extracted |
 | `layout.png` | the drawn blocks | `make layout` |
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. The
@@ -157,7 +174,8 @@ The other targets are listed below. Their results are committed in
 | `make noise-sweep` | the noise figure from 18 to 36 GHz in 1 GHz steps at every corner (`doc/results/nf_sweep.txt`) |
 | `make touchstone` | the sparam bench at every corner, copied to `build/touchstone/brand_CORNER.s2p` (0.5 to 90 GHz, 50 ohm, trim code 2) for system simulation, not committed |
 | `make model-records` | the model amplifier's 1 dB compression at 26 GHz and IIP3 from 22 to 29 GHz at every corner (`doc/results/model_records.txt`) |
-| `make iip3-circuit` | the same two-tone test on the extracted amplifier at tt and fast_cold, beside the model's IIP3 (`doc/results/iip3_circuit.txt`) |
+| `make iip3-circuit` | the same two-tone test on the extracted amplifier at every corner, beside the model's IIP3 (`doc/results/iip3_circuit.txt`) |
+| `make wake` | the wake-up bench at tt, slow_cold and fast_hot, about 14 minutes |
 | `make plots` | the plots in `doc/plots` from the last sign-off run, `doc/results/nf_sweep.txt` and the GDS |
 
 `python3 -m brand.synth` prints the filter synthesis and rewrites
