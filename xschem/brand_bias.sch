@@ -222,7 +222,7 @@ T {NMOS mirror, unit finger 8/2
 IREF into 50 fingers, 21 fixed outputs, 2 on TRIM0 and 4 on TRIM1, so codes 0 to 3
 give 21, 23, 25 and 27 fingers, exactly 0.84, 0.92, 1.00 and 1.08 of code 2.
 The 2 um channel holds the output current as the PMOS gate moves with the code.
-IREF sits 0.45 V below VDD at slow_cold.} -700 10 0 0 0.25 0.25 {}
+The IREF pin sits at least 0.33 V below VDD with the series switch (slow_hot).} -700 10 0 0 0.25 0.25 {}
 T {Source switches, one 4/0.45 finger under every mirror finger
 M2 and M4 are always on and copy the trim switches' drop into the diode and the fixed
 fingers, so every finger sees the same source voltage and the ratio stays a count.
@@ -551,13 +551,16 @@ T {EN capacitor 0.5 pF
 The pull-down's long gate and M13's gate couple a floating EN up
 with the supply ramp, to 2.0 V without it and 0.07 V with it, so
 a floating EN reads off from power-up.} -700 660 0 0 0.25 0.25 {}
-T {Enable buffer, two hv inverters
-EN only sees the small first stage, whose output ENB drives the
-switch gates. Trip points lie between 0.3 and 0.7 of VDD at every corner.} -200 560 0 0 0.25 0.25 {}
+T {Enable buffer, two hv inverters, 2/0.45 and 4/0.4, then 1/0.45 and 2/0.4
+The first drives ENB into the 200 um switch gate and both clamps, the
+second only M18. Trip points lie between 0.3 and 0.7 of VDD at every
+corner, where the cells stay off or at full current (enable bench).} -200 560 0 0 0.25 0.25 {}
 T {Series switch M16, 20 fingers 10/0.4, well on the pin
 The pin keeps 0.34 V to VDD at ss, 105 C and 0.63 mA with its
 0.1 V drop. A well on VDD lifts the threshold and doubles the drop.
 Clamp M17 holds NGATE at VSS behind it, so the pin draws nothing
 and no trim finger conducts in power-down.} 340 560 0 0 0.25 0.25 {}
-T {PGATE pull-up M18 and VB pull-down M19
-M10 off, and the reference and both cell bases discharged.} 600 640 0 0 0.25 0.25 {}
+T {PGATE pull-up M18 and VB pull-down M19, 4 um each
+M18 holds M10 off. M19 takes VB and, through the feeds, both cell bases
+to 0.12 V within 50 ns at slow_cold (wake bench), which the next wake-up
+starts from.} 600 640 0 0 0.25 0.25 {}
