@@ -158,17 +158,22 @@ def read_table(path):
 # Command line
 # ----------------------------------------------------------------------------
 
-USAGE = "usage: python3 -m brand.records (trim | nf | model) BENCH_FOLDER"
+USAGE = "usage: python3 -m brand.records (trim | nf | model) BENCH_FOLDER [CORNER ...]"
 TABLES = {"trim": trim_table, "nf": nf_table, "model": model_table}
 
 
 def main(argv=None):
     arguments = sys.argv[1:] if argv is None else list(argv)
     try:
-        if len(arguments) != 2 or arguments[0] not in TABLES:
+        if len(arguments) < 2 or arguments[0] not in TABLES:
             raise RecordError(USAGE)
-        kind, folder = arguments
-        lines = TABLES[kind](folder)
+        kind, folder, corners = arguments[0], arguments[1], tuple(arguments[2:])
+        if corners and kind == "trim":
+            raise RecordError("the trim table is taken at tt alone and takes no corners")
+        unknown = [corner for corner in corners if corner not in CORNERS]
+        if unknown:
+            raise RecordError(f"no corner {', '.join(unknown)}; the corners are {', '.join(CORNERS)}")
+        lines = TABLES[kind](folder, corners) if corners else TABLES[kind](folder)
     except RecordError as error:
         print(f"brand.records: {error}", file=sys.stderr)
         return 1

@@ -620,30 +620,35 @@ raised in 1 dB steps until the gain has fallen by 1 dB, and the two-tone
 test at centres from 22 to 29 GHz, with tones 0.5 GHz either side of each
 centre at -30 dBm. Its results are recorded in
 ``doc/results/model_records.txt`` and listed below (make model-records,
-model, at each corner).
+model, at four corners).
 
-==================================  ======  =========  ========  =========  ========  =====
-Parameter                           tt      slow_cold  slow_hot  fast_cold  fast_hot  Unit
-==================================  ======  =========  ========  =========  ========  =====
-Small-signal gain at 26 GHz         10.59   10.00      9.34      11.89      11.14     dB
-Input 1 dB compression              -7.24   -9.77      -4.43     -10.65     -4.30     dBm
-Output 1 dB compression             2.35    -0.77      3.91      0.24       5.84      dBm
-IIP3, centre 22 GHz                 -1.16   -3.79      1.67      -3.62      2.15      dBm
-IIP3, centre 23 GHz                 -1.17   -3.66      1.91      -3.82      1.98      dBm
-IIP3, centre 24 GHz                 -0.79   -2.94      2.90      -3.96      2.13      dBm
-IIP3, centre 25 GHz                 0.28    -1.71      4.09      -3.45      2.91      dBm
-IIP3, centre 26 GHz                 1.46    -0.96      4.45      -2.37      4.07      dBm
-IIP3, centre 27 GHz                 1.58    -1.46      4.15      -1.22      5.09      dBm
-IIP3, centre 28 GHz                 1.04    -1.40      3.85      -1.18      4.82      dBm
-IIP3, centre 29 GHz                 0.99    -2.21      3.49      -1.91      4.30      dBm
-==================================  ======  =========  ========  =========  ========  =====
+==================================  ======  =========  ========  =========  =====
+Parameter                           tt      slow_cold  slow_hot  fast_cold  Unit
+==================================  ======  =========  ========  =========  =====
+Small-signal gain at 26 GHz         11.04   10.48      9.81      12.32      dB
+Input 1 dB compression              -10.03  -11.63     -8.80     -12.20     dBm
+Output 1 dB compression             0.01    -2.16      0.01      -0.88      dBm
+IIP3, centre 22 GHz                 -1.82   -3.97      0.93      -4.32      dBm
+IIP3, centre 23 GHz                 -1.83   -3.91      1.14      -4.41      dBm
+IIP3, centre 24 GHz                 -1.44   -3.18      2.12      -4.50      dBm
+IIP3, centre 25 GHz                 -0.39   -1.98      3.28      -3.98      dBm
+IIP3, centre 26 GHz                 0.76    -1.22      3.70      -2.91      dBm
+IIP3, centre 27 GHz                 0.88    -1.75      3.41      -1.80      dBm
+IIP3, centre 28 GHz                 0.30    -1.89      2.85      -1.81      dBm
+IIP3, centre 29 GHz                 0.02    -2.69      2.47      -2.63      dBm
+==================================  ======  =========  ========  =========  =====
 
-The least IIP3 across the band is -3.96 dBm (fast_cold, centre 24 GHz).
-The input compression point lies 8.3 to 8.9 dB below IIP3 at 26 GHz, near
-the 9.6 dB of a pure cubic. The compression point is that of the model's
-cubic, which is fitted within 15 mV of the bias point. Beyond it the cubic no longer describes
-the cell, and the model is not meant for large signals (BRAND design
-notes, Section 8.6).
+fast_hot is not recorded. Its compression run stops with a time step too
+small at -8 dBm, before the gain has fallen by 1 dB. With the fitted cubic
+of that corner the slope of the collector current turns negative below
+about -0.10 V of internal base swing, and the base charge's slope below
+about -0.15 V, which no real device has (a hand evaluation of the fitted
+polynomials). The least IIP3 across the band is -4.50 dBm (fast_cold,
+centre 24 GHz). The input compression point lies 9.3 to 12.5 dB below
+IIP3 at 26 GHz, against the 9.6 dB of a pure cubic, since the base current
+and base charge bend the gain as well. The model is fitted within
+15 mV of the bias point, and beyond its compression point it is not meant
+for large signals (BRAND design notes, Section 8.6).
 
 8.5 What the model leaves out
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -630,6 +630,14 @@ two-tone test.
    settles for 18 ns before the two windows that it reads, and the record
    takes up to an hour a corner (fast_hot, which compresses last, ran past
    30 minutes).
+   With the sweeps of 8.11, fast_hot's compression run stops with a time
+   step too small at -8 dBm (``make model-records``). With that corner's
+   fitted cubic the collector current's slope turns negative below about
+   -0.10 V of internal base swing, and the base charge's slope below about
+   -0.15 V (a hand evaluation of the fitted polynomials), so the model has
+   left its range before the gain has fallen by 1 dB. The record holds the
+   other four corners and says why fast_hot is missing.
+
 
 9. Power-down mode
 ------------------

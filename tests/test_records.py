@@ -122,3 +122,22 @@ def test_model_table_fails_on_a_missing_corner(tmp_path):
     model_run(tmp_path, "tt")
     with pytest.raises(records.RecordError, match="does not exist"):
         records.model_table(tmp_path)
+
+
+def test_model_table_takes_the_corners_it_is_given(tmp_path):
+    for corner in ("fast_cold", "tt"):
+        model_run(tmp_path, corner)
+    assert records.main(["model", str(tmp_path), "tt", "fast_cold"]) == 0
+    lines = records.model_table(tmp_path, ("tt", "fast_cold"))
+    assert lines[0].split() == ["figure", "tt", "fast_cold"]
+
+
+def test_records_refuses_an_unknown_corner(tmp_path, capsys):
+    model_run(tmp_path, "tt")
+    assert records.main(["model", str(tmp_path), "tt", "lukewarm"]) == 1
+    assert "no corner lukewarm" in capsys.readouterr().err
+
+
+def test_trim_table_takes_no_corners(tmp_path, capsys):
+    assert records.main(["trim", str(tmp_path), "tt"]) == 1
+    assert "takes no corners" in capsys.readouterr().err

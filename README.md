@@ -173,7 +173,7 @@ The other targets are listed below. Their results are committed in
 | `make trim-s21` | S21, S11, S22 and supply current at tt for each trim code 0 to 3 (`doc/results/trim_s21.txt`) |
 | `make noise-sweep` | the noise figure from 18 to 36 GHz in 1 GHz steps at every corner (`doc/results/nf_sweep.txt`) |
 | `make touchstone` | the sparam bench at every corner, copied to `build/touchstone/brand_CORNER.s2p` (0.5 to 90 GHz, 50 ohm, trim code 2) for system simulation, not committed |
-| `make model-records` | the model amplifier's 1 dB compression at 26 GHz and IIP3 from 22 to 29 GHz at every corner (`doc/results/model_records.txt`) |
+| `make model-records` | the model amplifier's 1 dB compression at 26 GHz and IIP3 from 22 to 29 GHz at tt, slow_cold, slow_hot and fast_cold; fast_hot's compression run stops at -8 dBm (`doc/results/model_records.txt`) |
 | `make iip3-circuit` | the same two-tone test on the extracted amplifier at every corner, beside the model's IIP3 (`doc/results/iip3_circuit.txt`) |
 | `make wake` | the wake-up bench at tt, slow_cold and fast_hot, about 14 minutes |
 | `make plots` | the plots in `doc/plots` from the last sign-off run, `doc/results/nf_sweep.txt` and the GDS |
