@@ -157,7 +157,7 @@ Two commands do all the set-up and checks.
 
 | Command | Does |
 |---|---|
-| `make` | builds the netlists from the schematics, draws the blocks, checks the synthesised values, and prints every bench at tt |
+| `make` | builds the netlists from the schematics, draws the blocks, checks the synthesised values, and prints every bench at tt but the wake-up, side by side (1 min 14 s from a clean clone on 8 cores) |
 | `make test` | runs the unit tests and `signoff run` on each configuration in `signoff/` (all at once, one log each), then prints `signoff/pending` |
 
 The other targets are listed below. Their results are committed in
