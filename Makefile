@@ -56,9 +56,11 @@ build/brand_cell.osdi: veriloga/brand_cell.va
 
 # One KLayout run a block, so that a failing block names itself
 # KLayout can end with exit 0 after a script error, so the GDS itself is checked
+# The kit's PCell library writes and deletes a module under TMPDIR as KLayout
+# starts, so blocks drawn side by side each get a TMPDIR of their own
 build/gds/%.gds: layout/brand_layout.py
-	@mkdir -p build/gds
-	BRAND_CELLS=$* KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz -r $<
+	@mkdir -p build/gds build/tmp/$*
+	BRAND_CELLS=$* TMPDIR=$(CURDIR)/build/tmp/$* KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz -r $<
 	@test -s $@ || { echo "$@: not written"; exit 1; }
 
 # top_is_subckt only takes effect from --tcl, not from the rcfile

@@ -224,8 +224,9 @@ Section 5.
 
 6.7 Another kit's macros
    With PDK set to another kit in the shell, ``make layout`` loaded that
-   kit's KLayout macros, because the Makefile takes PDK from the
-   environment. CI sets PDK to ihp-sg13g2.
+   kit's KLayout macros, because the Makefile took PDK from the
+   environment. The Makefile now overrides PDK with ihp-sg13g2, and
+   ``PDK=nokit make layout`` from a clean clone draws all five blocks.
 
 6.8 rppd body counted twice
    Magic extracts each rppd body as a floating node with 3.6 to 3.8 fF to
@@ -234,6 +235,13 @@ Section 5.
    termination in the schematic). The body capacitance therefore appears
    twice in the extracted netlists, about 1.5 fF of the 12 fF at a
    termination's IN. It is left as extracted.
+
+6.9 Blocks drawn side by side
+   Once ``make`` drew the five blocks in parallel, the first CI run stopped
+   because one KLayout run found no ``/tmp/bondpad_code_pre.py``. The kit's
+   PCell library writes that module under the temporary folder as KLayout
+   starts and deletes it again, so parallel runs delete each other's. Each
+   block's run now has a TMPDIR of its own under build/tmp.
 
 7. Arrays, tuning and margins
 -----------------------------
