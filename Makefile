@@ -18,8 +18,8 @@ GDS     := $(DRAWN:%=build/gds/%.gds)
 # Project files that configurations include are no configurations themselves
 INCLUDED := signoff/corners.toml signoff/library.toml signoff/benches.toml
 CONFIGS := $(filter-out %.limits.toml $(INCLUDED),$(wildcard signoff/*.toml))
-# Benches of make at tt; the wake bench takes some 14 minutes and has its own target
-BENCHES := sparam noise power function supply trim cell_y21 model power_down enable isolation
+# Benches of make at tt, the longest first
+BENCHES := wake function model sparam noise power supply trim cell_y21 power_down enable isolation
 CORES   := $(shell nproc)
 CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 CROSSINGS := fast_hot_low slow_cold_high slowdev_fastpass_hot slowdev_fastpass_cold \
@@ -30,7 +30,7 @@ RECORD_CORES := 3
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all setup netlists layout model values typical wake test pytest signoff trim-corners cell-y21 crossings \
+.PHONY: all setup netlists layout model values extracted typical wake test pytest signoff trim-corners cell-y21 crossings \
 	mismatch touchstone trim-s21 noise-sweep model-records iip3-circuit plots clean
 
 all: setup typical
@@ -42,7 +42,7 @@ all: setup typical
 # Netlists, blocks and the model are built side by side
 setup:
 	@$(MAKE) --no-print-directory -j $(CORES) netlists layout model
-	@$(MAKE) --no-print-directory values
+	@$(MAKE) --no-print-directory values extracted
 
 netlists: $(NETLISTS)
 
@@ -72,6 +72,15 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 
 values:
 	$(PYTHON) -m brand.synth --check
+
+# The bias block's capacitance-only extraction with its MOS fingers combined,
+# which the amplifier configurations simulate. Magic's own netlist is taken
+# with the configuration's entry emptied, in folders of its own.
+extracted: build/extracted/brand_bias_fingers.spice
+
+build/extracted/brand_bias_fingers.spice: build/gds/brand_bias.gds build/xschem/brand_bias.spice brand/fingers.py
+	signoff extract signoff/brand.toml brand_bias -D bias_extracted= --to build/magic --out build/magic/log > /dev/null
+	$(PYTHON) -m brand.fingers build/magic/brand_bias.spice $@
 
 # ----------------------------------------------------------------------------
 # Typical results, every bench side by side

@@ -246,11 +246,11 @@ The S21 and noise figure spread over fixed seeds is listed below.
 ===============  ========  =====  =====  ======  =============  =====  =========  ==========================
 Figure           Corner    Seeds  Mean   Sigma   3-sigma bound  Least  Greatest   Run
 ===============  ========  =====  =====  ======  =============  =====  =========  ==========================
-S21, least (dB)  tt        10     \-     \-      \-             10.38  11.22      signoff run, extracted
-S21, least (dB)  tt        50     10.87  0.26    10.08          \-     \-         signoff run, extracted
+S21, least (dB)  tt        10     \-     \-      \-             9.98   11.18      signoff run, extracted
+S21, least (dB)  tt        50     10.86  0.32    9.91           \-     \-         signoff run, extracted
 S21, least (dB)  tt        200    10.85  0.30    9.94           9.85   11.42      make mismatch, extracted
 S21, least (dB)  slow_hot  200    9.12   0.091   8.84           8.89   9.39       make mismatch, extracted
-S21, least (dB)  crossing  50     8.62   0.11    8.28           \-     \-         signoff run, extracted
+S21, least (dB)  crossing  50     8.62   0.12    8.25           \-     \-         signoff run, extracted
 NF (dB)          tt        200    4.43   0.088   4.69           4.10   4.65       make mismatch, extracted
 NF (dB)          slow_hot  200    5.33   0.059   5.50           5.16   5.48       make mismatch, extracted
 ===============  ========  =====  =====  ======  =============  =====  =========  ==========================
@@ -259,7 +259,7 @@ The 3-sigma bound is the mean less three sigma for S21 and the mean plus
 three sigma for the noise figure. The ten-seed row holds the least sample
 against 8 dB, and the fifty-seed rows hold the mean less three sigma
 against 8 dB. Their mean and sigma follow from the bounds that the run
-prints (10.08 and 11.67 dB at tt, 8.28 and 8.96 dB at the crossing). The
+prints (9.91 and 11.81 dB at tt, 8.25 and 8.98 dB at the crossing). The
 crossing is slowdev_fastpass_hot, slow HBTs with bcs passives at 105 C and
 1.33 V, which holds the least S21 of every corner and crossing. It comes
 first in ``signoff/crossings.toml``, since the seeds of a row are drawn at
@@ -305,7 +305,7 @@ limit there, and mu at the stability crossing, are held by ``signoff run
 signoff/crossings.toml`` on the extracted core, which passes. Its worst
 figures are S21 8.60 dB, NF 6.18 dB and transient gain 8.64 dB at
 slowdev_fastpass_hot, trim error 0.88 % at fastmos_slowhbt_hot, mu 1.087
-at fastdev_slowpass_cold, S21 over fifty seeds 8.28 dB as mean less three
+at fastdev_slowpass_cold, S21 over fifty seeds 8.25 dB as mean less three
 sigma at slowdev_fastpass_hot, and the wake-up 75.7 ns at
 slowmos_fasthbt_cold. The S21 margin against 8 dB is 0.60 dB at
 slowdev_fastpass_hot and 0.74 dB at fastmos_slowhbt_hot. Both combine the
@@ -852,8 +852,10 @@ The figures of this datasheet leave out the effects below.
 - Extraction is capacitance only. Wiring inductance and resistance inside
   the drawn blocks are not modelled, beyond the estimated 3 pH of each
   emitter return. The amplifier runs extract the bias block with
-  capacitance only as well, and its own configuration holds its current
-  with resistance extracted.
+  capacitance only as well, with the MOS fingers that share their nets
+  joined into one device each, which changes no figure at tt by more than
+  0.1 % (design notes 3.8). Its own configuration holds its current with
+  resistance extracted and every finger apart.
 - The rppd bodies are counted twice in the extracted netlists, about
   1.5 fF of the 12 fF at a termination's IN, and this is left as extracted.
 - No ESD protection is drawn or modelled on any pin.

@@ -139,6 +139,39 @@ Section 5.
    analyses as control variables (set) or read them through the plot's
    name (op1.vbase_a).
 
+3.8 MOS fingers of the extracted bias block
+   Magic writes every gate stripe as a device of its own, so the extracted
+   bias block holds 278 hv MOS instances where its schematic has 19, and
+   their PSP evaluation took about nine tenths of every transient. The
+   first 38 ns of the wake-up bench at tt took 72 s of CPU as extracted
+   and 6.3 s with the bias block replaced by resistors (hand runs of a
+   copy of the run folder). CI then took 21.5 minutes at the last landing
+   and 35 minutes in a clean clone of the same commit, and the wake-up
+   bench alone 8.4 minutes of CPU a corner on an idle machine (``signoff
+   sim wake`` at tt). ``brand.fingers`` now joins the fingers that share
+   all four nets and every size into one device with m fingers and the
+   mean junction areas, which the kit's model evaluates as that many equal
+   devices and whose mismatch it scales by 1/sqrt(m w l). The amplifier
+   configurations take this netlist through the ``extracted`` entry of
+   ``signoff/library.toml``, which signoff matches against the schematic
+   and Magic's capacitance, and the bias block's own configuration keeps
+   Magic's netlist with resistance. The same 38 ns took 11.0 s, and every
+   bench at tt printed the same figures within 0.1 % (``signoff sim`` of
+   every bench at tt with either netlist): the wake-up bench took the same
+   96,877 steps to the same 46.219 ns and 11.027 dB, and only an off
+   current of 1.5 nA and the settling check of the open-EN case moved, by
+   0.1 and 0.3 %.
+   The kit draws a device's width and length offsets (3 nm sigma) once, so
+   in a joined device they move every finger together where separate
+   fingers would average them, which over-states the mirror's share of the
+   mismatch. That share is small beside the reference units' area draw:
+   over thirty seeds at tt the supply current spread by 0.712 mA sigma
+   joined and 0.721 mA apart (``signoff sim power --samples 30`` with
+   either netlist). The seeds now draw other numbers, though, so the
+   mismatch rows moved by their sampling: at tt the least S21 of ten seeds
+   went from 10.38 to 9.98 dB and the fifty-seed bound from 10.08 to
+   9.91 dB (signoff run).
+
 4. Decisions
 ------------
 
@@ -690,7 +723,9 @@ two-tone test.
    5 ps limit moved the settled gain by 0.18 dB and was not taken. At
    slow_hot the 4 ps final gain still reads 0.18 dB above the function
    bench's 1 ps figure (signoff run), which both wake-ups share, so the
-   repeat row is not moved by it. A run takes 11 to 14 minutes a corner.
+   repeat row is not moved by it. A run took 11 to 14 minutes a corner
+   with the bias block's MOS fingers apart, and 76 to 83 s with them
+   joined (3.8, signoff run of the five corners side by side).
 
 9.5 What the wake-up bench can confirm
    The final gain of an on-interval is taken only if it moved by 0.1 dB

@@ -266,7 +266,7 @@ design. The eight findings below followed. DR-26 and DR-29 concern the
      - Damping moved from Rs into Rp and Rt2 raised by 10 %, which lifts
        that crossing to 8.60 dB and keeps mu at the stability crossing at
        1.087. A fifty-seed row at that crossing, listed first.
-     - row ``s21_mismatch_50`` of ``signoff/crossings.toml``, 8.28 dB as
+     - row ``s21_mismatch_50`` of ``signoff/crossings.toml``, 8.25 dB as
        mean less three sigma (design notes Section 7.13).
    * - DR-23
      - moderate

@@ -70,7 +70,9 @@ The table below gives the worst figure of each row over the five corners
 of `signoff/brand.limits.toml` (tt, slow_cold, slow_hot, fast_cold,
 fast_hot), all from one `signoff run signoff/brand.toml` (run by `make
 test`) on the extracted core: every leaf block is simulated from its drawn
-layout, extracted by Magic with capacitance only, with the trim at code 2.
+layout, extracted by Magic with capacitance only (the bias block's MOS
+fingers that share their nets joined into one device each, as
+`brand/fingers.py` does), with the trim at code 2.
 The rows marked "signoff run, model" come from the model bench of the same
 run, which fits the gain-cell model to the extracted cells at each corner
 and compares the amplifier built from it with the extracted circuit.
@@ -78,7 +80,7 @@ and compares the amplifier built from it with the extracted circuit.
 | Row | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
 | S21, least from 22 to 29 GHz | at least 8 dB | 9.11 dB | slow_hot | signoff run, extracted | met |
-| S21 over mismatch, 10 fixed seeds | at least 8 dB | 10.38 dB | tt | signoff run, extracted | met |
+| S21 over mismatch, 10 fixed seeds | at least 8 dB | 9.98 dB | tt | signoff run, extracted | met |
 | S11, greatest from 22 to 29 GHz | at most -8 dB | -9.39 dB | slow_hot | signoff run, extracted | met |
 | S22, greatest from 22 to 29 GHz | at most -8 dB | -12.53 dB | fast_hot | signoff run, extracted | met |
 | Rejection at 10 GHz | at least 20 dB | 31.9 dB | slow_hot | signoff run, extracted | met |
@@ -91,7 +93,7 @@ and compares the amplifier built from it with the extracted circuit.
 | In-band ripple (stretch) | at most 1.5 dB | 1.23 dB | slow_hot | signoff run, extracted | met |
 | Model S21 at 26 GHz against the circuit | at most 1 dB | 0.102 dB | fast_cold | signoff run, model | met |
 | IIP3 of the model at 26 GHz (stretch) | at least -10 dBm | -2.91 dBm | fast_cold | signoff run, model | met |
-| S21 over fifty seeds, mean less three sigma (project row) | at least 8 dB | 10.08 dB | tt | signoff run, extracted | met |
+| S21 over fifty seeds, mean less three sigma (project row) | at least 8 dB | 9.91 dB | tt | signoff run, extracted | met |
 | Stability factor mu, 80 to 400 GHz (project row) | at least 1.05 | 1.125 | fast_hot | signoff run, extracted | met |
 | VDD node impedance at 25.3 GHz (project row) | at most 2 ohm | 1.03 ohm | fast_hot | signoff run, extracted | met |
 | Rejection below the band, 1 to 10 GHz (project row) | at least 15 dB | 20.7 dB | fast_hot | signoff run, extracted | met |
@@ -104,7 +106,7 @@ and compares the amplifier built from it with the extracted circuit.
 | Wake-up to within 1 dB of the final gain (project row) | at most 150 ns | 69.4 ns | slow_cold | signoff run, extracted | met |
 | Final gain of a second wake-up against the first (project row) | at most 0.1 dB | 0.0005 dB | fast_hot | signoff run, extracted | met |
 | Cell current at EN = 0.3 VDD (project row) | at most 1 % | under 3e-6 % | slow_hot | signoff run, extracted | met |
-| Cell current at EN = 0.7 VDD (project row) | 0.99 to 1.01 | 0.99998 | fast_hot | signoff run, extracted | met |
+| Cell current at EN = 0.7 VDD (project row) | 0.99 to 1.01 | 0.99997 | fast_hot | signoff run, extracted | met |
 
 The crossings of the ranges that the first cut failed, or that stay
 within 0.5 dB of a limit, are held by `signoff run signoff/crossings.toml`
@@ -113,7 +115,7 @@ on the same extracted core. Its worst figures follow.
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | S21, least from 22 to 29 GHz | at least 8 dB | 8.60 dB | slow devices, fast passives, 105 C | met |
-| S21 over fifty seeds, mean less three sigma (project row) | at least 8 dB | 8.28 dB | slow devices, fast passives, 105 C | met |
+| S21 over fifty seeds, mean less three sigma (project row) | at least 8 dB | 8.25 dB | slow devices, fast passives, 105 C | met |
 | Noise figure at 26 GHz | at most 7 dB | 6.18 dB | slow devices, fast passives, 105 C | met |
 | Transient gain at 26 GHz | at least 8 dB | 8.64 dB | slow devices, fast passives, 105 C | met |
 | Trim codes against their design values | at most 2 % | 0.88 % | fast MOS, slow HBT, 105 C | met |
