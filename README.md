@@ -159,7 +159,7 @@ Two commands do all the set-up and checks.
 
 | Command | Does |
 |---|---|
-| `make` | builds the netlists from the schematics, draws the blocks, checks the synthesised values, and prints every bench at tt but the wake-up, side by side (1 min 14 s from a clean clone on 8 cores) |
+| `make` | builds the netlists from the schematics, draws the blocks, extracts the bias block, checks the synthesised values, and prints every bench at tt side by side (1 min 22 s from a clean clone on 8 cores) |
 | `make test` | runs the unit tests and `signoff run` on each configuration in `signoff/` (all at once, one log each), then prints `signoff/pending` |
 
 The other targets are listed below. Their results are committed in
@@ -177,7 +177,7 @@ The other targets are listed below. Their results are committed in
 | `make touchstone` | the sparam bench at every corner, copied to `build/touchstone/brand_CORNER.s2p` (0.5 to 90 GHz, 50 ohm, trim code 2) for system simulation, not committed |
 | `make model-records` | the model amplifier's 1 dB compression at 26 GHz and IIP3 from 22 to 29 GHz at tt, slow_cold, slow_hot and fast_cold; fast_hot's compression run stops at -8 dBm (`doc/results/model_records.txt`) |
 | `make iip3-circuit` | the same two-tone test on the extracted amplifier at every corner, beside the model's IIP3 (`doc/results/iip3_circuit.txt`) |
-| `make wake` | the wake-up bench at tt, slow_cold and fast_hot, about 14 minutes |
+| `make wake` | the wake-up bench at tt, slow_cold and fast_hot, about 90 s |
 | `make plots` | the plots in `doc/plots` from the last sign-off run, `doc/results/nf_sweep.txt` and the GDS |
 
 `python3 -m brand.synth` prints the filter synthesis and rewrites
@@ -209,7 +209,7 @@ checks that the machine tools are on `PATH`, and runs `make test`.
 | `layout/` | `brand_layout.py`, the KLayout script that draws the five leaf blocks |
 | `veriloga/` | `brand_cell.va`, the gain-cell model |
 | `benches/` | ngspice testbenches of the amplifier and of each drawn block, and the decks of the model bench |
-| `brand/` | synthesis, S-parameter, noise and mismatch figures, the model fit and its bench, tables of the recorded runs, plots |
+| `brand/` | synthesis, S-parameter, noise, mismatch and wake-up figures, the model fit and its bench, the bias block's MOS fingers joined in its extracted netlist, tables of the recorded runs, plots |
 | `tests/` | unit tests, `tests/cases` for inputs the project writes, `tests/faults` for planted faults |
 | `signoff/` | configurations (amplifier, crossings, one for each drawn block), the shared library, bench and corner files, the copy of the locked limits, pending list, and under `signoff/records/` the configurations of recorded runs, which CI does not run |
 | `doc/` | design review table, design notes, plots, recorded results |
