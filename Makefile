@@ -79,7 +79,9 @@ values:
 extracted: build/extracted/brand_bias_fingers.spice
 
 build/extracted/brand_bias_fingers.spice: build/gds/brand_bias.gds build/xschem/brand_bias.spice brand/fingers.py
-	signoff extract signoff/brand.toml brand_bias -D bias_extracted= --to build/magic --out build/magic/log > /dev/null
+	@mkdir -p build/magic
+	signoff extract signoff/brand.toml brand_bias -D bias_extracted= --to build/magic --out build/magic/log \
+		> build/magic/extract.log 2>&1 || { cat build/magic/extract.log; exit 1; }
 	$(PYTHON) -m brand.fingers build/magic/brand_bias.spice $@
 
 # ----------------------------------------------------------------------------
