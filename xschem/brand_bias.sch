@@ -470,8 +470,8 @@ N 420 290 420 270 {lab=IREF}
 C {lab_pin.sym} 420 270 0 1 {name=l120 sig_type=std_logic lab=IREF}
 N 420 350 420 370 {lab=NGATE}
 C {lab_pin.sym} 420 370 0 1 {name=l121 sig_type=std_logic lab=NGATE}
-N 380 320 360 320 {lab=ENB}
-C {lab_pin.sym} 360 320 0 0 {name=l122 sig_type=std_logic lab=ENB}
+N 380 320 360 320 {lab=SWG}
+C {lab_pin.sym} 360 320 0 0 {name=l122 sig_type=std_logic lab=SWG}
 N 420 320 440 320 {lab=IREF}
 C {lab_pin.sym} 440 320 0 1 {name=l123 sig_type=std_logic lab=IREF}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 480 0 0 {name=M17
@@ -555,12 +555,185 @@ T {Enable buffer, two hv inverters, 2/0.45 and 4/0.4, then 1/0.45 and 2/0.4
 The first drives ENB into the 200 um switch gate and both clamps, the
 second only M18. Trip points lie between 0.3 and 0.7 of VDD at every
 corner, where the cells stay off or at full current (enable bench).} -200 560 0 0 0.25 0.25 {}
-T {Series switch M16, 20 fingers 10/0.4, well on the pin
-The pin keeps 0.34 V to VDD at ss, 105 C and 0.63 mA with its
+T {Series switch M16, 20 fingers 10/0.4, well on the pin, gate on SWG
+The pin keeps 0.33 V to VDD at ss, 105 C and 0.63 mA with its
 0.1 V drop. A well on VDD lifts the threshold and doubles the drop.
 Clamp M17 holds NGATE at VSS behind it, so the pin draws nothing
-and no trim finger conducts in power-down.} 340 560 0 0 0.25 0.25 {}
+and no trim finger conducts in power-down. The pin may stand at
+any voltage from 0 to 3.3 V, the hv rating that M16 then carries.} 340 560 0 0 0.25 0.25 {}
 T {PGATE pull-up M18 and VB pull-down M19, 4 um each
 M18 holds M10 off. M19 takes VB and, through the feeds, both cell bases
 to 0.12 V within 50 ns at slow_cold (wake bench), which the next wake-up
 starts from.} 600 640 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 480 0 0 {name=M20
+model=sg13_hv_nmos
+w=2u
+l=0.45u
+ng=1
+m=1
+as=0.68p
+ad=0.68p
+ps=4.68u
+pd=4.68u
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 940 450 940 430 {lab=SWG}
+C {lab_pin.sym} 940 430 0 1 {name=l200 sig_type=std_logic lab=SWG}
+N 940 510 940 530 {lab=VSS}
+C {lab_pin.sym} 940 530 0 1 {name=l201 sig_type=std_logic lab=VSS}
+N 900 480 880 480 {lab=ENON}
+C {lab_pin.sym} 880 480 0 0 {name=l202 sig_type=std_logic lab=ENON}
+N 940 480 960 480 {lab=VSS}
+C {lab_pin.sym} 960 480 0 1 {name=l203 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rhigh.sym} 1200 320 0 0 {name=R8
+w=0.5u
+l=50u
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+N 1200 290 1200 270 {lab=IREF}
+C {lab_pin.sym} 1200 270 0 1 {name=l204 sig_type=std_logic lab=IREF}
+N 1200 350 1200 370 {lab=SWR1}
+C {lab_pin.sym} 1200 370 0 1 {name=l205 sig_type=std_logic lab=SWR1}
+C {sg13g2_pr/rhigh.sym} 1300 320 0 0 {name=R9
+w=0.5u
+l=50u
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+N 1300 290 1300 270 {lab=SWR1}
+C {lab_pin.sym} 1300 270 0 1 {name=l206 sig_type=std_logic lab=SWR1}
+N 1300 350 1300 370 {lab=SWR2}
+C {lab_pin.sym} 1300 370 0 1 {name=l207 sig_type=std_logic lab=SWR2}
+C {sg13g2_pr/rhigh.sym} 1400 320 0 0 {name=R10
+w=0.5u
+l=50u
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+N 1400 290 1400 270 {lab=SWR2}
+C {lab_pin.sym} 1400 270 0 1 {name=l208 sig_type=std_logic lab=SWR2}
+N 1400 350 1400 370 {lab=SWR3}
+C {lab_pin.sym} 1400 370 0 1 {name=l209 sig_type=std_logic lab=SWR3}
+C {sg13g2_pr/rhigh.sym} 1500 320 0 0 {name=R11
+w=0.5u
+l=50u
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+N 1500 290 1500 270 {lab=SWR3}
+C {lab_pin.sym} 1500 270 0 1 {name=l210 sig_type=std_logic lab=SWR3}
+N 1500 350 1500 370 {lab=SWR4}
+C {lab_pin.sym} 1500 370 0 1 {name=l211 sig_type=std_logic lab=SWR4}
+C {sg13g2_pr/rhigh.sym} 1600 320 0 0 {name=R12
+w=0.5u
+l=50u
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+N 1600 290 1600 270 {lab=SWR4}
+C {lab_pin.sym} 1600 270 0 1 {name=l212 sig_type=std_logic lab=SWR4}
+N 1600 350 1600 370 {lab=SWR5}
+C {lab_pin.sym} 1600 370 0 1 {name=l213 sig_type=std_logic lab=SWR5}
+C {sg13g2_pr/rhigh.sym} 1700 320 0 0 {name=R13
+w=0.5u
+l=50u
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+N 1700 290 1700 270 {lab=SWR5}
+C {lab_pin.sym} 1700 270 0 1 {name=l214 sig_type=std_logic lab=SWR5}
+N 1700 350 1700 370 {lab=SWR6}
+C {lab_pin.sym} 1700 370 0 1 {name=l215 sig_type=std_logic lab=SWR6}
+C {sg13g2_pr/rhigh.sym} 1800 320 0 0 {name=R14
+w=0.5u
+l=50u
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+N 1800 290 1800 270 {lab=SWR6}
+C {lab_pin.sym} 1800 270 0 1 {name=l216 sig_type=std_logic lab=SWR6}
+N 1800 350 1800 370 {lab=SWR7}
+C {lab_pin.sym} 1800 370 0 1 {name=l217 sig_type=std_logic lab=SWR7}
+C {sg13g2_pr/rhigh.sym} 1900 320 0 0 {name=R15
+w=0.5u
+l=50u
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+N 1900 290 1900 270 {lab=SWR7}
+C {lab_pin.sym} 1900 270 0 1 {name=l218 sig_type=std_logic lab=SWR7}
+N 1900 350 1900 370 {lab=SWG}
+C {lab_pin.sym} 1900 370 0 1 {name=l219 sig_type=std_logic lab=SWG}
+C {sg13g2_pr/sg13_hv_pmos.sym} -120 800 0 0 {name=M21
+model=sg13_hv_pmos
+w=0.5u
+l=8u
+ng=1
+m=1
+as=0.17p
+ad=0.17p
+ps=1.68u
+pd=1.68u
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N -100 770 -100 750 {lab=VDD}
+C {lab_pin.sym} -100 750 0 1 {name=l220 sig_type=std_logic lab=VDD}
+N -100 830 -100 850 {lab=TRIM1}
+C {lab_pin.sym} -100 850 0 1 {name=l221 sig_type=std_logic lab=TRIM1}
+N -140 800 -160 800 {lab=PGATE}
+C {lab_pin.sym} -160 800 0 0 {name=l222 sig_type=std_logic lab=PGATE}
+N -100 800 -80 800 {lab=VDD}
+C {lab_pin.sym} -80 800 0 1 {name=l223 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 140 800 0 0 {name=M22
+model=sg13_hv_nmos
+w=0.5u
+l=30u
+ng=1
+m=1
+as=0.17p
+ad=0.17p
+ps=1.68u
+pd=1.68u
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 160 770 160 750 {lab=TRIM0}
+C {lab_pin.sym} 160 750 0 1 {name=l224 sig_type=std_logic lab=TRIM0}
+N 160 830 160 850 {lab=VSS}
+C {lab_pin.sym} 160 850 0 1 {name=l225 sig_type=std_logic lab=VSS}
+N 120 800 100 800 {lab=NGATE}
+C {lab_pin.sym} 100 800 0 0 {name=l226 sig_type=std_logic lab=NGATE}
+N 160 800 180 800 {lab=VSS}
+C {lab_pin.sym} 180 800 0 1 {name=l227 sig_type=std_logic lab=VSS}
+T {Switch gate resistor R8 to R15, eight rhigh segments 0.5/50, about 1.2 Mohm
+Ties M16's gate SWG to the pin, so that with EN low the switch has no gate
+drive at any pin voltage, whether the reference is off, on from VDD or on
+from 3.3 V. It conducts at any voltage, unlike a PMOS from the pin, which
+the clamp's 0.8 V on the pin leaves off at slow_cold. In operation it takes
+0.12 to 0.19 % of IREF at the five corners, under the 0.5 % allowed. With
+M16's 0.5 pF of gate it sets the entry into power-down, 0.26 to 0.36 us.} 1160 420 0 0 0.25 0.25 {}
+T {Switch gate pull-down M20, 2/0.45
+Gated by ENON, it holds SWG within a few mV of VSS against the resistor's
+3 uA at most, even with the pin at 3.3 V, so the switch closes at once.
+No inverter sits on a node above VDD, and no node waits on a threshold.} 860 560 0 0 0.25 0.25 {}
+T {Trim pin pulls, M21 0.5/8 up on TRIM1 and M22 0.5/30 down on TRIM0
+Gated by the mirror's own gates, their W/L is 1/320 and 1/240 of a mirror finger:
+0.03 to 0.06 uA at every corner. Open pins read code 2, and a pin driven against
+its pull draws under 0.1 uA. Both are off in power-down, where the trim has no
+effect and each pin keeps its charge.} -200 880 0 0 0.25 0.25 {}
