@@ -12,9 +12,10 @@ export PDK_ROOT PDK
 
 CELLS   := brand_cell_a brand_cell_b brand_bias brand_term_in brand_term_out
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-# Blocks that layout/brand_layout.py draws, and their GDS
+# Blocks that layout/brand_layout.py draws, their GDS and LEF
 DRAWN   := brand_cell_a brand_cell_b brand_bias brand_term_in brand_term_out
 GDS     := $(DRAWN:%=build/gds/%.gds)
+LEF     := $(DRAWN:%=build/lef/%.lef)
 # Project files that configurations include are no configurations themselves
 INCLUDED := signoff/corners.toml signoff/library.toml signoff/benches.toml
 CONFIGS := $(filter-out %.limits.toml $(INCLUDED),$(wildcard signoff/*.toml))
@@ -46,7 +47,7 @@ setup:
 
 netlists: $(NETLISTS)
 
-layout: $(GDS)
+layout: $(GDS) $(LEF)
 
 model: build/brand_cell.osdi
 
@@ -54,14 +55,16 @@ build/brand_cell.osdi: veriloga/brand_cell.va
 	@mkdir -p build
 	openvaf $< -o $@
 
-# One KLayout run a block, so that a failing block names itself
-# KLayout can end with exit 0 after a script error, so the GDS itself is checked
+# One KLayout run a block writes its GDS and LEF, so that a failing block names itself
+# KLayout can end with exit 0 after a script error, so both files are checked,
+# and the old ones are removed first so that neither can pass for a new one
 # The kit's PCell library writes and deletes a module under TMPDIR as KLayout
 # starts, so blocks drawn side by side each get a TMPDIR of their own
-build/gds/%.gds: layout/brand_layout.py
-	@mkdir -p build/gds build/tmp/$*
+build/gds/%.gds build/lef/%.lef: layout/brand_layout.py
+	@mkdir -p build/gds build/lef build/tmp/$*
+	@rm -f build/gds/$*.gds build/lef/$*.lef
 	BRAND_CELLS=$* TMPDIR=$(CURDIR)/build/tmp/$* KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz -r $<
-	@test -s $@ || { echo "$@: not written"; exit 1; }
+	@for file in build/gds/$*.gds build/lef/$*.lef; do test -s $$file || { echo "$$file: not written"; exit 1; }; done
 
 # top_is_subckt only takes effect from --tcl, not from the rcfile
 build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc

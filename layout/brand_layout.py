@@ -9,6 +9,7 @@ import sys
 import pya
 
 OUT = "build/gds"
+LEF_OUT = "build/lef"
 FIXED_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
 
 
@@ -1159,12 +1160,184 @@ BLOCKS = {
 
 
 # ----------------------------------------------------------------------------
+# LEF abstract
+# ----------------------------------------------------------------------------
+
+LEF_UNITS = 1000    # database units a micron, as in the kit's technology LEF
+
+# Direction and use of each block's ports. VE, the cells' emitter return,
+# carries the whole cell current and is joined to VSS in the top level.
+CELL_PINS = {
+    "IN":    ("INPUT",  "ANALOG"),
+    "OUT":   ("OUTPUT", "ANALOG"),
+    "VB":    ("INPUT",  "ANALOG"),
+    "VE":    ("INOUT",  "GROUND"),
+    "VSS":   ("INOUT",  "GROUND"),
+}
+PINS = {
+    "brand_cell_a": CELL_PINS,
+    "brand_cell_b": CELL_PINS,
+    "brand_bias": {
+        "IREF":  ("INPUT",  "ANALOG"),
+        "TRIM1": ("INPUT",  "SIGNAL"),
+        "TRIM0": ("INPUT",  "SIGNAL"),
+        "EN":    ("INPUT",  "SIGNAL"),
+        "VB":    ("OUTPUT", "ANALOG"),
+        "VDD":   ("INOUT",  "POWER"),
+        "VSS":   ("INOUT",  "GROUND"),
+    },
+    "brand_term_in": {
+        "IN":    ("INOUT",  "ANALOG"),
+        "VSS":   ("INOUT",  "GROUND"),
+    },
+    "brand_term_out": {
+        "IN":    ("INOUT",  "ANALOG"),
+        "VDD":   ("INOUT",  "POWER"),
+        "VSS":   ("INOUT",  "GROUND"),
+    },
+}
+
+
+def drawn_metal(cell):
+    """Merged drawing shapes of every metal, subcells included."""
+    layout = cell.layout()
+    found = {}
+    for metal in METALS:
+        index = layout.find_layer(*LAYERS[metal])
+        found[metal] = pya.Region() if index is None else pya.Region(cell.begin_shapes_rec(index)).merged()
+    return found
+
+
+def port_labels(cell):
+    """(text, metal, point) of every text on a metal layer of the cell itself."""
+    layout = cell.layout()
+    numbers = {LAYERS[metal][0]: metal for metal in METALS}
+    found = []
+    for index in layout.layer_indexes():
+        metal = numbers.get(layout.get_info(index).layer)
+        if metal is None:
+            continue
+        for shape in cell.shapes(index).each(pya.Shapes.STexts):
+            found.append((shape.text_string, metal, pya.Point(shape.text.x, shape.text.y)))
+    return found
+
+
+def abstract(cell, pins):
+    """Pin pieces of each port and the obstruction left on each metal.
+
+    A pin is every merged piece of metal that one of its labels sits on, and
+    the rest of that metal is obstruction.
+    """
+    dbu = cell.layout().dbu
+    metals = drawn_metal(cell)
+    pieces = {name: [] for name in pins}
+    for text, metal, point in port_labels(cell):
+        # A label of an inner net only names it. Its metal stays obstruction,
+        # and a port missing from PINS is caught by the lef check.
+        if text not in pins:
+            print(f"{cell.name}: the label {text} on {metal} is no port in PINS, so it gets no PIN")
+            continue
+        hit = [polygon for polygon in metals[metal].each() if polygon.inside(point)]
+        if not hit:
+            sys.exit(f"{cell.name}: the label {text} at {point.x * dbu:g}, {point.y * dbu:g} um lies on no {metal}")
+        pieces[text] += [(metal, polygon) for polygon in hit if (metal, polygon) not in pieces[text]]
+    missing = [name for name, found in pieces.items() if not found]
+    if missing:
+        sys.exit(f"{cell.name}: no label on metal for {', '.join(missing)}")
+
+    obstructions = {}
+    for metal, region in metals.items():
+        pinned = pya.Region([polygon for found in pieces.values() for layer, polygon in found if layer == metal])
+        obstructions[metal] = region - pinned
+    return pieces, obstructions
+
+
+def outline(cell):
+    """Bounding box of all that is drawn, widened to the manufacturing grid."""
+    box = cell.bbox()
+    grid = round(GRID / cell.layout().dbu)
+    return pya.Box(math.floor(box.left / grid) * grid, math.floor(box.bottom / grid) * grid,
+                   math.ceil(box.right / grid) * grid, math.ceil(box.top / grid) * grid)
+
+
+def microns(dbu, *values):
+    return " ".join(f"{value * dbu:.3f}".rstrip("0").rstrip(".") for value in values)
+
+
+def lef_shapes(polygon, dbu, indent):
+    """A merged piece as horizontal trapezoids, which are RECTs where the piece is Manhattan."""
+    lines = []
+    for piece in polygon.decompose_trapezoids(pya.Polygon.TD_htrapezoids):
+        if piece.is_box():
+            box = piece.bbox()
+            lines.append(f"{indent}RECT {microns(dbu, box.left, box.bottom, box.right, box.top)} ;")
+        else:
+            points = " ".join(microns(dbu, point.x, point.y) for point in piece.each_point())
+            lines.append(f"{indent}POLYGON {points} ;")
+    return lines
+
+
+def lef_text(cell, pins):
+    dbu = cell.layout().dbu
+    pieces, obstructions = abstract(cell, pins)
+    box = outline(cell)
+
+    # Header and outline. Shapes keep the layout's own coordinates, so ORIGIN
+    # moves the lower left corner of the outline to the placement point.
+    # A turned block would lie across the npn13G2 units of the others, so
+    # only mirror images are allowed.
+    lines = [
+        "VERSION 5.7 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        "UNITS",
+        f"  DATABASE MICRONS {LEF_UNITS} ;",
+        "END UNITS",
+        "",
+        f"MACRO {cell.name}",
+        "  CLASS BLOCK ;",
+        f"  ORIGIN {microns(dbu, -box.left, -box.bottom)} ;",
+        f"  FOREIGN {cell.name} 0 0 ;",
+        f"  SIZE {microns(dbu, box.width())} BY {microns(dbu, box.height())} ;",
+        "  SYMMETRY X Y ;",
+    ]
+
+    # Pins, one PORT a piece of metal
+    for name, (direction, use) in pins.items():
+        lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        for metal, polygon in pieces[name]:
+            lines += ["    PORT", f"      LAYER {metal} ;"]
+            lines += lef_shapes(polygon, dbu, "        ")
+            lines.append("    END")
+        lines.append(f"  END {name}")
+
+    # Every other metal
+    covered = {metal: region for metal, region in obstructions.items() if not region.is_empty()}
+    if covered:
+        lines.append("  OBS")
+        for metal, region in covered.items():
+            lines.append(f"    LAYER {metal} ;")
+            for polygon in region.each():
+                lines += lef_shapes(polygon, dbu, "      ")
+        lines.append("  END")
+    lines += [f"END {cell.name}", "", "END LIBRARY", ""]
+    return "\n".join(lines)
+
+
+def write_lef(cell, pins, path):
+    text = lef_text(cell, pins)
+    with open(path, "w") as file:
+        file.write(text)
+
+
+# ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
 def main():
     names = os.environ.get("BRAND_CELLS", " ".join(BLOCKS)).split()
     os.makedirs(OUT, exist_ok=True)
+    os.makedirs(LEF_OUT, exist_ok=True)
     for name in names:
         layout = pya.Layout()
         layout.dbu = 0.001
@@ -1173,6 +1346,9 @@ def main():
         BLOCKS[name](layout, top)
         layout.write(os.path.join(OUT, name + ".gds"))
         print(f"wrote {OUT}/{name}.gds")
+        write_lef(top, PINS[name], os.path.join(LEF_OUT, name + ".lef"))
+        print(f"wrote {LEF_OUT}/{name}.lef")
 
 
-main()
+if __name__ == "__main__":
+    main()
