@@ -167,7 +167,7 @@ The other targets are listed below. Their results are committed in
 
 | Target | Does |
 |---|---|
-| `make layout` | runs `layout/brand_layout.py` in KLayout and writes `build/gds/CELL.gds` for every drawn block |
+| `make layout` | runs `layout/brand_layout.py` in KLayout and writes `build/gds/CELL.gds` for every drawn block, and beside it the block's LEF abstract `build/lef/CELL.lef` |
 | `make crossings` | the shortest bench of each block at the eight crossings of the ranges (`doc/results/crossings.txt`) |
 | `make mismatch` | S21 and NF over two hundred seeds at tt and slow_hot, and fifty seeds at tt with the reference's mismatch on and off (`doc/results/mismatch.txt`) |
 | `make cell-y21` | the cell transadmittance against current at every corner (`doc/results/cell_y21.txt`) |
