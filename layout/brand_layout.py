@@ -505,6 +505,11 @@ BIAS_SERIES_FINGERS  = 20       # M16
 BIAS_SERIES_FINGER   = 10.0
 BIAS_PULLDOWN_W      = 1.0      # M11
 BIAS_PULLDOWN_L      = 20.0
+BIAS_GATE_SEGMENTS   = 8        # R8 to R15
+BIAS_GATE_SEGMENT_W  = 0.5
+BIAS_GATE_SEGMENT_L  = 50.0
+BIAS_TRIM_PULLUP     = (0.5, 8.0)   # M21, w and l
+BIAS_TRIM_PULLDOWN   = (0.5, 30.0)  # M22
 
 # Lower NMOS mirror row, left to right, as (fingers, device). The upper row is
 # the lower one turned about the array centre, so that every device has its
@@ -572,19 +577,28 @@ BIAS_SOURCE_JOINS    = 43.5     # first of four Metal3 joins between the halves'
 BIAS_TRIM_JOINS      = {"TRIM0": 2.5, "TRIM1": 4.0}   # Metal3 joins of the gate rails, in from the right end
 
 # Enable column, above its base (um)
-BIAS_LOGIC_X         = (2.0, 4.6, 7.2, 9.8)   # M12 and M13, M14 and M15, M19 and M18, M17
+BIAS_LOGIC_X         = (2.0, 4.6, 7.2, 9.8, 15.0)   # M12 and M13, M14 and M15, M19 and M18, M17, M20
 BIAS_LOGIC_NMOS_TOP  = 8.0
 BIAS_LOGIC_GAP       = 2.4      # NMOS tops to PMOS bottoms, where the gates meet
 BIAS_SERIES_Y        = 19.3
 BIAS_PULLDOWN_Y      = 32.2
 BIAS_COLUMN_TAPS     = (1.8, 35.0)
 BIAS_COLUMN_RIGHT    = 22.4
-BIAS_ENB_RISER       = (19.85, 20.35)
+BIAS_SWG_RISER       = (19.85, 20.35)
 BIAS_EN_RISER        = (0.9, 1.4)
 BIAS_EN_CAP          = (11.0, -43.9)   # lower left corner of its MIM, over the enable column
 BIAS_EN_CAP_SIZE     = 18.0
 BIAS_EN_CAP_STRAP    = (-30.25, -29.75)   # Metal4 from its stack to the EN riser
 BIAS_EN_CAP_STACK    = (31.0, 33.0)
+
+# Switch gate resistor, up from the column under the VB capacitor, and the
+# trim pin pulls along the column's upper tie row (um)
+BIAS_GATE_CHAIN      = (10.05, 39.1)   # lower left corner of R8's body, above the column base
+BIAS_GATE_PITCH      = 1.4      # SalBlocks 0.5 apart (Sal.b)
+BIAS_PULLS_Y         = 37.0     # channel edge of M21 and M22, above the column base
+BIAS_PULLS_X         = {"M22": 1.0, "M21": 35.5}
+BIAS_PULL_TAPS       = {"NGATE": 27.0, "PGATE": 39.0}
+BIAS_PULLUP_NTAP     = 33.5
 
 # Reference row, relative to the unit centres (um)
 BIAS_BALLAST_Y       = 5.0
@@ -891,19 +905,25 @@ def bias_reference(top, x0):
     return row_left - 1.6, row_right + 1.6, bus
 
 
-def bias_feed(top, x0):
-    """rhigh segments side by side, VB at the top of the first, REFBASE at the bottom of the last."""
-    params = {"w": BIAS_FEED_W * 1e-6, "l": BIAS_FEED_L * 1e-6, "b": 0}
-    y, length = BIAS_FEED_Y, BIAS_FEED_L
+def bias_rhigh_row(top, width, length, count, pitch, x0, y, first_upper=False):
+    """Straight rhigh segments side by side in series, neighbours joined on
+    Metal1 at alternate ends, the first pair at the lower end unless
+    first_upper. Returns the segments' x and the y spans of both end rows."""
+    params = {"w": width * 1e-6, "l": length * 1e-6, "b": 0}
     lower = (y - 0.41, y - 0.15)
     upper = (y + length + 0.15, y + length + 0.41)
-    xs = [x0 + k * BIAS_FEED_PITCH for k in range(BIAS_FEED_SEGMENTS)]
+    xs = [x0 + k * pitch for k in range(count)]
     for x in xs:
         device(top, "rhigh", params, x, y)
-    for k in range(BIAS_FEED_SEGMENTS - 1):
-        y1, y2 = lower if k % 2 == 0 else upper
-        rect(top, "Metal1", xs[k] + 0.02, y1, xs[k + 1] + 0.98, y2)
+    for k in range(count - 1):
+        y1, y2 = upper if (k % 2 == 0) == first_upper else lower
+        rect(top, "Metal1", xs[k] + 0.02, y1, xs[k + 1] + width - 0.02, y2)
     return xs, lower, upper
+
+
+def bias_feed(top, x0):
+    """VB at the top of the first segment, REFBASE at the bottom of the last."""
+    return bias_rhigh_row(top, BIAS_FEED_W, BIAS_FEED_L, BIAS_FEED_SEGMENTS, BIAS_FEED_PITCH, x0, BIAS_FEED_Y)
 
 
 def bias_single(top, kind, width, length, x, y):
@@ -923,8 +943,9 @@ def bias_cut(top, name, x, y):
 
 
 def bias_enable(top):
-    """EN pull-down, both inverters, the clamps, the PGATE pull-up and the
-    series switch, in a column at the left end of the NMOS array."""
+    """EN pull-down, both inverters, the clamps, the PGATE pull-up, the
+    series switch and its gate pull-down, in a column at the left end of the
+    NMOS array. Returns the IREF track and the foot of the SWG riser."""
     base = BIAS_COLUMN_BASE
     nmos_top = base + BIAS_LOGIC_NMOS_TOP
     pmos_bottom = nmos_top + BIAS_LOGIC_GAP
@@ -935,9 +956,10 @@ def bias_enable(top):
     series_y, pulldown_y = base + BIAS_SERIES_Y, base + BIAS_PULLDOWN_Y
 
     # NMOS row, tops aligned under the gap, sources down to the tie row
-    x12, x14, x19, x17 = BIAS_LOGIC_X
+    x12, x14, x19, x17, x20 = BIAS_LOGIC_X
     nmos = {}
-    for name, x, width in (("M12", x12, 2.0), ("M14", x14, 1.0), ("M19", x19, 4.0), ("M17", x17, 2.0)):
+    for name, x, width in (("M12", x12, 2.0), ("M14", x14, 1.0), ("M19", x19, 4.0), ("M17", x17, 2.0),
+                           ("M20", x20, 2.0)):
         nmos[name] = bias_single(top, "nmosHV", width, BIAS_LOGIC_NMOS_L, x, nmos_top - width)
         source = nmos[name][0][0]
         rect(top, "Metal1", source.left, vss_tap + 0.5, source.right, source.bottom)
@@ -967,7 +989,7 @@ def bias_enable(top):
         drain_n, drain_p = nmos[n][0][1], pmos[p][0][1]
         rect(top, "Metal1", drain_p.left, nmos_top, drain_n.right, pmos_bottom)
 
-    # EN to the first inverter, ENB to the second, ENON to the PGATE pull-up
+    # EN to the first inverter, ENB to the second, ENON to the PGATE pull-up and the SWG pull-down
     gate1, gate2 = pmos["M13"][1].center().x, pmos["M15"][1].center().x
     drain1, drain2 = pmos["M13"][0][1].left, pmos["M15"][0][1].left
     rect(top, "Metal1", BIAS_EN_RISER[0], join[0], gate1 + 0.13, join[1])
@@ -977,9 +999,14 @@ def bias_enable(top):
     rect(top, "GatPoly", pullup.left, pmos_bottom - 0.45, pullup.right, pmos_bottom)
     rect(top, "Cont", centre - 0.08, pmos_bottom - 0.33, centre + 0.08, pmos_bottom - 0.17)
     rect(top, "Metal1", centre - 0.08, join[0], centre + 0.08, pmos_bottom - 0.12)
+    pulldown = nmos["M20"][1]
+    centre = pulldown.center().x
+    rect(top, "GatPoly", pulldown.left, nmos_top, pulldown.right, nmos_top + 0.45)
+    rect(top, "Cont", centre - 0.08, nmos_top + 0.17, centre + 0.08, nmos_top + 0.33)
+    rect(top, "Metal1", centre - 0.08, nmos_top + 0.12, centre + 0.08, join[1])
     rect(top, "Metal1", drain2, join[0], centre + 0.08, join[1])
 
-    # ENB on a Metal2 band over the gap: clamp gates, the inverter output and up to M16
+    # ENB on a Metal2 band over the gap: the inverter output and both clamp gates
     for name in ("M19", "M17"):
         gate = nmos[name][1]
         centre = gate.center().x
@@ -991,8 +1018,7 @@ def bias_enable(top):
     output_x = pmos["M13"][0][1].center().x
     rect(top, "Metal1", output_x - 0.155, output[0], output_x + 0.155, output[1])
     bias_cut(top, "Via1", output_x, sum(output) / 2)
-    rect(top, "Metal2", output_x - 0.2, landing[0] - 0.05, BIAS_ENB_RISER[1], output[1] + 0.05)
-    rect(top, "Metal2", BIAS_ENB_RISER[0], landing[0] - 0.05, BIAS_ENB_RISER[1], series_y - 0.3)
+    rect(top, "Metal2", output_x - 0.2, landing[0] - 0.05, nmos["M17"][1].center().x + 0.2, output[1] + 0.05)
 
     # EN from the pin down to the first inverter and up to the pull-down
     rect(top, "Metal1", BIAS_EN_RISER[0], join[0], BIAS_EN_RISER[1], join[1])
@@ -1020,13 +1046,20 @@ def bias_enable(top):
     bias_tap_riser(top, "PGATE", drain.center().y - 0.3, drain.center().y + 0.3)
     pgate_bottom = drain.center().y - 0.3
 
+    # Switch gate pull-down drain onto the SWG riser, which runs up to M16's gate
+    drain = nmos["M20"][0][1]
+    bias_widen(top, drain)
+    bias_cut(top, "Via1", drain.center().x, drain.center().y)
+    rect(top, "Metal2", drain.center().x - 0.2, drain.center().y - 0.3, BIAS_SWG_RISER[1], drain.center().y + 0.3)
+    rect(top, "Metal2", BIAS_SWG_RISER[0], drain.center().y - 0.3, BIAS_SWG_RISER[1], series_y - 0.3)
+
     # Series switch in its own n-well on IREF
     y = series_y
     tracks = {"NGATE": (y + 0.3, y + 2.3), "IREF": (y + 7.0, y + 12.0)}
     series = bias_mos_row(top, "pmosHV", BIAS_LOGIC_PMOS_L, BIAS_SERIES_FINGER, y,
                           [(BIAS_SERIES_FINGERS, "IREF", "NGATE")], tracks, gate_below=True, x=x12)[0]
-    bias_gate_strap(top, series[0] + 0.34, BIAS_ENB_RISER[1] + 0.05, y, True, vias=False)
-    bias_cut(top, "Via1", sum(BIAS_ENB_RISER) / 2, y - 0.45)
+    bias_gate_strap(top, series[0] + 0.34, BIAS_SWG_RISER[1] + 0.05, y, True, vias=False)
+    bias_cut(top, "Via1", sum(BIAS_SWG_RISER) / 2, y - 0.45)
     for net, (y1, y2) in tracks.items():
         rect(top, "Metal2", series[0], y1, series[1], y2)
     iref_tap = y + BIAS_SERIES_FINGER + 1.0
@@ -1073,6 +1106,77 @@ def bias_enable(top):
     bias_riser(top, "NGATE", nmos["M17"][0][1].center().y - 0.3, middle + BIAS_NMOS_TRACKS["NGATE"][1])
     bias_riser(top, "PGATE", pgate_bottom, middle + BIAS_NMOS_TRACKS["PGATE"][1])
     bias_riser(top, "VDD", middle - BIAS_NMOS_TRACKS["VDD"][1], top_edge + 0.65)
+    return tracks["IREF"], series_y - 1.2
+
+
+def bias_gate_resistor(top, iref, swg_foot):
+    """R8 to R15 over the column, IREF and SWG dropped from the lower ends of
+    the first and last segments onto the IREF track and the SWG riser."""
+    x0, y = BIAS_GATE_CHAIN[0], BIAS_COLUMN_BASE + BIAS_GATE_CHAIN[1]
+    width = BIAS_GATE_SEGMENT_W
+    xs, lower, _ = bias_rhigh_row(top, width, BIAS_GATE_SEGMENT_L, BIAS_GATE_SEGMENTS, BIAS_GATE_PITCH,
+                                  x0, y, first_upper=True)
+    for x in (xs[0], xs[-1]):
+        bias_cut(top, "Via1", x + width / 2, sum(lower) / 2)
+
+    # IREF on Metal2 into the track
+    rect(top, "Metal2", xs[0], iref[0], xs[0] + width, lower[1] + 0.03)
+
+    # SWG on Metal3 over the pull-down and the switch, clear of the Metal2 tracks
+    x1, x2 = BIAS_SWG_RISER
+    rect(top, "Metal2", x1, y - 1.2, x2, lower[1] + 0.03)
+    via(top, "Metal2", x1, y - 1.2, x2, y - 0.6)
+    rect(top, "Metal3", x1, swg_foot, x2, y - 0.6)
+    via(top, "Metal2", x1, swg_foot, x2, swg_foot + 0.6)
+
+
+def bias_pull_gate(top, net, y, track):
+    """A contacted poly tab under a pull's channel, fed by a Metal3 riser from
+    a Metal2 track of the NMOS array."""
+    x = BIAS_PULL_TAPS[net]
+    rect(top, "GatPoly", x - 0.5, y - 0.8, x + 0.5, y - 0.1)
+    cuts(top, "Cont", x - 0.4, y - 0.53, x + 0.4, y - 0.37, 0.16, 0.34)
+    rect(top, "Metal1", x - 0.5, y - 1.45, x + 0.5, y - 0.25)
+    via_stack(top, "Metal1", "Metal3", x - 0.5, y - 1.45, x + 0.5, y - 0.85)
+    rect(top, "Metal3", x - 0.5, track[0], x + 0.5, y - 0.85)
+    via(top, "Metal2", x - 0.5, track[0], x + 0.5, track[1])
+
+
+def bias_trim_pulls(top):
+    """M22 along the column's upper tie row and M21 beside it, their drains
+    on the NMOS array's upper trim rails, which are extended to meet them."""
+    base = BIAS_COLUMN_BASE
+    y = base + BIAS_PULLS_Y
+    middle = BIAS_NMOS_MIDDLE
+
+    def rail(net):
+        return bias_span(middle, BIAS_NMOS_TRACKS[net], True)
+
+    def up_to_rail(strip, net):
+        track = rail(net)
+        centre = strip.center().x
+        rect(top, "Metal1", centre - 0.155, strip.bottom, centre + 0.155, track[1])
+        bias_cut(top, "Via1", centre, sum(track) / 2)
+        rect(top, "Metal2", centre - 0.2, track[0], BIAS_NMOS_LEFT, track[1])
+
+    # TRIM0 pull-down, source down to the tie row
+    width, length = BIAS_TRIM_PULLDOWN
+    (source, drain), _ = bias_single(top, "nmosHV", width, length, BIAS_PULLS_X["M22"], y)
+    rect(top, "Metal1", source.left, base + BIAS_COLUMN_TAPS[1] + 0.5, source.right, source.top)
+    up_to_rail(drain, "TRIM0")
+    bias_pull_gate(top, "NGATE", y, rail("NGATE"))
+
+    # TRIM1 pull-up in an n-well of its own on VDD, tied at the source end
+    width, length = BIAS_TRIM_PULLUP
+    x = BIAS_PULLS_X["M21"]
+    (source, drain), _ = bias_single(top, "pmosHV", width, length, x, y)
+    ntap = BIAS_PULLUP_NTAP
+    device(top, "ntap1", {"w": 1e-6, "l": 1e-6}, ntap, y + width / 2 - 0.5)
+    rect(top, "NWell", ntap - 0.24, y - 0.62, x, y + width + 0.62)
+    rect(top, "Metal1", ntap + 0.5, y, source.right, y + width)
+    up_to_rail(source, "VDD")
+    up_to_rail(drain, "TRIM1")
+    bias_pull_gate(top, "PGATE", y, rail("PGATE"))
 
 
 def draw_bias(layout, top):
@@ -1080,7 +1184,9 @@ def draw_bias(layout, top):
     first = BIAS_REFERENCE_LEFT + 1.6 + 3.5
     ref_left, ref_right, bus = bias_reference(top, first)
     feeds, lower, upper = bias_feed(top, first - BIAS_FEED_TO_UNITS - (BIAS_FEED_SEGMENTS - 1) * BIAS_FEED_PITCH)
-    bias_enable(top)
+    iref, swg_foot = bias_enable(top)
+    bias_gate_resistor(top, iref, swg_foot)
+    bias_trim_pulls(top)
 
     # REFBASE from the last segment to the base bus
     last = feeds[-1]
