@@ -476,14 +476,14 @@ N 420 320 440 320 {lab=IREF}
 C {lab_pin.sym} 440 320 0 1 {name=l123 sig_type=std_logic lab=IREF}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 480 0 0 {name=M17
 model=sg13_hv_nmos
-w=2u
+w=16u
 l=0.45u
-ng=1
+ng=4
 m=1
-as=0.68p
-ad=0.68p
-ps=4.68u
-pd=4.68u
+as=4.24p
+ad=3.04p
+ps=26.12u
+pd=17.52u
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 420 450 420 430 {lab=NGATE}
@@ -558,8 +558,12 @@ corner, where the cells stay off or at full current (enable bench).} -200 560 0 
 T {Series switch M16, 20 fingers 10/0.4, well on the pin, gate on SWG
 The pin keeps 0.33 V to VDD at ss, 105 C and 0.63 mA with its
 0.1 V drop. A well on VDD lifts the threshold and doubles the drop.
-Clamp M17 holds NGATE at VSS behind it, so the pin draws nothing
-and no trim finger conducts in power-down. The pin may stand at
+Clamp M17, 16/0.45 in four fingers, holds NGATE at VSS behind it, so
+the pin draws nothing and no trim finger conducts in power-down. While
+the switch is still closed after EN falls, it sinks the whole reference
+current with NGATE at 0.4 V at most, so the cells are off within 50 ns.
+At 2 um it let NGATE rise to 0.8 V and the cells drew 0.5 to 2 mA
+until the switch opened. The pin may stand at
 any voltage from 0 to 3.3 V, the hv rating that M16 then carries.} 340 560 0 0 0.25 0.25 {}
 T {PGATE pull-up M18 and VB pull-down M19, 4 um each
 M18 holds M10 off. M19 takes VB and, through the feeds, both cell bases
