@@ -4,6 +4,7 @@ BRAND bias trim steps
 ********************************************************************************
 
 .param code = 2
+.param open = 0
 
 * ------------------------------------------------------------------------------
 * Supply and reference current
@@ -22,8 +23,8 @@ rref    supref  iref    50k
 * ------------------------------------------------------------------------------
 vtrim1  drive1  0       {vdd * floor(code / 2)}
 vtrim0  drive0  0       {vdd * (code - 2 * floor(code / 2))}
-rtrim1  drive1  trim1   1k
-rtrim0  drive0  trim0   1k
+rtrim1  drive1  trim1   {1k + open * 1e15}
+rtrim0  drive0  trim0   {1k + open * 1e15}
 
 * Enabled, driven as TRIM1 is
 ven     enable  0       {vdd}
@@ -66,6 +67,25 @@ foreach c 0 1 2 3
   set vcb_$c = "$&vcb"
   set supply_$c = "$&supply"
 end
+
+* ------------------------------------------------------------------------------
+* Open trim pins
+* ------------------------------------------------------------------------------
+* Both pins left open, with the drives set to code 0, so that only the pulls
+* can give code 2
+alterparam code = 0
+alterparam open = 1
+reset
+op
+let current_a = i(vsensea) * 1000
+let current_b = i(vsenseb) * 1000
+set ia_open = "$&current_a"
+set ib_open = "$&current_b"
+let trim1_open = v(trim1)
+let trim0_open = v(trim0)
+set trim1_open = "$&trim1_open"
+set trim0_open = "$&trim0_open"
+alterparam open = 0
 
 * ------------------------------------------------------------------------------
 * Supply step at code 3
@@ -160,6 +180,12 @@ compose vcbs values $vcb_0 $vcb_1 $vcb_2 $vcb_3
 let vcb_min = vecmin(vcbs)
 echo "vcb_min_v = $&vcb_min"
 echo "supply_current_ma = $supply_2"
+echo "i_cell_a_open_ma = $ia_open"
+echo "i_cell_b_open_ma = $ib_open"
+echo "v_trim1_open_v = $trim1_open"
+echo "v_trim0_open_v = $trim0_open"
+let open_error = 100 * abs(($ia_open + $ib_open) / total2 - 1)
+echo "trim_open_error_pct = $&open_error"
 echo "mirror_fall_50mv_pct = $slope"
 echo "mirror_vdd_margin_v = $margin"
 .endc

@@ -14,10 +14,16 @@ BRAND wake-up bench
 * confirms settling for wake-ups up to about 110 ns, and a slower one fails
 * the reading's settling test. The second power-down is several time
 * constants of the cell bases' discharge through their feeds.
+*
+* With ref_high = 1 the reference runs from a 3.3 V domain, and each
+* power-down lasts 5 us, several time constants of the switch's gate
+* following the pin, so that each wake-up starts with the pin at 3.3 V.
+.param ref_high = 0
+.param vref  = {ref_high > 0 ? 3.3 : vdd}
 .param tramp = 5n
-.param ten1  = 15n
+.param ten1  = {ref_high > 0 ? 5u : 15n}
 .param ton   = 170n
-.param toff  = 50n
+.param toff  = {ref_high > 0 ? 5u : 50n}
 .param tedge = 100p
 .param ten2  = {ten1 + ton + toff}
 .param tstop = {ten2 + ton}
@@ -51,9 +57,11 @@ LSUP   sup   vdd   0.3n
 RSUP   vdd   vddi  0.05
 
 * PTAT reference, 0.5 mA at 27 C, with a finite output resistance. It follows
-* the supply ramp and saturates at its supply as a PMOS source does.
-BREF   sup   iref  i = 0.5m*(temper+273.15)/300.15*min(max(v(sup)/{vdd}, 0), 1)*tanh(max(v(sup)-v(iref), 0)/0.05)
-RREF   sup   iref  50k
+* its supply's ramp, alongside VDD's, and saturates at that supply as a PMOS
+* source does.
+VREF   ref   0     pwl(0 0 0.2n 0 {0.2n+tramp} {vref})
+BREF   ref   iref  i = 0.5m*(temper+273.15)/300.15*min(max(v(ref)/{vref}, 0), 1)*tanh(max(v(ref)-v(iref), 0)/0.05)
+RREF   ref   iref  50k
 
 * Trim code 2
 RT1    sup   trim1 1k
@@ -68,9 +76,16 @@ REN    drive en    1k
 * Tone source, load and amplifier
 * ----------------------------------------------------------------------------
 
-* Raised-cosine envelope over the first periods, so the tone has no step
+* Raised-cosine envelope over the first periods, so the tone has no step.
+* With ref_high = 1 the tone is off through each 5 us power-down, where it
+* would hold the step near 4 ps for no figure, and starts 2 ns before each
+* wake-up.
+.func onset(x) {x > trise ? 1 : (x > 0 ? 0.5 - 0.5*cos(3.141592654*x/trise) : 0)}
+.param tone_on1  = {ref_high > 0 ? ten1 - 2n : 0}
+.param tone_off1 = {ref_high > 0 ? ten1 + ton + 1n : 1}
+.param tone_on2  = {ref_high > 0 ? ten2 - 2n : 1}
 BTONE  src   0     v = {vopen}*sin(6.283185307*{ftone}*time)
-+                  *(time > {trise} ? 1 : 0.5 - 0.5*cos(3.141592654*time/{trise}))
++                  *(onset(time - tone_on1)*(1 - onset(time - tone_off1)) + onset(time - tone_on2))
 RSRC   src   rfin  50
 ROUT   rfout 0     50
 
@@ -80,7 +95,7 @@ XDUT   rfin rfout iref trim1 trim0 en vddi 0 brand_bpda
 
 .control
 set num_threads=1
-save v(src) v(rfout) v(en) v(sup) v(xdut.vb) i(vsup) i(l.xdut.xlea.l1) i(l.xdut.xleb.l1)
+save v(src) v(rfout) v(en) v(sup) v(iref) v(xdut.vb) i(vsup) i(l.xdut.xlea.l1) i(l.xdut.xleb.l1)
 
 * ----------------------------------------------------------------------------
 * Transient
@@ -134,6 +149,11 @@ meas tran cell_a_end1 avg i(l.xdut.xlea.l1) from=$&tend1 to=$&toff1
 meas tran cell_b_end1 avg i(l.xdut.xleb.l1) from=$&tend1 to=$&toff1
 meas tran cell_a_end2 avg i(l.xdut.xlea.l1) from=$&tend2 to=$&tstop
 meas tran cell_b_end2 avg i(l.xdut.xleb.l1) from=$&tend2 to=$&tstop
+let cells = i(l.xdut.xlea.l1) + i(l.xdut.xleb.l1)
+meas tran cells_peak1 max cells from=$&ten1 to=$&toff1
+meas tran cells_peak2 max cells from=$&ten2 to=$&tstop
+let cells_overshoot1_pct = 100*(cells_peak1/(cell_a_end1 + cell_b_end1) - 1)
+let cells_overshoot2_pct = 100*(cells_peak2/(cell_a_end2 + cell_b_end2) - 1)
 let i_cell_a_end1_ma = 1e3*cell_a_end1
 let i_cell_b_end1_ma = 1e3*cell_b_end1
 let i_cell_a_end2_ma = 1e3*cell_a_end2
@@ -151,14 +171,17 @@ let step_count     = length(time)
 
 print vb_pre1_v vb_pre2_v supply_pre1_ua i_cells_pre1_ua i_cells_pre2_ua
 print i_cell_a_end1_ma i_cell_b_end1_ma i_cell_a_end2_ma i_cell_b_end2_ma
+print cells_overshoot1_pct cells_overshoot2_pct
 print on_step_max_ps step_count
 
 * ----------------------------------------------------------------------------
 * Waveforms for the envelope reading
 * ----------------------------------------------------------------------------
 
+* Twelve digits, since eight no longer tell 4 ps steps apart after 5 us
 set wr_singlescale
 set wr_vecnames
+set numdgt=12
 wrdata wake.txt v(src) v(rfout) v(en) v(sup)
 .endc
 .end
