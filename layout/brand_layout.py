@@ -504,6 +504,8 @@ BIAS_LOGIC_NMOS_L    = 0.45     # M12, M14, M17, M19
 BIAS_LOGIC_PMOS_L    = 0.4      # M13, M15, M16, M18
 BIAS_SERIES_FINGERS  = 20       # M16
 BIAS_SERIES_FINGER   = 10.0
+BIAS_CLAMP_FINGERS   = 4        # M17
+BIAS_CLAMP_FINGER    = 4.0
 BIAS_PULLDOWN_W      = 1.0      # M11
 BIAS_PULLDOWN_L      = 20.0
 BIAS_GATE_SEGMENTS   = 8        # R8 to R15
@@ -927,12 +929,19 @@ def bias_feed(top, x0):
     return bias_rhigh_row(top, BIAS_FEED_W, BIAS_FEED_L, BIAS_FEED_SEGMENTS, BIAS_FEED_PITCH, x0, BIAS_FEED_Y)
 
 
-def bias_single(top, kind, width, length, x, y):
-    """A single-finger hv MOS. Returns its two strips and its gate."""
-    cell = pcell(top.layout(), kind, w=width * 1e-6, l=length * 1e-6, ng=1)
+def bias_fingers(top, kind, width, length, x, y, fingers):
+    """An hv MOS of fingers each width wide. Returns its strips, a source
+    first, and its gates, left to right."""
+    cell = pcell(top.layout(), kind, w=fingers * width * 1e-6, l=length * 1e-6, ng=fingers)
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(0, False, snap(x), snap(y))))
     strips = [box.moved(x, y) for box in bias_boxes(cell, (8, 0))]
-    return strips, bias_boxes(cell, (5, 0))[0].moved(x, y)
+    return strips, [box.moved(x, y) for box in bias_boxes(cell, (5, 0))]
+
+
+def bias_single(top, kind, width, length, x, y):
+    """A single-finger hv MOS. Returns its two strips and its gate."""
+    strips, gates = bias_fingers(top, kind, width, length, x, y, 1)
+    return strips, gates[0]
 
 
 def bias_widen(top, strip):
@@ -959,11 +968,11 @@ def bias_enable(top):
     # NMOS row, tops aligned under the gap, sources down to the tie row
     x12, x14, x19, x17, x20 = BIAS_LOGIC_X
     nmos = {}
-    for name, x, width in (("M12", x12, 2.0), ("M14", x14, 1.0), ("M19", x19, 4.0), ("M17", x17, 2.0),
-                           ("M20", x20, 2.0)):
-        nmos[name] = bias_single(top, "nmosHV", width, BIAS_LOGIC_NMOS_L, x, nmos_top - width)
-        source = nmos[name][0][0]
-        rect(top, "Metal1", source.left, vss_tap + 0.5, source.right, source.bottom)
+    for name, x, width, fingers in (("M12", x12, 2.0, 1), ("M14", x14, 1.0, 1), ("M19", x19, 4.0, 1),
+                                    ("M17", x17, BIAS_CLAMP_FINGER, BIAS_CLAMP_FINGERS), ("M20", x20, 2.0, 1)):
+        nmos[name] = bias_fingers(top, "nmosHV", width, BIAS_LOGIC_NMOS_L, x, nmos_top - width, fingers)
+        for source in nmos[name][0][::2]:
+            rect(top, "Metal1", source.left, vss_tap + 0.5, source.right, source.bottom)
 
     # PMOS row, sources up to the ntap row. The PMOS PCell's gate lies 25 nm
     # left of the NMOS one's, so the row is shifted to line up the joined gates.
@@ -1000,16 +1009,15 @@ def bias_enable(top):
     rect(top, "GatPoly", pullup.left, pmos_bottom - 0.45, pullup.right, pmos_bottom)
     rect(top, "Cont", centre - 0.08, pmos_bottom - 0.33, centre + 0.08, pmos_bottom - 0.17)
     rect(top, "Metal1", centre - 0.08, join[0], centre + 0.08, pmos_bottom - 0.12)
-    pulldown = nmos["M20"][1]
+    pulldown = nmos["M20"][1][0]
     centre = pulldown.center().x
     rect(top, "GatPoly", pulldown.left, nmos_top, pulldown.right, nmos_top + 0.45)
     rect(top, "Cont", centre - 0.08, nmos_top + 0.17, centre + 0.08, nmos_top + 0.33)
     rect(top, "Metal1", centre - 0.08, nmos_top + 0.12, centre + 0.08, join[1])
     rect(top, "Metal1", drain2, join[0], centre + 0.08, join[1])
 
-    # ENB on a Metal2 band over the gap: the inverter output and both clamp gates
-    for name in ("M19", "M17"):
-        gate = nmos[name][1]
+    # ENB on a Metal2 band over the gap: the inverter output and every clamp gate
+    for gate in nmos["M19"][1] + nmos["M17"][1]:
         centre = gate.center().x
         rect(top, "GatPoly", gate.left, nmos_top, gate.right, nmos_top + 0.45)
         rect(top, "Cont", centre - 0.08, nmos_top + 0.17, centre + 0.08, nmos_top + 0.33)
@@ -1019,7 +1027,7 @@ def bias_enable(top):
     output_x = pmos["M13"][0][1].center().x
     rect(top, "Metal1", output_x - 0.155, output[0], output_x + 0.155, output[1])
     bias_cut(top, "Via1", output_x, sum(output) / 2)
-    rect(top, "Metal2", output_x - 0.2, landing[0] - 0.05, nmos["M17"][1].center().x + 0.2, output[1] + 0.05)
+    rect(top, "Metal2", output_x - 0.2, landing[0] - 0.05, nmos["M17"][1][-1].center().x + 0.2, output[1] + 0.05)
 
     # EN from the pin down to the first inverter and up to the pull-down
     rect(top, "Metal1", BIAS_EN_RISER[0], join[0], BIAS_EN_RISER[1], join[1])
@@ -1033,11 +1041,13 @@ def bias_enable(top):
     bias_cut(top, "Via1", drain.center().x, drain.bottom + 0.5)
     via_stack(top, "Metal2", "TopMetal1", BIAS_CLAMP_STACK[0], drain.bottom, BIAS_CLAMP_STACK[1], drain.bottom + 2.0)
     rect(top, "TopMetal1", BIAS_CLAMP_STACK[0], drain.bottom, BIAS_CLAMP_STACK[1], BIAS_COLLECTOR_BUS[1])
-    drain = nmos["M17"][0][1]
-    bias_widen(top, drain)
-    bias_cut(top, "Via1", drain.center().x, drain.center().y)
-    rect(top, "Metal2", drain.center().x - 0.2, drain.center().y - 0.3, BIAS_RISERS["NGATE"] + BIAS_RISER_WIDTH / 2, drain.center().y + 0.3)
-    bias_tap_riser(top, "NGATE", drain.center().y - 0.3, drain.center().y + 0.3)
+    drains = nmos["M17"][0][1::2]
+    for drain in drains:
+        bias_widen(top, drain)
+        bias_cut(top, "Via1", drain.center().x, drain.center().y)
+    y = drains[0].center().y
+    rect(top, "Metal2", drains[0].center().x - 0.2, y - 0.3, BIAS_RISERS["NGATE"] + BIAS_RISER_WIDTH / 2, y + 0.3)
+    bias_tap_riser(top, "NGATE", y - 0.3, y + 0.3)
 
     # PGATE pull-up drain
     drain = pmos["M18"][0][1]
