@@ -552,8 +552,8 @@ The pull-down's long gate and M13's gate couple a floating EN up
 with the supply ramp, to 2.0 V without it and 0.07 V with it, so
 a floating EN reads off from power-up.} -700 660 0 0 0.25 0.25 {}
 T {Enable buffer, two hv inverters, 2/0.45 and 4/0.4, then 1/0.45 and 2/0.4
-The first drives ENB into the 200 um switch gate and both clamps, the
-second only M18. Trip points lie between 0.3 and 0.7 of VDD at every
+The first drives ENB into both clamps and the second inverter, the
+second ENON into M18 and M20. Trip points lie between 0.3 and 0.7 of VDD at every
 corner, where the cells stay off or at full current (enable bench).} -200 560 0 0 0.25 0.25 {}
 T {Series switch M16, 20 fingers 10/0.4, well on the pin, gate on SWG
 The pin keeps 0.33 V to VDD at ss, 105 C and 0.63 mA with its
