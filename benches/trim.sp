@@ -31,6 +31,22 @@ ven     enable  0       {vdd}
 ren     enable  en      1k
 
 * ------------------------------------------------------------------------------
+* Switch gate resistor replica
+* ------------------------------------------------------------------------------
+* Eight rhigh segments as in the bias block, across the same voltage as its
+* gate resistor from IREF to SWG, give that resistor's current at the corner
+brep    rep0    0       v = v(iref) - v(xbias.swg)
+xrep1   rep0    rep1    0 rhigh w=0.5u l=50u
+xrep2   rep1    rep2    0 rhigh w=0.5u l=50u
+xrep3   rep2    rep3    0 rhigh w=0.5u l=50u
+xrep4   rep3    rep4    0 rhigh w=0.5u l=50u
+xrep5   rep4    rep5    0 rhigh w=0.5u l=50u
+xrep6   rep5    rep6    0 rhigh w=0.5u l=50u
+xrep7   rep6    rep7    0 rhigh w=0.5u l=50u
+xrep8   rep7    rep8    0 rhigh w=0.5u l=50u
+vrep    rep8    0       0
+
+* ------------------------------------------------------------------------------
 * Bias block and cells
 * ------------------------------------------------------------------------------
 xbias   iref trim1 trim0 en vb vddbias 0 brand_bias
@@ -66,6 +82,8 @@ foreach c 0 1 2 3
   set head_$c = "$&headroom"
   set vcb_$c = "$&vcb"
   set supply_$c = "$&supply"
+  let gate_share = 100 * i(vrep) / (-i(vsupref))
+  set gate_$c = "$&gate_share"
 end
 
 * ------------------------------------------------------------------------------
@@ -180,6 +198,9 @@ compose vcbs values $vcb_0 $vcb_1 $vcb_2 $vcb_3
 let vcb_min = vecmin(vcbs)
 echo "vcb_min_v = $&vcb_min"
 echo "supply_current_ma = $supply_2"
+compose gates values $gate_0 $gate_1 $gate_2 $gate_3
+let gate_max = vecmax(gates)
+echo "gate_resistor_pct = $&gate_max"
 echo "i_cell_a_open_ma = $ia_open"
 echo "i_cell_b_open_ma = $ib_open"
 echo "v_trim1_open_v = $trim1_open"
