@@ -84,6 +84,10 @@ foreach c 0 1 2 3
   set supply_$c = "$&supply"
   let gate_share = 100 * i(vrep) / (-i(vsupref))
   set gate_$c = "$&gate_share"
+  let pull_up   = 1e6 * (v(trim1) - v(drive1)) / 1k
+  let pull_down = 1e6 * (v(drive0) - v(trim0)) / 1k
+  set pull_up_$c = "$&pull_up"
+  set pull_down_$c = "$&pull_down"
 end
 
 * ------------------------------------------------------------------------------
@@ -201,6 +205,14 @@ echo "supply_current_ma = $supply_2"
 compose gates values $gate_0 $gate_1 $gate_2 $gate_3
 let gate_max = vecmax(gates)
 echo "gate_resistor_pct = $&gate_max"
+
+* Current of each trim pin's pull into a drive held against it: TRIM1 low
+* at codes 0 and 1, TRIM0 high at codes 1 and 3
+echo "trim1_pull_ua = $pull_up_0"
+echo "trim0_pull_ua = $pull_down_3"
+compose pulls values $pull_up_0 $pull_up_1 $pull_down_1 $pull_down_3
+let pull_max = vecmax(pulls)
+echo "trim_pull_max_ua = $&pull_max"
 echo "i_cell_a_open_ma = $ia_open"
 echo "i_cell_b_open_ma = $ib_open"
 echo "v_trim1_open_v = $trim1_open"

@@ -37,14 +37,14 @@ Parameter                          Limit        Worst       Run and corner
 =================================  ===========  ==========  ==================================
 S21, least from 22 to 29 GHz       ≥ 8 dB       9.11 dB     signoff run, extracted, slow_hot
 S11, greatest from 22 to 29 GHz    ≤ -8 dB      -9.39 dB    signoff run, extracted, slow_hot
-S22, greatest from 22 to 29 GHz    ≤ -8 dB      -12.53 dB   signoff run, extracted, fast_hot
-Rejection at 10 GHz                ≥ 20 dB      31.86 dB    signoff run, extracted, slow_hot
+S22, greatest from 22 to 29 GHz    ≤ -8 dB      -12.54 dB   signoff run, extracted, fast_hot
+Rejection at 10 GHz                ≥ 20 dB      31.87 dB    signoff run, extracted, slow_hot
 Rejection at 50 GHz                ≥ 20 dB      23.24 dB    signoff run, extracted, fast_hot
 Noise figure at 26 GHz             ≤ 7 dB       5.41 dB     signoff run, extracted, fast_hot
 Stability factor mu, 1 to 80 GHz   ≥ 1.05       1.161       signoff run, extracted, slow_hot
-Supply power                       ≤ 21 mW      20.00 mW    signoff run, extracted, tt
-Model S21 against the circuit      ≤ 1 dB       0.102 dB    signoff run, model, fast_cold
-IIP3 at 26 GHz (stretch)           ≥ -10 dBm    -2.91 dBm   signoff run, model, fast_cold
+Supply power                       ≤ 21 mW      19.98 mW    signoff run, extracted, tt
+Model S21 against the circuit      ≤ 1 dB       0.101 dB    signoff run, model, fast_cold
+IIP3 at 26 GHz (stretch)           ≥ -10 dBm    -2.92 dBm   signoff run, model, fast_cold
 =================================  ===========  ==========  ==================================
 
 2. Block diagram and pins
@@ -89,8 +89,10 @@ Pin           Type      Function                                       Level
 ============  ========  =============================================  ===============================
 RFIN          input     RF input, 50 ohm                               DC blocked on chip (1.35 pF)
 RFOUT         output    RF output, 50 ohm                              DC blocked on chip
-IREF          input     reference current into the pin                 0.5 mA at 27 C, PTAT
-TRIM1, TRIM0  input     trim code, static CMOS                         0 or VDD, code 2 nominal
+IREF          input     reference current into the pin                 0.5 mA at 27 C, PTAT, 0 to 3.3 V
+                                                                       with EN low
+TRIM1, TRIM0  input     trim code, static CMOS                         0 or VDD, code 2 nominal, open
+                                                                       reads code 2
 EN            input     enable, static CMOS, high for on               0 or VDD, open reads off
 VDD           supply    supply of the cells, bias and terminations     1.40 V
 VSS           ground    ground and substrate
@@ -112,8 +114,8 @@ brand_cell_a    IN OUT VB VE VSS             ten npn13G2 Nx 1 units in one row, 
                                              OUT returned to VSS
 brand_cell_b    IN OUT VB VE VSS             the same row with nine units and a 1.57 kohm feed
 brand_bias      IREF TRIM1 TRIM0 EN VB       hv NMOS mirror with the trim fingers, hv PMOS mirror,
-                VDD VSS                      two reference units with dummies, 3 pF on VB, and the
-                                             enable of Section 11
+                VDD VSS                      two reference units with dummies, 3 pF on VB, the
+                                             enable of Section 11 and the trim pins' pulls
 brand_term_in   IN VSS                       Rt1, two rppd bars of 148 ohm in parallel, on a
                                              cap_rfcmim RF ground of 1.9 pF
 brand_term_out  IN VDD VSS                   Rt2, two rppd bars of 123 ohm in parallel, to VDD
@@ -145,16 +147,20 @@ Parameter                        Min      Typ      Max      Unit    Note
 Supply voltage VDD               1.33     1.40     1.47     V       fed through 0.3 nH and 0.05 ohm
 Temperature                      -40      27       105      C
 IREF                             0.388    0.500    0.630    mA      0.5 mA × T / 300.15 K
-IREF pin below VDD               0.33                       V       worst 0.334 V, see below
-TRIM1, TRIM0                     0                 VDD      V       static, hv switches
+IREF pin below VDD               0.33                       V       worst 0.333 V, see below
+IREF pin, EN low                 0                 3.3      V       source off, on VDD or on 3.3 V
+TRIM1, TRIM0                     0                 VDD      V       static, hv switches, or open
 EN, high                         0.7 VDD           VDD      V       Section 11
 EN, low                          0                 0.3 VDD  V       or open
 Port impedance, RFIN and RFOUT            50                ohm
 ===============================  =======  =======  =======  ======  ======================================
 
-The IREF pin sits at least 0.334 V below VDD at every corner (trim bench,
+The IREF pin sits at least 0.333 V below VDD at every corner (trim bench,
 signoff run, extracted, slow_hot), so a PMOS PTAT source fits. This
-includes the drop of the enable's series switch (Section 11). The
+includes the drop of the enable's series switch (Section 11). With EN low
+the pin rises to the compliance of the source, which may be anything up to
+3.3 V, the hv devices' rating, so the source may run from VDD or from a
+3.3 V domain (Section 11.4). The
 S-parameter and noise figures are small-signal. The transient gain is taken
 with a -30 dBm tone at 26 GHz. The least collector-base voltage is 0.410 V
 (trim bench, signoff run, extracted, slow_cold).
@@ -204,23 +210,23 @@ three rows are from the model bench of the same run (Section 8).
 ======================================  ==========  ======  =========  ========  =========  ========  =====
 Parameter                               Limit       tt      slow_cold  slow_hot  fast_cold  fast_hot  Unit
 ======================================  ==========  ======  =========  ========  =========  ========  =====
-S21, least from 22 to 29 GHz            ≥ 8         10.91   10.37      9.11      11.81      11.35     dB
-S21 at 26 GHz                                       11.02   10.47      9.81      12.23      11.49     dB
-S11, greatest from 22 to 29 GHz         ≤ -8        -14.00  -9.83      -9.39     -13.59     -13.17    dB
-S22, greatest from 22 to 29 GHz         ≤ -8        -13.38  -14.04     -13.65    -12.85     -12.53    dB
-Rejection at 10 GHz                     ≥ 20        33.12   32.67      31.86     34.41      33.77     dB
+S21, least from 22 to 29 GHz            ≥ 8         10.91   10.37      9.11      11.80      11.34     dB
+S21 at 26 GHz                                       11.01   10.47      9.81      12.22      11.49     dB
+S11, greatest from 22 to 29 GHz         ≤ -8        -14.00  -9.83      -9.39     -13.59     -13.19    dB
+S22, greatest from 22 to 29 GHz         ≤ -8        -13.39  -14.05     -13.66    -12.86     -12.54    dB
+Rejection at 10 GHz                     ≥ 20        33.13   32.68      31.87     34.43      33.79     dB
 Rejection at 50 GHz                     ≥ 20        24.88   26.53      26.52     23.30      23.24     dB
-Rejection below the band (project)      ≥ 15        21.01   21.30      20.71     21.08      20.65     dB
+Rejection below the band (project)      ≥ 15        21.01   21.31      20.71     21.08      20.66     dB
 mu, least from 1 to 80 GHz              ≥ 1.05      1.169   1.163      1.161     1.187      1.182
 mu, least from 80 to 400 GHz (project)  ≥ 1.05      1.131   1.138      1.136     1.128      1.125
 Noise figure at 26 GHz                  ≤ 7         4.44    3.85       5.34      3.95       5.41      dB
-Supply power                            ≤ 21        20.00   \-         \-        \-         \-        mW
-Transient gain at 26 GHz                ≥ 8         11.00   10.46      9.81      12.20      11.48     dB
-In-band ripple, 22 to 29 GHz            ≤ 1.5       0.65    0.65       1.23      0.81       0.67      dB
-VDD node impedance, 25.3 GHz (project)  ≤ 2         0.935   0.848      0.848     1.023      1.032     ohm
+Supply power                            ≤ 21        19.98   \-         \-        \-         \-        mW
+Transient gain at 26 GHz                ≥ 8         11.00   10.46      9.81      12.20      11.47     dB
+In-band ripple, 22 to 29 GHz            ≤ 1.5       0.66    0.65       1.23      0.81       0.66      dB
+VDD node impedance, 25.3 GHz (project)  ≤ 2         0.934   0.847      0.847     1.022      1.030     ohm
 Worst trim code error (project)         ≤ 2         0.40    0.35       0.87      0.25       0.46      \%
-Model S21 against the circuit           ≤ 1         0.035   0.020      0.005     0.102      0.080     dB
-IIP3 of the model at 26 GHz (stretch)   ≥ -10       0.76    -1.22      3.70      -2.91      2.74      dBm
+Model S21 against the circuit           ≤ 1         0.035   0.020      0.005     0.101      0.079     dB
+IIP3 of the model at 26 GHz (stretch)   ≥ -10       0.76    -1.23      3.70      -2.92      2.73      dBm
 gm of cell B over cell A (project)      0.88-0.92   0.903   0.902      0.901     0.908      0.905
 ======================================  ==========  ======  =========  ========  =========  ========  =====
 
@@ -246,11 +252,11 @@ The S21 and noise figure spread over fixed seeds is listed below.
 ===============  ========  =====  =====  ======  =============  =====  =========  ==========================
 Figure           Corner    Seeds  Mean   Sigma   3-sigma bound  Least  Greatest   Run
 ===============  ========  =====  =====  ======  =============  =====  =========  ==========================
-S21, least (dB)  tt        10     \-     \-      \-             9.98   11.18      signoff run, extracted
-S21, least (dB)  tt        50     10.86  0.32    9.91           \-     \-         signoff run, extracted
+S21, least (dB)  tt        10     \-     \-      \-             10.06  11.23      signoff run, extracted
+S21, least (dB)  tt        50     10.83  0.38    9.70           \-     \-         signoff run, extracted
 S21, least (dB)  tt        200    10.85  0.30    9.94           9.85   11.42      make mismatch, extracted
 S21, least (dB)  slow_hot  200    9.12   0.091   8.84           8.89   9.39       make mismatch, extracted
-S21, least (dB)  crossing  50     8.62   0.12    8.25           \-     \-         signoff run, extracted
+S21, least (dB)  crossing  50     8.61   0.15    8.16           \-     \-         signoff run, extracted
 NF (dB)          tt        200    4.43   0.088   4.69           4.10   4.65       make mismatch, extracted
 NF (dB)          slow_hot  200    5.33   0.059   5.50           5.16   5.48       make mismatch, extracted
 ===============  ========  =====  =====  ======  =============  =====  =========  ==========================
@@ -259,7 +265,7 @@ The 3-sigma bound is the mean less three sigma for S21 and the mean plus
 three sigma for the noise figure. The ten-seed row holds the least sample
 against 8 dB, and the fifty-seed rows hold the mean less three sigma
 against 8 dB. Their mean and sigma follow from the bounds that the run
-prints (9.91 and 11.81 dB at tt, 8.25 and 8.98 dB at the crossing). The
+prints (9.70 and 11.96 dB at tt, 8.16 and 9.05 dB at the crossing). The
 crossing is slowdev_fastpass_hot, slow HBTs with bcs passives at 105 C and
 1.33 V, which holds the least S21 of every corner and crossing. It comes
 first in ``signoff/crossings.toml``, since the seeds of a row are drawn at
@@ -280,34 +286,40 @@ extracted core (``doc/results/crossings.txt``), with the limits of 4.1.
 ======================  =====  ======  ======  =====  ========  ====  =========  ========
 Crossing                S21    S11     S22     mu     mu, high  NF    Tran gain  Trim err
 ======================  =====  ======  ======  =====  ========  ====  =========  ========
-fast_hot_low            11.20  -13.38  -12.63  1.181  1.125     5.42  11.33      0.28
-slow_cold_high          10.52  -9.78   -14.03  1.163  1.138     3.84  10.61      0.41
-slowdev_fastpass_hot    8.60   -13.07  -12.25  1.177  1.128     6.18  8.64       0.76
-slowdev_fastpass_cold   9.33   -15.17  -12.74  1.179  1.129     4.65  9.42       0.26
-fastdev_slowpass_cold   13.14  -9.43   -12.05  1.087  1.137     3.07  13.13      0.09
-fastdev_slowpass_hot    12.44  -8.88   -13.67  1.163  1.134     4.40  12.51      0.83
-slowmos_fasthbt_cold    12.76  -9.75   -12.14  1.105  1.136     3.10  12.85      0.04
-fastmos_slowhbt_hot     8.74   -12.97  -12.23  1.177  1.128     6.18  8.79       0.88
+fast_hot_low            11.19  -13.40  -12.64  1.181  1.125     5.42  11.32      0.28
+slow_cold_high          10.51  -9.78   -14.03  1.163  1.138     3.84  10.60      0.41
+slowdev_fastpass_hot    8.59   -13.08  -12.26  1.177  1.128     6.18  8.64       0.76
+slowdev_fastpass_cold   9.33   -15.19  -12.75  1.179  1.129     4.65  9.41       0.26
+fastdev_slowpass_cold   13.14  -9.44   -12.06  1.087  1.137     3.07  13.13      0.09
+fastdev_slowpass_hot    12.44  -8.89   -13.68  1.163  1.134     4.40  12.51      0.83
+slowmos_fasthbt_cold    12.76  -9.76   -12.15  1.105  1.136     3.10  12.84      0.04
+fastmos_slowhbt_hot     8.74   -12.98  -12.23  1.177  1.128     6.18  8.79       0.87
 ======================  =====  ======  ======  =====  ========  ====  =========  ========
 
 S21 is the least from 22 to 29 GHz, S11 and S22 the greatest there, all in
 dB. "mu" is the least from 1 to 80 GHz and "mu, high" from 80 to 400 GHz.
 NF is at 26 GHz in dB, the transient gain at 26 GHz in dB and the trim error
-in %. Rejection at 10 GHz stays at 32.66 dB or more, at 50 GHz at 22.88 dB
-or more, and below the band at 19.79 dB or more at every crossing. The
+in %. Rejection at 10 GHz stays at 32.67 dB or more, at 50 GHz at 22.88 dB
+or more, and below the band at 19.80 dB or more at every crossing. The
 power-down figures of Section 11 hold at every crossing too: isolation
--16.66 dB or better (slow_cold_high), off current 0.024 uA or less with the
-reference on, off or EN open (fastdev_slowpass_hot), and the IREF pin
-0.334 V or more below VDD (slowdev_fastpass_hot).
+-16.66 dB or better (slow_cold_high), off current 0.023 uA or less with the
+reference on, off or EN open and 0.025 uA or less with it on from 3.3 V
+(fastdev_slowpass_hot), entry into power-down within 0.30 us
+(fastdev_slowpass_hot), cell current after a power-up with the reference
+on 3.3 V within 0.0003 % of its value with the reference on VDD, open trim
+pins within 0.0003 % of code 2, the switch gate's resistor at 0.22 % of
+IREF at most (slowdev_fastpass_cold), and the IREF pin 0.333 V or more
+below VDD (slowdev_fastpass_hot).
 
 The rows that failed at a crossing in the first cut or stand near their
 limit there, and mu at the stability crossing, are held by ``signoff run
 signoff/crossings.toml`` on the extracted core, which passes. Its worst
-figures are S21 8.60 dB, NF 6.18 dB and transient gain 8.64 dB at
-slowdev_fastpass_hot, trim error 0.88 % at fastmos_slowhbt_hot, mu 1.087
-at fastdev_slowpass_cold, S21 over fifty seeds 8.25 dB as mean less three
-sigma at slowdev_fastpass_hot, and the wake-up 75.7 ns at
-slowmos_fasthbt_cold. The S21 margin against 8 dB is 0.60 dB at
+figures are S21 8.59 dB, NF 6.18 dB and transient gain 8.64 dB at
+slowdev_fastpass_hot, trim error 0.87 % at fastmos_slowhbt_hot, mu 1.087
+at fastdev_slowpass_cold, S21 over fifty seeds 8.16 dB as mean less three
+sigma at slowdev_fastpass_hot, the wake-up 76.1 ns at slowmos_fasthbt_cold
+and the entry into power-down 0.30 us at fastdev_slowpass_hot. The S21
+margin against 8 dB is 0.59 dB at
 slowdev_fastpass_hot and 0.74 dB at fastmos_slowhbt_hot. Both combine the
 lowest transit frequency with the bcs resistor corner, which lowers both
 terminations (BRAND design notes, Section 7.13).
@@ -375,7 +387,7 @@ Code  TRIM1  TRIM0  NMOS fingers  Design ratio  Ratio, tt   Ratio, five corners
 
 The trim row takes each cell's own ratio against its design value. Its
 worst code lies 0.87 % from its design value (signoff run, extracted,
-slow_hot), against the 2 % limit. Over the crossings it reaches 0.88 %
+slow_hot), against the 2 % limit. Over the crossings it reaches 0.87 %
 (make crossings, extracted, fastmos_slowhbt_hot).
 
 The amplifier at each trim code is listed below (make trim-s21, extracted,
@@ -396,8 +408,8 @@ tt, above the 21 mW that the power row holds at code 2.
 7. Supply power
 ---------------
 
-The supply power at tt is 20.00 mW at 14.29 mA, with cell A at 6.42 mA and
-cell B at 5.78 mA (power bench, signoff run, extracted, tt). The enable
+The supply power at tt is 19.98 mW at 14.27 mA, with cell A at 6.41 mA and
+cell B at 5.77 mA (power bench, signoff run, extracted, tt). The enable
 draws no current from VDD when on, and its pull-down about 1 uA from the EN
 driver. The limit of
 21 mW holds at tt only. The other corners are listed below from the trim
@@ -407,18 +419,18 @@ bias block and both cells, and from the cell bench of ``make cell-y21``.
 ==========  ======  ======  ========  ======  ======  ========  ========  ===========
 Corner      VDD     Temp    IREF      Cell A  Cell B  Supply    Power     Y21, cells
 ==========  ======  ======  ========  ======  ======  ========  ========  ===========
-tt          1.40 V  27 C    0.500 mA  6.48    5.84    14.33 mA  20.06 mW  224.5 mS
-slow_cold   1.33 V  -40 C   0.388 mA  4.83    4.35    10.71 mA  14.24 mW  197.5 mS
-slow_hot    1.33 V  105 C   0.630 mA  7.55    6.80    16.84 mA  22.40 mW  198.2 mS
-fast_cold   1.47 V  -40 C   0.388 mA  5.44    4.90    11.93 mA  17.53 mW  258.0 mS
-fast_hot    1.47 V  105 C   0.630 mA  8.68    7.82    19.05 mA  28.00 mW  254.8 mS
+tt          1.40 V  27 C    0.500 mA  6.48    5.83    14.31 mA  20.04 mW  224.5 mS
+slow_cold   1.33 V  -40 C   0.388 mA  4.82    4.34    10.70 mA  14.23 mW  197.5 mS
+slow_hot    1.33 V  105 C   0.630 mA  7.55    6.79    16.82 mA  22.38 mW  198.2 mS
+fast_cold   1.47 V  -40 C   0.388 mA  5.43    4.89    11.91 mA  17.50 mW  258.0 mS
+fast_hot    1.47 V  105 C   0.630 mA  8.66    7.80    19.02 mA  27.96 mW  254.8 mS
 ==========  ======  ======  ========  ======  ======  ========  ========  ===========
 
 Cell currents are in mA (trim bench, signoff run, extracted, at each
 corner). The power is VDD times the supply current. \|Y21\| is that of both
 cells together at 26 GHz (make cell-y21, extracted, at each corner,
 recorded in ``doc/results/cell_y21.txt``). At tt the trim bench gives
-20.06 mW against the 20.00 mW of the power bench, because it feeds the
+20.04 mW against the 19.98 mW of the power bench, because it feeds the
 collectors through stand-ins for the line coils.
 
 The power rises when hot because the bias is PTAT. The transconductance of
@@ -428,8 +440,8 @@ ratio, so Ic/VT and with it gm stay constant while the current rises. From
 -40 to 105 C the absolute temperature rises by a factor of 1.62, and cell
 A's current by 1.56 at the slow corners and 1.59 at the fast ones. Over the
 same span \|Y21\| moves by 0.3 % at the slow corners and 1.3 % at the fast
-ones. The fast corners also run at 1.47 V. The power is therefore 22.40 mW
-at slow_hot and 28.00 mW at fast_hot, above 21 mW, which the limit at tt
+ones. The fast corners also run at 1.47 V. The power is therefore 22.38 mW
+at slow_hot and 27.96 mW at fast_hot, above 21 mW, which the limit at tt
 allows.
 
 8. Gain-cell model

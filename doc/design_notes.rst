@@ -170,7 +170,9 @@ Section 5.
    either netlist). The seeds now draw other numbers, though, so the
    mismatch rows moved by their sampling: at tt the least S21 of ten seeds
    went from 10.38 to 9.98 dB and the fifty-seed bound from 10.08 to
-   9.91 dB (signoff run).
+   9.91 dB (signoff run). With the switch gate's circuit and the trim
+   pulls of 9.9 and 9.13, 284 fingers are joined into 22 devices (make
+   setup), and the new devices move the seeds' draws again (9.9).
 
 4. Decisions
 ------------
@@ -744,13 +746,112 @@ two-tone test.
 9.7 Power-down currents of a nanoampere
    The off currents are about 0.002 uA at tt against a bar of 1 uA, which
    the sign-off would flag as lacking a unit prefix, so the power-down
-   bench lists them as printed. Each reading is taken only where two 50 ns
-   windows from 300 to 400 ns agree within 2 % or 1 nA. With no tone the
-   step may grow to 1 ns, which took the bench from about 3 minutes to
-   about 35 s a corner with the figures within 0.05 %.
+   bench lists them as printed. Each reading is taken only where two
+   windows agree within 2 % or 1 nA. With no tone the step may grow, which
+   took the bench from about 3 minutes to about 35 s a corner with the
+   figures within 0.05 %. The windows were 300 to 400 ns until the switch
+   gate's resistor of 9.9 came in (see 9.10).
 
 9.8 Enable states from an operating point
    A failed operating point in ngspice silently becomes a transient one.
    The enable bench therefore checks that each operating point made a new
    plot and that ENB sits on the rail its EN level calls for, and
    withholds its figures otherwise.
+
+9.9 The switch turned on with the reference above VDD
+   The series switch M16 had its gate on the buffered enable, so at most at
+   VDD, and its well on the pin. With EN low and the reference left on from
+   a supply above VDD, the pin rose a threshold above the gate and the
+   switch conducted into the small clamp behind it. On the extracted core
+   the reference drew 35 uA at tt and 207 uA at fast_hot at VDD + 0.6 V,
+   and with the reference on 3.3 V the amplifier drew 1.35 to 3.23 mA from
+   VDD in power-down (BRAND design review, finding DR-30). The gate SWG now
+   returns to the pin through eight rhigh segments of 0.5/50 um (about 1.2
+   Mohm), and an hv NMOS M20 of 2/0.45 um gated by ENON pulls it to VSS
+   when enabled. With EN low the switch has no gate drive at any pin
+   voltage. With EN high M20 holds SWG at 0.8 to 2.1 mV in operation (hand
+   operating points on the schematic), and against the resistor's 2.8 uA
+   with the pin at 3.3 V it has more than a volt of gate drive, so the
+   switch closes at once after a power-up (row power_up). The resistor
+   takes 0.12 to 0.19 % of the pin current in operation (row gate_resistor,
+   signoff run, extracted), and the IREF pin keeps 0.333 V to VDD at
+   slow_hot against 0.334 V before. With the reference on 3.3 V the off
+   current is 0.0014 to 0.025 uA (row pd_iref_high). The three forms of the
+   review's findings DR-31, DR-32 and DR-35 were not built. The new devices
+   changed the mismatch draws, so the fifty-seed bound at tt went from 9.91
+   to 9.70 dB and at the worst crossing from 8.25 to 8.16 dB (signoff run
+   of both configurations).
+
+9.10 Off current still falling at 400 ns
+   After power-up with EN low, SWG follows the pin through the resistor's
+   time constant of 0.6 to 1 us, and the pin current still fell by 4 to
+   5 nA between the windows at 300 to 400 ns, so the power-down bench
+   withheld every figure (``signoff sim power_down`` at tt, schematic).
+   The bench now runs to 10 us with the step allowed up to 20 ns, and
+   reads its windows at 8 to 9 and 9 to 10 us. With six amplifiers (codes
+   0 and 3 for the disabled and the VDD reference, EN open, and the
+   reference on 3.3 V) it takes about 7 s of CPU a corner.
+
+9.11 Cells still on after EN fell
+   While SWG follows the pin, the switch stays closed, so the reference
+   current flows through it into the clamp M17. At 2/0.45 um the clamp let
+   NGATE rise to 0.72 to 0.84 V, and 50 ns after EN fell the cells still
+   drew 0.5 to 2.1 mA and VB stood at 0.71 to 0.83 V (hand runs of the bias
+   block and both cells on the schematic at tt, slow_cold and fast_hot).
+   The wake-up bench's second wake-up, after 50 ns of power- down, then
+   started from VB at 0.72 V. At 16/0.45 um in four fingers the clamp holds
+   NGATE at 0.4 V at most, the cells draw under 35 nA 50 ns after EN fell,
+   and VB falls to 8 mV at most (the same hand runs). The reference's own
+   current then flows to VSS until the switch opens, which the entry row
+   counts.
+
+9.12 Entry into power-down
+   The entry is the time from EN falling through VDD/2 until the VDD and
+   reference currents together stay under 10 uA. It is set by SWG
+   following the pin, which opens the switch once SWG is within a
+   threshold of the pin, about a third of the gate's time constant. It is
+   0.15 to 0.24 us at the corners and 0.12 to 0.30 us at the eight
+   crossings, longest with fast devices and slow passives at 105 C (row
+   pd_entry of the signoff run, and make crossings). The limit of 1 us is
+   the gate's slowest time constant, about 1.7 Mohm into 0.5 pF, rounded
+   up.
+
+9.13 Open trim pins
+   An open TRIM1 or TRIM0 left a trim switch's gate floating. A PMOS of
+   0.5/8 um from VDD with its gate on PGATE pulls TRIM1 up, and an NMOS of
+   0.5/30 um to VSS with its gate on NGATE pulls TRIM0 down, so both copy
+   the mirror's own currents. Against a pin driven the other way they draw
+   0.027 to 0.057 uA at the corners (hand operating points of the bias
+   block and both cells on the schematic), and the first cut of the NMOS,
+   0.5/20 um, drew 0.086 uA at slow_hot, too close to the 0.1 uA allowed.
+   Open pins read code 2 within 0.0002 % (row trim_open). Both pulls are
+   off in power-down, where no finger conducts, and each pin keeps its
+   charge. After a power-up with both pins open, the cell current is within
+   1 % of code 2 0.53 to 1.90 us after VDD reaches 90 %, longest at
+   fast_cold, because the pulls must first charge the pins' gate and wiring
+   capacitance (figure open_trim_settle_ns of the power_up bench, signoff
+   run, extracted).
+
+9.14 The reference on 3.3 V in the benches
+   The benches' reference has 50 kohm in parallel to its own supply. From
+   3.3 V that gives about 8 % more pin current in operation than from VDD,
+   so the power-up bench, which compares the cell current with the
+   reference on 3.3 V against the reference on VDD, gives both references
+   the PTAT law alone, and the two then agree within 0.0003 % (row
+   power_up). The wake-up bench with ``ref_high = 1`` keeps the 50 kohm, so
+   its cells run 8 % higher and its final gain at tt reads 0.21 dB above
+   the run with the reference on VDD (11.23 against 11.02 dB, signoff run,
+   extracted).
+
+9.15 A wake-up bench 5 us long
+   A power-down settled with the pin at 3.3 V needs several of SWG's time
+   constants, so the wake-up bench with ``ref_high = 1`` waits 5 us before
+   each wake-up. With the tone on throughout, the first 5 us had taken
+   22 minutes of CPU and not finished at tt, since the tone held the step
+   near 4 ps. The tone is now off through each long power-down and starts
+   2 ns before each wake-up, and the run takes 86 s of CPU at tt, close to
+   the bench with the reference on VDD. Its waveform file needed twelve
+   digits, since eight could not tell 4 ps steps apart after 5 us and the
+   reading refused the file. The bench with ``ref_high = 0`` gives the same
+   tone as before, so only the extra digits move its figures.
+

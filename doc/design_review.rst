@@ -313,7 +313,8 @@ design. The eight findings below followed. DR-26 and DR-29 concern the
        clamp behind it, and a bench reference that saturates at its supply.
      - rows ``pd_current``, ``pd_current_corners`` and ``pd_iref_on``, and
        the planted fault ``clamp_on_pin``, which draws the clamp on the pin
-       side and fails ``pd_iref_on`` with 102 to 305 uA.
+       side and fails ``pd_iref_on`` with 413 to 656 uA (signoff run, with
+       the clamp of 16 um).
    * - DR-28
      - moderate
      - An enable at the gates of the source switches M2 and M4 enters the
@@ -330,3 +331,83 @@ design. The eight findings below followed. DR-26 and DR-29 concern the
        undamped mu would be near 0.8 to 0.9.
      - A stability line beside the gain line in the variant's budget.
      - not yet covered: the 60 GHz variant is not built.
+
+5. Findings of the runs of the power-down mode as built
+-------------------------------------------------------
+
+The landed power-down mode was run again on a clean clone, at five more
+MOS and HBT crossings, after a short power-down with capacitance on the
+IREF pin, and with the reference on a supply above VDD. Only the last case
+failed (DR-30). The change it called for was then read once, which gave
+DR-31 to DR-34, and DR-35 came from checking the first fix. The built fix
+is the gate circuit of DR-35.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-30
+     - serious
+     - EN low and the reference left on from a supply above VDD: the series
+       switch's gate stood at most at VDD, so the switch conducted, and
+       with the reference on 3.3 V the amplifier drew 1.35 to 3.23 mA from
+       VDD in power-down.
+     - The switch's gate follows the pin in power-down, through 1.2 Mohm
+       of rhigh, and the pin table states the compliance of 0 to 3.3 V.
+     - row ``pd_iref_high`` at every corner (0.025 uA at most, fast_hot),
+       and the planted fault ``gate_resistor_on_vdd``, which returns the
+       resistor to VDD and fails it with 410 to 653 uA.
+   * - DR-31
+     - serious
+     - A selector of the higher supply feeding an inverter for the switch's
+       gate keeps the inverter's PMOS on while the pin is at 3.3 V, so the
+       amplifier cannot wake and a power-up with EN tied high never starts.
+     - No inverter on a node above VDD. An hv NMOS M20 gated by ENON pulls
+       the gate to VSS against the resistor's few uA.
+     - row ``power_up`` at every corner (the cell current with the
+       reference on 3.3 V within 0.0003 % of its value with the reference
+       on VDD), row ``wake_1db_ref_high`` at tt (45.8 ns) and the record
+       of ``make wake-high`` (30.8 to 67.9 ns).
+   * - DR-32
+     - serious
+     - A two-PMOS selector drives nothing while the pin is within a
+       threshold of VDD, where it sits in operation and with the reference
+       on VDD.
+     - No selector. The resistor ties the gate to the pin at every pin
+       voltage.
+     - rows ``pd_iref_on``, ``pd_en_open`` and ``pd_current`` at codes 0
+       and 3, and ``power_up``.
+   * - DR-33
+     - moderate
+     - The kit's hv MOS is rated for 3.3 V between drain and source, which
+       the switch carries in power-down from the pin to the clamped gate
+       net.
+     - The IREF pin's compliance is stated as 0 to 3.3 V and tested at
+       3.3 V.
+     - row ``pd_iref_high`` (reference on 3.3 V), pin tables of README and
+       datasheet.
+   * - DR-34
+     - moderate
+     - No row had an EN edge or a supply ramp with the pin above VDD, so
+       DR-31 and DR-32 would have passed CI.
+     - A power-up with EN tied high and the reference on 3.3 V as a row at
+       every corner, and a wake-up from that power-down.
+     - rows ``power_up`` and ``wake_1db_ref_high``, and ``make wake-high``
+       at tt, slow_cold and fast_hot.
+   * - DR-35
+     - serious
+     - A weak PMOS from the pin to the switch's gate, gated by the enable,
+       stays off when EN falls in operation at slow_cold, since the clamp
+       holds the pin near 0.8 V, so the switch stays closed.
+     - The gate is tied to the pin through rhigh, which conducts at any
+       voltage. Its current in operation stays under 0.5 % of IREF, and
+       the clamp was widened to 16 um so that the cells turn off within
+       50 ns while the switch opens.
+     - rows ``pd_entry`` at every corner, at the slow-MOS, fast-HBT cold
+       crossing and at the fast-device, slow-passive hot crossing (0.15
+       to 0.30 us against 1 us), and ``gate_resistor`` (0.19 % at most).

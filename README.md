@@ -14,7 +14,9 @@ current by device ratio: IREF (PTAT) is scaled by an hv MOS mirror whose
 units identical to the cells' units. A static enable pin EN switches the
 whole amplifier off: the IREF pin opens, every bias net is held at a rail,
 the off current is a few nA, and the gain is back within 1 dB of its final
-value 31 to 76 ns after EN rises.
+value 31 to 76 ns after EN rises. In power-down the reference source may
+stay on from any supply up to 3.3 V, and open trim pins read the nominal
+code.
 
 A Verilog-A model of the gain cell, `veriloga/brand_cell.va`, is fitted
 at every corner to the extracted cells, with the nonlinearity of its
@@ -43,8 +45,8 @@ The pins of the IP are listed below.
 | Pin | Type | Level |
 |---|---|---|
 | RFIN, RFOUT | RF, 50 ohm | DC blocked on chip |
-| IREF | current into the pin | 0.5 mA at 27 C, proportional to absolute temperature, at least 0.33 V below VDD (trim bench, every corner); open while EN is low |
-| TRIM1, TRIM0 | static CMOS | 0 or VDD, code 2 (TRIM1 high, TRIM0 low) is nominal |
+| IREF | current into the pin | 0.5 mA at 27 C, proportional to absolute temperature, at least 0.33 V below VDD (trim bench, every corner); open while EN is low, when the pin may stand anywhere from 0 to 3.3 V (the hv rating), so the source may run from VDD or a 3.3 V domain; currents under 10 uA within 1 us of EN falling |
+| TRIM1, TRIM0 | static CMOS | 0 or VDD, code 2 (TRIM1 high, TRIM0 low) is nominal; open pins read code 2 through weak pulls that draw under 0.1 uA from a pin driven against them |
 | EN | static CMOS | VDD for on, 0 or open for power-down; weak pull-down and 0.5 pF inside |
 | VDD | supply | 1.40 V, 1.33 to 1.47 V |
 | VSS | ground | |
@@ -56,9 +58,14 @@ one. Their own pins are listed below.
 |---|---|---|
 | brand_cell_a | IN OUT VB VE VSS | ten npn13G2 Nx 1 units in a row with their ballasts into the emitter plane VE, rhigh base feed, pads at IN and OUT returned to VSS |
 | brand_cell_b | IN OUT VB VE VSS | the same row with nine units |
-| brand_bias | IREF TRIM1 TRIM0 EN VB VDD VSS | hv NMOS and PMOS mirror with the trim fingers, two reference units with dummies, VB decoupling, and the enable: EN buffer, PMOS series switch from IREF with its clamp, PGATE pull-up and VB pull-down |
+| brand_bias | IREF TRIM1 TRIM0 EN VB VDD VSS | hv NMOS and PMOS mirror with the trim fingers, two reference units with dummies, VB decoupling, and the enable: EN buffer, PMOS series switch from IREF with its clamp, the switch gate's rhigh to the pin with its pull-down, PGATE pull-up and VB pull-down, and weak pulls on TRIM1 and TRIM0 |
 | brand_term_in | IN VSS | Rt1, two rppd bars, with its cap_rfcmim RF ground |
 | brand_term_out | IN VDD VSS | Rt2, two rppd bars |
+
+Each block has three views: its xschem schematic, its GDS and its LEF
+abstract (`build/gds/CELL.gds` and `build/lef/CELL.lef`, written by `make
+layout`). The LEF gives the outline as a block, each port as a pin on the
+metal of its label, and every other drawn metal as an obstruction.
 
 Each cell's emitter return VE reaches VSS through 3 pH in the top level,
 the drawn plane and its strap to the VSS grid, with a 4 ohm rppd across it
@@ -80,20 +87,20 @@ and compares the amplifier built from it with the extracted circuit.
 | Row | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
 | S21, least from 22 to 29 GHz | at least 8 dB | 9.11 dB | slow_hot | signoff run, extracted | met |
-| S21 over mismatch, 10 fixed seeds | at least 8 dB | 9.98 dB | tt | signoff run, extracted | met |
+| S21 over mismatch, 10 fixed seeds | at least 8 dB | 10.06 dB | tt | signoff run, extracted | met |
 | S11, greatest from 22 to 29 GHz | at most -8 dB | -9.39 dB | slow_hot | signoff run, extracted | met |
-| S22, greatest from 22 to 29 GHz | at most -8 dB | -12.53 dB | fast_hot | signoff run, extracted | met |
+| S22, greatest from 22 to 29 GHz | at most -8 dB | -12.54 dB | fast_hot | signoff run, extracted | met |
 | Rejection at 10 GHz | at least 20 dB | 31.9 dB | slow_hot | signoff run, extracted | met |
 | Rejection at 50 GHz | at least 20 dB | 23.2 dB | fast_hot | signoff run, extracted | met |
 | Stability factor mu, 1 to 80 GHz | at least 1.05 | 1.161 | slow_hot | signoff run, extracted | met |
 | Noise figure at 26 GHz | at most 7 dB | 5.41 dB | fast_hot | signoff run, extracted | met |
-| Supply power | at most 21 mW | 20.00 mW | tt | signoff run, extracted | met |
+| Supply power | at most 21 mW | 19.98 mW | tt | signoff run, extracted | met |
 | Transient gain at 26 GHz, tt | at least 8 dB | 11.00 dB | tt | signoff run, extracted | met |
 | Transient gain at 26 GHz | at least 8 dB | 9.81 dB | slow_hot | signoff run, extracted | met |
 | In-band ripple (stretch) | at most 1.5 dB | 1.23 dB | slow_hot | signoff run, extracted | met |
-| Model S21 at 26 GHz against the circuit | at most 1 dB | 0.102 dB | fast_cold | signoff run, model | met |
-| IIP3 of the model at 26 GHz (stretch) | at least -10 dBm | -2.91 dBm | fast_cold | signoff run, model | met |
-| S21 over fifty seeds, mean less three sigma (project row) | at least 8 dB | 9.91 dB | tt | signoff run, extracted | met |
+| Model S21 at 26 GHz against the circuit | at most 1 dB | 0.101 dB | fast_cold | signoff run, model | met |
+| IIP3 of the model at 26 GHz (stretch) | at least -10 dBm | -2.92 dBm | fast_cold | signoff run, model | met |
+| S21 over fifty seeds, mean less three sigma (project row) | at least 8 dB | 9.70 dB | tt | signoff run, extracted | met |
 | Stability factor mu, 80 to 400 GHz (project row) | at least 1.05 | 1.125 | fast_hot | signoff run, extracted | met |
 | VDD node impedance at 25.3 GHz (project row) | at most 2 ohm | 1.03 ohm | fast_hot | signoff run, extracted | met |
 | Rejection below the band, 1 to 10 GHz (project row) | at least 15 dB | 20.7 dB | fast_hot | signoff run, extracted | met |
@@ -101,12 +108,18 @@ and compares the amplifier built from it with the extracted circuit.
 | Fitted gm of cell B over cell A (project row) | 0.88 to 0.92 | 0.908 | fast_cold | signoff run, model | met |
 | Off current, EN low, reference disabled (project row) | at most 1 uA at tt, 10 uA | 0.0015 uA at tt, 0.023 uA | fast_hot | signoff run, extracted | met |
 | Off current, EN low, reference on, code 3 (project row) | at most 10 uA | 0.023 uA | fast_hot | signoff run, extracted | met |
-| Off current, EN open (project row) | at most 10 uA | 0.024 uA | fast_hot | signoff run, extracted | met |
+| Off current, EN open (project row) | at most 10 uA | 0.023 uA | fast_hot | signoff run, extracted | met |
 | Isolation with EN low, 22 to 29 GHz (project row) | at most -15 dB | -16.56 dB | slow_hot | signoff run, extracted | met |
-| Wake-up to within 1 dB of the final gain (project row) | at most 150 ns | 69.4 ns | slow_cold | signoff run, extracted | met |
-| Final gain of a second wake-up against the first (project row) | at most 0.1 dB | 0.0005 dB | fast_hot | signoff run, extracted | met |
+| Wake-up to within 1 dB of the final gain (project row) | at most 150 ns | 69.7 ns | slow_cold | signoff run, extracted | met |
+| Final gain of a second wake-up against the first (project row) | at most 0.1 dB | 0.0001 dB | tt | signoff run, extracted | met |
 | Cell current at EN = 0.3 VDD (project row) | at most 1 % | under 3e-6 % | slow_hot | signoff run, extracted | met |
-| Cell current at EN = 0.7 VDD (project row) | 0.99 to 1.01 | 0.99997 | fast_hot | signoff run, extracted | met |
+| Cell current at EN = 0.7 VDD (project row) | 0.99 to 1.01 | 1.0000 | tt | signoff run, extracted | met |
+| Off current, EN low, reference on from 3.3 V, code 3 (project row) | at most 10 uA | 0.025 uA | fast_hot | signoff run, extracted | met |
+| Cell current after a VDD ramp with EN high and the reference on 3.3 V, against the reference on VDD (project row) | at most 1 % | 0.0003 % | slow_hot | signoff run, extracted | met |
+| Entry into power-down, until VDD and reference currents stay under 10 uA (project row) | at most 1 us | 0.244 us | slow_hot | signoff run, extracted | met |
+| Wake-up with the reference on 3.3 V, from a 5 us power-down (project row) | at most 150 ns | 45.8 ns | tt | signoff run, extracted | met |
+| Cell current with both trim pins open against code 2 (project row) | at most 0.5 % | 0.0001 % | fast_hot | signoff run, extracted | met |
+| Switch gate resistor's current as a share of IREF (project row) | at most 0.5 % | 0.19 % | fast_cold | signoff run, extracted | met |
 
 The crossings of the ranges that the first cut failed, or that stay
 within 0.5 dB of a limit, are held by `signoff run signoff/crossings.toml`
@@ -114,16 +127,18 @@ on the same extracted core. Its worst figures follow.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| S21, least from 22 to 29 GHz | at least 8 dB | 8.60 dB | slow devices, fast passives, 105 C | met |
-| S21 over fifty seeds, mean less three sigma (project row) | at least 8 dB | 8.25 dB | slow devices, fast passives, 105 C | met |
+| S21, least from 22 to 29 GHz | at least 8 dB | 8.59 dB | slow devices, fast passives, 105 C | met |
+| S21 over fifty seeds, mean less three sigma (project row) | at least 8 dB | 8.16 dB | slow devices, fast passives, 105 C | met |
 | Noise figure at 26 GHz | at most 7 dB | 6.18 dB | slow devices, fast passives, 105 C | met |
 | Transient gain at 26 GHz | at least 8 dB | 8.64 dB | slow devices, fast passives, 105 C | met |
-| Trim codes against their design values | at most 2 % | 0.88 % | fast MOS, slow HBT, 105 C | met |
+| Trim codes against their design values | at most 2 % | 0.87 % | fast MOS, slow HBT, 105 C | met |
 | Stability factor mu, 1 to 80 GHz | at least 1.05 | 1.087 | fast devices, slow passives, -40 C | met |
-| Wake-up to within 1 dB (project row) | at most 150 ns | 75.7 ns | slow MOS, fast HBT, -40 C | met |
+| Wake-up to within 1 dB (project row) | at most 150 ns | 76.1 ns | slow MOS, fast HBT, -40 C | met |
+| Entry into power-down (project row) | at most 1 us | 0.296 us | fast devices, slow passives, 105 C | met |
 
 Each drawn block has a configuration of its own (DRC with the kit's deck,
-LVS, extraction and one row that a layout slip moves), and each ends
+LVS, extraction, the check of its LEF against the layout and one row that
+a layout slip moves), and each ends
 `SIGNOFF PASS`.
 
 | Block | Row at tt | Design value, extracted | Window |
@@ -178,6 +193,7 @@ The other targets are listed below. Their results are committed in
 | `make model-records` | the model amplifier's 1 dB compression at 26 GHz and IIP3 from 22 to 29 GHz at tt, slow_cold, slow_hot and fast_cold; fast_hot's compression run stops at -8 dBm (`doc/results/model_records.txt`) |
 | `make iip3-circuit` | the same two-tone test on the extracted amplifier at every corner, beside the model's IIP3 (`doc/results/iip3_circuit.txt`) |
 | `make wake` | the wake-up bench at tt, slow_cold and fast_hot, about 90 s |
+| `make wake-high` | the same with the reference on a 3.3 V domain and a 5 us power-down before each wake-up (`doc/results/wake_high.txt`) |
 | `make plots` | the plots in `doc/plots` from the last sign-off run, `doc/results/nf_sweep.txt` and the GDS |
 
 `python3 -m brand.synth` prints the filter synthesis and rewrites
