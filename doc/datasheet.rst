@@ -584,13 +584,13 @@ model, at each corner).
 ====================================  ========  ======  =========  ========  =========  ========  =====
 Parameter                             Limit     tt      slow_cold  slow_hot  fast_cold  fast_hot  Unit
 ====================================  ========  ======  =========  ========  =========  ========  =====
-S21 at 26 GHz, extracted circuit                11.02   10.47      9.81      12.23      11.49     dB
+S21 at 26 GHz, extracted circuit                11.01   10.47      9.81      12.22      11.49     dB
 S21 at 26 GHz, model amplifier                  11.05   10.49      9.81      12.33      11.57     dB
-Model S21 against the circuit         ≤ 1       0.035   0.020      0.005     0.102      0.080     dB
+Model S21 against the circuit         ≤ 1       0.035   0.020      0.005     0.101      0.079     dB
 Largest difference, 22 to 29 GHz                0.13    0.12       0.15      0.22       0.20      dB
-IIP3 at 26 GHz (stretch)              ≥ -10     0.76    -1.22      3.70      -2.91      2.74      dBm
-Third-order products at -30 dBm                 -61.5   -57.6      -67.4     -54.2      -65.5     dBc
-Slope of the products                           3.032   3.010      3.077     3.005      3.058     dB/dB
+IIP3 at 26 GHz (stretch)              ≥ -10     0.76    -1.23      3.70      -2.92      2.73      dBm
+Third-order products at -30 dBm                 -61.5   -57.5      -67.4     -54.2      -65.5     dBc
+Slope of the products                           3.032   3.010      3.079     3.005      3.060     dB/dB
 ====================================  ========  ======  =========  ========  =========  ========  =====
 
 The slope of the fundamental lies within 0.997 to 0.999 dB/dB. IIP3 is
@@ -916,21 +916,45 @@ enable at their gates would enter the trim's finger ratio.
 ==================================  ===================  ===========================================
 Net                                 On                   Power-down
 ==================================  ===================  ===========================================
-IREF pin to the NMOS mirror's gate  joined by the PMOS   the switch is open, so the pin draws nothing,
-                                    series switch        and a clamp holds the gate net at VSS, so no
-                                                         trim finger conducts at any code
+IREF pin to the NMOS mirror's gate  joined by the PMOS   the switch is open at any pin voltage up to
+                                    series switch        3.3 V, so the pin draws nothing, and a clamp
+                                                         holds the gate net at VSS, so no trim finger
+                                                         conducts at any code
+Switch gate SWG                     held at VSS by M20   tied to the pin through 1.2 Mohm
 PGATE                               PMOS diode voltage   pulled to VDD, so the output PMOS is off
 VB                                  reference voltage    pulled to VSS, which discharges the reference
                                                          and, through each rhigh feed, both cell bases
+TRIM1, TRIM0 when open              pulled to VDD and    pulls off, each pin keeps its charge
+                                    VSS, code 2
 ==================================  ===================  ===========================================
 
 The series switch is a PMOS of 200 um in an n-well of its own on the pin,
 since no NMOS passes the mirror's gate net at the slow corners when cold.
 It drops about 0.1 V, which is included in the pin's headroom of Section 3.
-With the switch open the pin rises to the supply of the reference source,
-so that source must saturate there, as a PMOS source does. The benches'
-reference does so (its current law times a tanh of its headroom over
-50 mV).
+Its gate circuit is drawn below.
+
+::
+
+    IREF pin ----+---------------+
+                 |               |
+           R8..R15 rhigh      M16 PMOS 200/0.4, well on IREF
+           1.2 Mohm              |
+                 |               +---- NGATE (mirror diode M1)
+    SWG ---------+---- gate M16  |
+                 |               M17 NMOS 16/0.45 to VSS, gate ENB
+           M20 NMOS 2/0.45
+           gate ENON, to VSS
+
+With EN high, M20 holds SWG within a few mV of VSS, so the switch closes
+at once even when the pin starts at 3.3 V, and the resistor takes 0.12 to
+0.19 % of the pin current (Section 11.2). With EN low, SWG follows the pin,
+so the switch has no gate drive whatever the source does: disabled, left on
+from VDD, or left on from a 3.3 V domain. With the switch open the pin
+rises to the compliance of the source, which may be anything from 0 to
+3.3 V, the hv devices' rating, which M16 then carries from the pin to the
+clamped gate net. The source must saturate there, as a PMOS source does.
+The benches' reference does so (its current law times a tanh of its
+headroom over 50 mV).
 
 11.2 Off current, isolation and threshold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -938,31 +962,52 @@ reference does so (its current law times a tanh of its headroom over
 The power-down figures are listed below (signoff run, extracted, at each
 corner). The off current is that of VDD and of the IREF pin, or of the
 reference source's own supply when it is left on, read from a transient
-after the currents have settled. Isolation is the greatest S21 from 22 to
-29 GHz with EN low. The threshold rows give the current of both cells with
-EN at 0.3 VDD and at 0.7 VDD against EN at VDD, at trim codes 0 and 3.
+after the currents have settled, at trim codes 0 and 3. Isolation is the
+greatest S21 from 22 to 29 GHz with EN low. The threshold rows give the
+current of both cells with EN at 0.3 VDD and at 0.7 VDD against EN at
+VDD, at trim codes 0 and 3. The entry runs from EN falling through VDD/2
+until the VDD and reference currents together stay under 10 uA, with the
+reference on VDD and the amplifier in operation before.
 
 ===========================================  ===========  =======  =========  ========  =========  ========  =====
 Parameter                                    Limit        tt       slow_cold  slow_hot  fast_cold  fast_hot  Unit
 ===========================================  ===========  =======  =========  ========  =========  ========  =====
-Off current, reference disabled, code 3      ≤ 1 (tt),    0.0015   0.0014     0.0057    0.0016     0.023     uA
+Off current, reference disabled              ≤ 1 (tt),    0.0015   0.0014     0.0057    0.0016     0.023     uA
                                              ≤ 10
-Off current, reference on, code 3            ≤ 10         0.0015   0.0014     0.0057    0.0016     0.023     uA
-Off current, EN open, reference on, code 2   ≤ 10         0.0026   0.0025     0.0078    0.0017     0.024     uA
-Isolation, greatest S21 from 22 to 29 GHz    ≤ -15        -17.74   -16.62     -16.56    -19.27     -19.24    dB
+Off current, reference on VDD                ≤ 10         0.0015   0.0014     0.0057    0.0016     0.023     uA
+Off current, reference on 3.3 V, code 3      ≤ 10         0.0015   0.0014     0.0060    0.0016     0.025     uA
+Off current, EN open, reference on, code 2   ≤ 10         0.0015   0.0014     0.0057    0.0016     0.023     uA
+Entry into power-down, code 3                ≤ 1000       189      194        244       154        179       ns
+Isolation, greatest S21 from 22 to 29 GHz    ≤ -15        -17.74   -16.62     -16.56    -19.27     -19.23    dB
 Cell current at EN = 0.3 VDD                 ≤ 1          <1e-5    <1e-5      <1e-5     <1e-5      <1e-5     \%
 Cell current at EN = 0.7 VDD                 0.99-1.01    1.000    1.000      1.000     1.000      1.000
-Wake-up to within 1 dB                       ≤ 150        46.2     69.4       40.3      50.4       30.8      ns
-Final gain, second wake-up against first     ≤ 0.1        0.0001   0.0001     0.0000    0.0003     0.0005    dB
+Switch gate resistor's share of IREF         ≤ 0.5        0.139    0.130      0.116     0.188      0.167     \%
+Wake-up to within 1 dB                       ≤ 150        46.5     69.7       40.6      50.2       30.9      ns
+Final gain, second wake-up against first     ≤ 0.1        0.0001   0.0001     0.0001    0.0001     0.0001    dB
+Power-up, reference on 3.3 V, cell current   ≤ 1          0.0000   0.0001     0.0003    0.0000     0.0000    \%
+Wake-up, reference on 3.3 V                  ≤ 150        45.8     \-         \-        \-         \-        ns
 ===========================================  ===========  =======  =========  ========  =========  ========  =====
 
-All rows are the project's own. The isolation falls at 29 GHz at every
-corner, where about 35 fF of Cmu couples the two lines with the cells off.
-At 0.7 VDD the cell current stays within 0.003 % of its value at VDD (fast
-corners), and at 0.3 VDD it is under 3e-6 % of it. At the eight crossings
-the same figures hold (Section 4.3), and the wake-up is 75.7 ns at the
-crossing of slow MOS with fast HBTs at -40 C (signoff run of the crossings,
-extracted).
+All rows are the project's own. The entry limit is the slowest time
+constant of the switch's gate, about 1.7 Mohm of rhigh at its high corner
+and -40 C into 0.5 pF, rounded up. The switch opens once SWG is within a
+threshold of the pin, after about a third of that. Until it opens, the
+reference's current flows through the clamp M17 to VSS, which holds the
+mirror's gate net at 0.4 V at most, so the cells draw under 35 nA 50 ns
+after EN falls (hand runs on the schematic, BRAND design notes, Section
+9.11). EN low for less than the entry time therefore turns the cells
+off, but not yet the reference's current. The isolation falls at 29 GHz at
+every corner, where about 35 fF of Cmu couples the two lines with the
+cells off. At 0.7 VDD the cell current stays within 0.003 % of its value
+at VDD, and at 0.3 VDD it is under 3e-6 % of it. The power-up row ramps VDD
+over 100 ns with EN tied to it through 1 kohm while the 3.3 V domain has
+been up for 5 us, and compares the cell current 8 us in with that of the
+same ramp with the reference on VDD. Both references there have no
+parallel resistance, so both give the same current into the pin. At the
+eight crossings the same figures hold (Section 4.3), the wake-up is
+76.1 ns at the crossing of slow MOS with fast HBTs at -40 C, and the entry
+0.30 us with fast devices and slow passives at 105 C (signoff run of the
+crossings, extracted).
 
 11.3 Wake-up
 ~~~~~~~~~~~~
@@ -987,8 +1032,65 @@ The wake-up has three steps. The NMOS mirror's gate net charges from IREF,
 PGATE slews down from VDD as the mirror's outputs restart, and each cell
 base then charges from VB through its rhigh feed. The first two give the
 dead time of 20 to 45 ns before the gain rises, longest at slow_cold, where
-IREF is 0.39 mA. The wake-up is 30.8 to 69.4 ns over the corners against
-the 150 ns of its row. The bench confirms a wake-up up to about 110 ns,
-since a slower one leaves the gain unsettled at the end of its on-interval,
-and the reading then fails rather than reports.
+IREF is 0.39 mA. The wake-up is 30.9 to 69.7 ns over the corners against
+the 150 ns of its row. The cells' current overshoots its final value by
+7.5 % (slow_hot) to 19.1 % (fast_cold) on the way (wake bench, signoff
+run, extracted, first wake-up). The bench confirms a wake-up up to about
+110 ns, since a slower one leaves the gain unsettled at the end of its
+on-interval, and the reading then fails rather than reports.
 
+11.4 Reference on a 3.3 V domain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A PTAT source on the 3.3 V domain may stay on through power-down. Its pin
+then stands at 3.3 V and SWG beside it, and the off current is 0.025 uA at
+most (Section 11.2). The wake-up bench with ``ref_high = 1`` runs the
+reference from 3.3 V, powers down for 5 us before each wake-up so that the
+pin and SWG have settled at 3.3 V, and otherwise reads as in Section 11.3.
+Its figures are listed below beside those with the reference on VDD (make
+wake-high, recorded in ``doc/results/wake_high.txt``, and the signoff run,
+both extracted). The row at tt is held in CI.
+
+==========================================  ===========  =======  =========  ========  =====
+Figure                                      Reference    tt       slow_cold  fast_hot  Unit
+==========================================  ===========  =======  =========  ========  =====
+Wake-up to within 1 dB, slower of two       on 3.3 V     45.8     67.9       30.8      ns
+                                            on VDD       46.5     69.7       30.9      ns
+Cell current overshoot, first wake-up       on 3.3 V     11.3     12.0       10.5      \%
+                                            on VDD       11.9     12.9       10.9      \%
+Final gain, first wake-up                   on 3.3 V     11.23    10.91      11.49     dB
+                                            on VDD       11.02    10.63      11.34     dB
+Final gain, second wake-up against first    on 3.3 V     0.0020   0.0010     0.0013    dB
+==========================================  ===========  =======  =========  ========  =====
+
+The wake-up is 0.1 to 1.8 ns shorter than with the reference on VDD, so
+M20 closes the switch within the time that the enable already takes. The
+final gain reads 0.15 to 0.28 dB
+higher because the benches' reference keeps its 50 kohm in parallel to its
+own supply, which from 3.3 V gives about 8 % more pin current. The tone of
+this bench starts 2 ns before each wake-up and is off through each 5 us
+power-down.
+
+11.5 Open trim pins
+~~~~~~~~~~~~~~~~~~~
+
+Each trim pin has a weak pull that copies the mirror's own current: a PMOS
+of 0.5/8 um from VDD on TRIM1, with its gate on PGATE, and an NMOS of
+0.5/30 um to VSS on TRIM0, with its gate on NGATE. Open pins therefore read
+code 2, and a pin driven against its pull draws 0.027 to 0.057 uA (trim
+bench, signoff run, extracted, at each corner). Both pulls are off in
+power-down, where no finger conducts at any code, so the off current is the
+same at codes 0 and 3 (Section 11.2). The figures are listed below.
+
+===========================================  ===========  =======  =========  ========  =========  ========  =====
+Parameter                                    Limit        tt       slow_cold  slow_hot  fast_cold  fast_hot  Unit
+===========================================  ===========  =======  =========  ========  =========  ========  =====
+Cell current, both pins open, against code 2 ≤ 0.5        0.0000   0.0000     0.0000    0.0000     0.0001    \%
+Pull current into a drive held against it    ≤ 0.1        0.043    0.035      0.057     0.035      0.056     uA
+Settling of open pins after a power-up                    1.21     1.45       1.30      1.90       0.53      us
+===========================================  ===========  =======  =========  ========  =========  ========  =====
+
+The settling runs from VDD reaching 90 % of its ramp until the cell current
+of an amplifier with both pins open stays within 1 % of code 2 (power-up
+bench, signoff run, extracted), since the pulls must first charge the
+pins' gate and wiring capacitance. It is a figure, not a row.

@@ -734,12 +734,12 @@ two-tone test.
    or less over its last 20 ns, and each on-interval is 170 ns long. A
    wake-up slower than about 110 ns would therefore fail the reading
    rather than report a figure, below the 150 ns of the row. The slowest
-   wake-up measured is 75.7 ns (slow MOS with fast HBTs at -40 C, signoff
+   wake-up measured is 76.1 ns (slow MOS with fast HBTs at -40 C, signoff
    run of the crossings).
 
 9.6 Second wake-up from a part-charged VB
    After 50 ns of power-down at slow_cold, VB still holds 0.117 V, so the
-   second wake-up is 4 ns faster than the first (69.4 against 65.0 ns,
+   second wake-up is 6 ns faster than the first (69.7 against 63.8 ns,
    signoff run). The row takes the slower of the two, which starts from a
    fully discharged bias.
 

@@ -266,8 +266,8 @@ design. The eight findings below followed. DR-26 and DR-29 concern the
      - Damping moved from Rs into Rp and Rt2 raised by 10 %, which lifts
        that crossing to 8.60 dB and keeps mu at the stability crossing at
        1.087. A fifty-seed row at that crossing, listed first.
-     - row ``s21_mismatch_50`` of ``signoff/crossings.toml``, 8.25 dB as
-       mean less three sigma (design notes Section 7.13).
+     - row ``s21_mismatch_50`` of ``signoff/crossings.toml``, 8.16 dB as
+       mean less three sigma (design notes Sections 7.13 and 9.9).
    * - DR-23
      - moderate
      - The model's IIP3 was 0.9 to 1.9 dB above the extracted transistors'
@@ -294,8 +294,8 @@ design. The eight findings below followed. DR-26 and DR-29 concern the
        hold.
      - The mirror's restart is in the budget, and the wake-up row stands at
        150 ns at every corner and at the slow-MOS, fast-HBT cold crossing.
-     - row ``wake_1db`` of ``signoff/brand.toml`` (69.4 ns at slow_cold)
-       and of ``signoff/crossings.toml`` (75.7 ns).
+     - row ``wake_1db`` of ``signoff/brand.toml`` (69.7 ns at slow_cold)
+       and of ``signoff/crossings.toml`` (76.1 ns).
    * - DR-26
      - serious
      - 60 GHz gain: cell A's input loading grows with the square of
