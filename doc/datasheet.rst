@@ -390,19 +390,22 @@ worst code lies 0.87 % from its design value (signoff run, extracted,
 slow_hot), against the 2 % limit. Over the crossings it reaches 0.87 %
 (make crossings, extracted, fastmos_slowhbt_hot).
 
+Open trim pins read code 2 through weak pulls, which draw
+under 0.1 uA from a driver held against them (Section 11.5).
+
 The amplifier at each trim code is listed below (make trim-s21, extracted,
 tt, recorded in ``doc/results/trim_s21.txt``).
 
 ====  ==============  =============  ===========  ===========  ============
 Code  S21, least      S21 at 26 GHz  S11, worst   S22, worst   Supply power
 ====  ==============  =============  ===========  ===========  ============
-0     9.99 dB         10.50 dB       -12.84 dB    -14.01 dB    16.98 mW
-1     10.48 dB        10.78 dB       -13.43 dB    -13.69 dB    18.50 mW
-2     10.91 dB        11.02 dB       -14.00 dB    -13.38 dB    20.00 mW
-3     11.20 dB        11.22 dB       -13.95 dB    -13.10 dB    21.50 mW
+0     9.98 dB         10.50 dB       -12.84 dB    -14.02 dB    16.96 mW
+1     10.47 dB        10.77 dB       -13.42 dB    -13.69 dB    18.47 mW
+2     10.91 dB        11.01 dB       -14.00 dB    -13.39 dB    19.98 mW
+3     11.19 dB        11.22 dB       -13.96 dB    -13.11 dB    21.47 mW
 ====  ==============  =============  ===========  ===========  ============
 
-The specification takes every figure at code 2. Code 3 draws 21.50 mW at
+The specification takes every figure at code 2. Code 3 draws 21.47 mW at
 tt, above the 21 mW that the power row holds at code 2.
 
 7. Supply power
@@ -419,11 +422,11 @@ bias block and both cells, and from the cell bench of ``make cell-y21``.
 ==========  ======  ======  ========  ======  ======  ========  ========  ===========
 Corner      VDD     Temp    IREF      Cell A  Cell B  Supply    Power     Y21, cells
 ==========  ======  ======  ========  ======  ======  ========  ========  ===========
-tt          1.40 V  27 C    0.500 mA  6.48    5.83    14.31 mA  20.04 mW  224.5 mS
-slow_cold   1.33 V  -40 C   0.388 mA  4.82    4.34    10.70 mA  14.23 mW  197.5 mS
-slow_hot    1.33 V  105 C   0.630 mA  7.55    6.79    16.82 mA  22.38 mW  198.2 mS
-fast_cold   1.47 V  -40 C   0.388 mA  5.43    4.89    11.91 mA  17.50 mW  258.0 mS
-fast_hot    1.47 V  105 C   0.630 mA  8.66    7.80    19.02 mA  27.96 mW  254.8 mS
+tt          1.40 V  27 C    0.500 mA  6.48    5.83    14.31 mA  20.04 mW  224.3 mS
+slow_cold   1.33 V  -40 C   0.388 mA  4.82    4.34    10.70 mA  14.23 mW  197.4 mS
+slow_hot    1.33 V  105 C   0.630 mA  7.55    6.79    16.82 mA  22.38 mW  198.1 mS
+fast_cold   1.47 V  -40 C   0.388 mA  5.43    4.89    11.91 mA  17.50 mW  257.7 mS
+fast_hot    1.47 V  105 C   0.630 mA  8.66    7.80    19.02 mA  27.96 mW  254.6 mS
 ==========  ======  ======  ========  ======  ======  ========  ========  ===========
 
 Cell currents are in mA (trim bench, signoff run, extracted, at each
@@ -439,7 +442,7 @@ IREF rises with absolute temperature, and the cells copy it by device
 ratio, so Ic/VT and with it gm stay constant while the current rises. From
 -40 to 105 C the absolute temperature rises by a factor of 1.62, and cell
 A's current by 1.56 at the slow corners and 1.59 at the fast ones. Over the
-same span \|Y21\| moves by 0.3 % at the slow corners and 1.3 % at the fast
+same span \|Y21\| moves by 0.3 % at the slow corners and 1.2 % at the fast
 ones. The fast corners also run at 1.47 V. The power is therefore 22.38 mW
 at slow_hot and 27.96 mW at fast_hot, above 21 mW, which the limit at tt
 allows.
@@ -728,7 +731,7 @@ resistance of cell B, and treats Rt2 with the output resistance of cell A
 alike (Section IV). BRAND takes for that resistance each cell's own loss,
 which is rb with Cpi at the input and the output conductance at the output.
 The real part seen in circuit is mostly feedback conductance through Cmu,
-so a termination sized on it would be wrong. At tt, cell B's own input loss is 468 ohm and cell A's own output
+so a termination sized on it would be wrong. At tt, cell B's own input loss is 469 ohm and cell A's own output
 resistance is 1.69 kohm, which call for 56.0 and 51.5 ohm (make cell-y21,
 extracted, tt).
 
@@ -765,8 +768,8 @@ configuration.
 =======  ===================  ====================
 Cell     Input (base line)    Output (collector)
 =======  ===================  ====================
-A        240.2 fF (a1)        209.5 fF (a2)
-B        234.1 fF (b1)        165.2 fF (b2)
+A        240.1 fF (a1)        209.5 fF (a2)
+B        234.0 fF (b1)        165.1 fF (b2)
 =======  ===================  ====================
 
 9.4 Output damping
