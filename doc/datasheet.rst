@@ -254,11 +254,11 @@ Figure           Corner    Seeds  Mean   Sigma   3-sigma bound  Least  Greatest 
 ===============  ========  =====  =====  ======  =============  =====  =========  ==========================
 S21, least (dB)  tt        10     \-     \-      \-             10.06  11.23      signoff run, extracted
 S21, least (dB)  tt        50     10.83  0.38    9.70           \-     \-         signoff run, extracted
-S21, least (dB)  tt        200    10.85  0.30    9.94           9.85   11.42      make mismatch, extracted
-S21, least (dB)  slow_hot  200    9.12   0.091   8.84           8.89   9.39       make mismatch, extracted
+S21, least (dB)  tt        200    10.84  0.32    9.89           9.66   11.44      make mismatch, extracted
+S21, least (dB)  slow_hot  200    9.11   0.092   8.84           8.81   9.37       make mismatch, extracted
 S21, least (dB)  crossing  50     8.61   0.15    8.16           \-     \-         signoff run, extracted
-NF (dB)          tt        200    4.43   0.088   4.69           4.10   4.65       make mismatch, extracted
-NF (dB)          slow_hot  200    5.33   0.059   5.50           5.16   5.48       make mismatch, extracted
+NF (dB)          tt        200    4.43   0.088   4.69           4.14   4.63       make mismatch, extracted
+NF (dB)          slow_hot  200    5.33   0.059   5.50           5.15   5.47       make mismatch, extracted
 ===============  ========  =====  =====  ======  =============  =====  =========  ==========================
 
 The 3-sigma bound is the mean less three sigma for S21 and the mean plus
@@ -273,8 +273,8 @@ the first corner of its configuration only, and its own row there holds it
 (BRAND design notes, Section 7.13). The 200-seed figures are recorded in
 ``doc/results/mismatch.txt``, and every sample there meets its limit. With
 the reference units' mismatch off, fifty seeds at tt give a sigma of
-0.21 dB against 0.26 dB with it on (make mismatch, extracted, tt), so the
-common draw of the two reference units adds about 0.16 dB of sigma.
+0.21 dB against 0.38 dB with it on (make mismatch, extracted, tt), so the
+common draw of the two reference units adds about 0.31 dB of sigma.
 
 4.3 Crossings
 ~~~~~~~~~~~~~
