@@ -119,6 +119,7 @@ and compares the amplifier built from it with the extracted circuit.
 | Entry into power-down, until VDD and reference currents stay under 10 uA (project row) | at most 1 us | 0.244 us | slow_hot | signoff run, extracted | met |
 | Wake-up with the reference on 3.3 V, from a 5 us power-down (project row) | at most 150 ns | 45.8 ns | tt | signoff run, extracted | met |
 | Cell current with both trim pins open against code 2 (project row) | at most 0.5 % | 0.0001 % | fast_hot | signoff run, extracted | met |
+| Current of a trim pin's pull into a drive held against it (project row) | at most 0.1 uA | 0.057 uA | slow_hot | signoff run, extracted | met |
 | Switch gate resistor's current as a share of IREF (project row) | at most 0.5 % | 0.19 % | fast_cold | signoff run, extracted | met |
 
 The crossings of the ranges that the first cut failed, or that stay
@@ -174,7 +175,7 @@ Two commands do all the set-up and checks.
 
 | Command | Does |
 |---|---|
-| `make` | builds the netlists from the schematics, draws the blocks, extracts the bias block, checks the synthesised values, and prints every bench at tt side by side (1 min 22 s from a clean clone on 8 cores) |
+| `make` | builds the netlists from the schematics, draws the blocks, extracts the bias block, checks the synthesised values, and prints every bench at tt side by side (1 min 35 s from a clean clone on 8 cores) |
 | `make test` | runs the unit tests and `signoff run` on each configuration in `signoff/` (all at once, one log each), then prints `signoff/pending` |
 
 The other targets are listed below. Their results are committed in
