@@ -95,7 +95,7 @@ XDUT   rfin rfout iref trim1 trim0 en vddi 0 brand_bpda
 
 .control
 set num_threads=1
-save v(src) v(rfout) v(en) v(sup) v(iref) v(xdut.vb) i(vsup) i(l.xdut.xlea.l1) i(l.xdut.xleb.l1)
+save v(src) v(rfout) v(en) v(sup) v(xdut.vb) i(vsup) i(l.xdut.xlea.l1) i(l.xdut.xleb.l1)
 
 * ----------------------------------------------------------------------------
 * Transient

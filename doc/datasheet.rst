@@ -746,7 +746,7 @@ corners and crossings. Near the centre of the band its noise current
 reaches both cells in phase. Its 10 % resistor spread also moves cell B's
 share of the gain by about 0.7 dB (a hand estimate, BRAND design notes,
 Section 7.3). S11 stays at -9.39 dB or better at every corner (signoff
-run, extracted, slow_hot) and at -8.88 dB or better at every crossing (make
+run, extracted, slow_hot) and at -8.89 dB or better at every crossing (make
 crossings, extracted, fastdev_slowpass_hot).
 
 9.3 Padded cells
@@ -1001,8 +1001,8 @@ after EN falls (hand runs on the schematic, BRAND design notes, Section
 9.11). EN low for less than the entry time therefore turns the cells
 off, but not yet the reference's current. The isolation falls at 29 GHz at
 every corner, where about 35 fF of Cmu couples the two lines with the
-cells off. At 0.7 VDD the cell current stays within 0.003 % of its value
-at VDD, and at 0.3 VDD it is under 3e-6 % of it. The power-up row ramps VDD
+cells off. At 0.7 VDD the cell current equals its value at VDD to the
+seven digits printed, and at 0.3 VDD it is under 3e-6 % of it. The power-up row ramps VDD
 over 100 ns with EN tied to it through 1 kohm while the 3.3 V domain has
 been up for 5 us, and compares the cell current 8 us in with that of the
 same ramp with the reference on VDD. Both references there have no

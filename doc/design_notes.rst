@@ -798,12 +798,13 @@ two-tone test.
    NGATE rise to 0.72 to 0.84 V, and 50 ns after EN fell the cells still
    drew 0.5 to 2.1 mA and VB stood at 0.71 to 0.83 V (hand runs of the bias
    block and both cells on the schematic at tt, slow_cold and fast_hot).
-   The wake-up bench's second wake-up, after 50 ns of power- down, then
+   The wake-up bench's second wake-up, after 50 ns of power-down, then
    started from VB at 0.72 V. At 16/0.45 um in four fingers the clamp holds
    NGATE at 0.4 V at most, the cells draw under 35 nA 50 ns after EN fell,
-   and VB falls to 8 mV at most (the same hand runs). The reference's own
-   current then flows to VSS until the switch opens, which the entry row
-   counts.
+   and VB falls to 8 mV at most (hand runs of the same bench at the five
+   corners).
+   The reference's own current then flows to VSS until the switch opens,
+   which the entry row counts.
 
 9.12 Entry into power-down
    The entry is the time from EN falling through VDD/2 until the VDD and
@@ -854,4 +855,12 @@ two-tone test.
    digits, since eight could not tell 4 ps steps apart after 5 us and the
    reading refused the file. The bench with ``ref_high = 0`` gives the same
    tone as before, so only the extra digits move its figures.
+
+9.16 Power-down rows cut from the crossings record
+   ``make crossings`` keeps the line that ``signoff sim`` prints for each
+   bench and crossing, and that line stops after about thirty figures. With
+   six amplifiers the power-down bench prints its window readings first, so
+   its row figures fell off the end and the record held none of them. The
+   target now adds each crossing's row figures from the bench's own run log
+   and fails if a log holds none.
 

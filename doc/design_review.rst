@@ -324,7 +324,7 @@ design. The eight findings below followed. DR-26 and DR-29 concern the
        the clamps and the PGATE pull-up from a two-inverter buffer. The
        threshold rows are two-sided at codes 0 and 3.
      - rows ``en_threshold_low`` and ``en_threshold_high`` at every corner
-       (the cell current at 0.7 VDD within 0.003 % of its value at VDD).
+       (the cell current at 0.7 VDD equal to its value at VDD to seven digits).
    * - DR-29
      - moderate
      - At 60 GHz the Cmu loop is about 0.7 at the upper band edge, so
