@@ -10,7 +10,8 @@ PDK_ROOT ?= /opt/pdk
 override PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
-CELLS   := brand_cell_a brand_cell_b brand_bias brand_term_in brand_term_out
+CELLS   := brand_cell_a brand_cell_b brand_bias brand_term_in brand_term_out \
+	brand60_cell_a brand60_cell_b brand60_term_in brand60_term_out
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 # Blocks that layout/brand_layout.py draws, their GDS and LEF
 DRAWN   := brand_cell_a brand_cell_b brand_bias brand_term_in brand_term_out

@@ -1,0 +1,102 @@
+* ----------------------------------------------------------------------------
+* brand60_bpda.spice    BRAND 60 GHz band-pass distributed amplifier, top level
+* ----------------------------------------------------------------------------
+* Needs brand60_values.spice and brand_coil.spice, and the leaf cells
+* brand60_cell_a, brand60_cell_b, brand_bias, brand60_term_in and
+* brand60_term_out.
+*
+*  RFIN -Cdc- a1 -LS-+-LX- C2' -LX-+-LS- b1 -Rt1-||- VSS
+*                    LP            LP
+*                   RFG           RFG
+*  VDD  -Rt2- a2 -LS-+-LX- C2' -LX-+-LS- b2 -Rs-Cdc-+- RFOUT
+*                    LP            LP              Rp
+*                   VDD           VDD              VSS
+
+* First cut: the symmetric Norton form of brand60_values.spice, with the
+* base-line LP and LX a few percent long for the RF grounds.
+.subckt brand60_bpda RFIN RFOUT IREF TRIM1 TRIM0 EN VDD VSS
++ ls_base=26.7p  lp_base=27.2p  lx_base=70.2p
++ ls_coll=26.7p  lp_coll=27.2p  lx_coll=70.2p
++ c2_base=5.43u  c2_coll=5.43u  cdc=12u
++ rs_w=99u       rp_l=1.38u
++ le_a=1.5p      le_b=1.5p      fq={synth60_f0}
+
+* ----------------------------------------------------------------------------
+* Base line
+* ----------------------------------------------------------------------------
+
+XCIN   RFIN a1    VSS cap_rfcmim w={cdc} l={cdc} wfeed=5u
+
+XLSB1  a1   nb1       brand_coil l={ls_base} fq={fq}
+XLPB1  nb1  gb1       brand_coil l={lp_base} fq={fq}
+XLXB1  nb1  mb1       brand_coil l={lx_base} fq={fq}
+XC2B   mb1  mb2   VSS cap_rfcmim w={c2_base} l={c2_base} wfeed=5u
+XLXB2  mb2  nb2       brand_coil l={lx_base} fq={fq}
+XLPB2  nb2  gb2       brand_coil l={lp_base} fq={fq}
+XLSB2  nb2  b1        brand_coil l={ls_base} fq={fq}
+
+* RF grounds of 10 um plates, because a 20 um plate is past its series
+* resonance at 60 GHz
+XGB1A  gb1  VSS   VSS cap_rfcmim w=10u l=10u wfeed=5u
+XGB1B  gb1  VSS   VSS cap_rfcmim w=10u l=10u wfeed=5u
+XGB1C  gb1  VSS   VSS cap_rfcmim w=10u l=10u wfeed=5u
+XGB1D  gb1  VSS   VSS cap_rfcmim w=10u l=10u wfeed=5u
+XGB2A  gb2  VSS   VSS cap_rfcmim w=10u l=10u wfeed=5u
+XGB2B  gb2  VSS   VSS cap_rfcmim w=10u l=10u wfeed=5u
+XGB2C  gb2  VSS   VSS cap_rfcmim w=10u l=10u wfeed=5u
+XGB2D  gb2  VSS   VSS cap_rfcmim w=10u l=10u wfeed=5u
+
+XTIN   b1   VSS       brand60_term_in
+
+* ----------------------------------------------------------------------------
+* Collector line
+* ----------------------------------------------------------------------------
+
+XTOUT  a2   VDD   VSS brand60_term_out
+
+XLSC1  a2   nc1       brand_coil l={ls_coll} fq={fq}
+XLPC1  nc1  VDD       brand_coil l={lp_coll} fq={fq}
+XLXC1  nc1  mc1       brand_coil l={lx_coll} fq={fq}
+XC2C   mc1  mc2   VSS cap_rfcmim w={c2_coll} l={c2_coll} wfeed=5u
+XLXC2  mc2  nc2       brand_coil l={lx_coll} fq={fq}
+XLPC2  nc2  VDD       brand_coil l={lp_coll} fq={fq}
+XLSC2  nc2  b2        brand_coil l={ls_coll} fq={fq}
+
+* Output damping
+XRS    b2   od    VSS rppd w={rs_w} l=0.5u
+XCOUT  od   RFOUT VSS cap_rfcmim w={cdc} l={cdc} wfeed=5u
+XRP    RFOUT VSS  VSS rppd w=1u l={rp_l}
+
+* ----------------------------------------------------------------------------
+* Gain cells and bias
+* ----------------------------------------------------------------------------
+
+XA     a1   a2   vb   ea   VSS brand60_cell_a
+XB     b1   b2   vb   eb   VSS brand60_cell_b
+
+* Emitter returns, estimated before drawing
+XLEA   ea   VSS       brand_coil l={le_a} fq={fq}
+XLEB   eb   VSS       brand_coil l={le_b} fq={fq}
+XRVEA  ea   VSS   VSS rppd w=50u l=0.5u
+XRVEB  eb   VSS   VSS rppd w=50u l=0.5u
+
+XBIAS  IREF TRIM1 TRIM0 EN vb VDD VSS brand_bias
+
+* ----------------------------------------------------------------------------
+* Supply decoupling
+* ----------------------------------------------------------------------------
+
+XDEC1  VDD  VSS   VSS cap_rfcmim w=20u l=20u wfeed=10u
+XDEC2  VDD  VSS   VSS cap_rfcmim w=20u l=20u wfeed=10u
+XDEC3  VDD  VSS   VSS cap_rfcmim w=20u l=20u wfeed=10u
+XDEC4  VDD  VSS   VSS cap_rfcmim w=20u l=20u wfeed=10u
+XDEC5  VDD  VSS   VSS cap_rfcmim w=20u l=20u wfeed=10u
+XDEC6  VDD  VSS   VSS cap_rfcmim w=20u l=20u wfeed=10u
+XDEC7  VDD  VSS   VSS cap_rfcmim w=20u l=20u wfeed=10u
+XDEC8  VDD  VSS   VSS cap_rfcmim w=20u l=20u wfeed=10u
+
+XDMPR  VDD  vdmp  VSS rppd w=25u l=0.5u
+XDMPC1 vdmp VSS   VSS cap_rfcmim w=75u l=75u wfeed=10u
+XDMPC2 vdmp VSS   VSS cap_rfcmim w=75u l=75u wfeed=10u
+
+.ends brand60_bpda
