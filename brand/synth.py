@@ -153,16 +153,12 @@ def check_prototype(values):
             f"the C-L-C line filter needs a third-order prototype, got order {order}")
 
 
-def check_turns(turns, window, end):
-    lowest, highest = window
-    if not turns > lowest:
-        if highest is None:
-            needs = f"needs {lowest:g} < N"
-        else:
-            needs = f"of this band needs {lowest:g} < N < {highest:.4g}"
+def check_turns(turns, end):
+    """Refuse a ratio below the window's lower edge, which is 1 for every band."""
+    if not turns > 1:
         raise TurnsRatioError(
             f"{end} turns ratio N = {turns:g} lies outside the window, "
-            f"the {end} Norton section {needs}")
+            f"the {end} Norton section needs N > 1")
 
 
 @dataclass(frozen=True)
@@ -184,8 +180,8 @@ class FilterSpec:
         # here already. The upper edges of their windows depend on the band
         # and are checked in the synthesis.
         if self.inner_turns is not None:
-            check_turns(self.turns, (1.0, None), "port-end")
-            check_turns(self.inner_turns, (1.0, None), "inner-end")
+            check_turns(self.turns, "port-end")
+            check_turns(self.inner_turns, "inner-end")
 
     @property
     def level(self):
@@ -376,12 +372,14 @@ def norton_values(canonical, turns):
 
 
 def unequal_norton_values(canonical, port_turns, inner_turns):
-    port_window = turns_window(canonical)
-    check_turns(port_turns, port_window, "port-end")
+    # Both ratios are refused before the level is taken from them. The upper
+    # edges of the windows come out below as a negative LX1 or LX2.
+    check_turns(port_turns, "port-end")
+    check_turns(inner_turns, "inner-end")
     level = (inner_turns / port_turns)**2
     check_symmetry(canonical, level)
+    port_window = turns_window(canonical)
     inner_window = inner_turns_window(canonical, level)
-    check_turns(inner_turns, inner_window, "inner-end")
 
     # Each end cancels its own shunt coil as in norton_values. The port half
     # of L2 is at Z0 and the inner half at the inner level. Across their
