@@ -21,6 +21,18 @@ def design():
     return spec, canonical, norton
 
 
+def variant_design(name):
+    spec = synth.variant_spec(name)
+    return (spec, *synth.synthesize(spec))
+
+
+def norton_of(name, canonical, port_turns, inner_turns=2.4):
+    """Norton form of either variant, inner_turns only for brand60."""
+    if name == "brand":
+        return synth.norton_values(canonical, port_turns)
+    return synth.unequal_norton_values(canonical, port_turns, inner_turns)
+
+
 # ----------------------------------------------------------------------------
 # Butterworth prototype
 # ----------------------------------------------------------------------------
@@ -145,6 +157,7 @@ def test_norton_identity_holds_for_any_turns_ratio(turns):
 # Refused inputs
 # ----------------------------------------------------------------------------
 
+@pytest.mark.parametrize("variant", list(synth.VARIANTS))
 @pytest.mark.parametrize("arguments, error, words", [
     ({"f_low": 32e9, "f_high": 20e9}, synth.BandEdgeError, "rising order"),
     ({"f_low": 0.0}, synth.BandEdgeError, "positive"),
@@ -156,23 +169,40 @@ def test_norton_identity_holds_for_any_turns_ratio(turns):
     ({"g": (1, 2, 1, 2)}, synth.PrototypeError, "lack the unit load"),
     ({"g": synth.butterworth_prototype(5)}, synth.PrototypeError, "third-order"),
 ])
-def test_specification_refused(arguments, error, words):
+def test_specification_refused(variant, arguments, error, words):
     with pytest.raises(error, match=words):
-        synth.FilterSpec(**arguments)
+        synth.FilterSpec(**{**synth.VARIANTS[variant].spec, **arguments})
 
 
-def test_unequal_ends_refused(design):
-    spec, canonical, _ = design
-    lopsided = replace(canonical, c3=1.5 * canonical.c1, l3=canonical.l1 / 1.5)
+@pytest.mark.parametrize("variant", list(synth.VARIANTS))
+def test_unequal_ends_refused(variant):
+    spec, canonical, _ = variant_design(variant)
+    lopsided = replace(canonical, c3=1.5 * canonical.c3, l3=canonical.l3 / 1.5)
     with pytest.raises(synth.SymmetryError, match="unequal end values"):
-        synth.norton_values(lopsided, spec.turns)
+        norton_of(variant, lopsided, spec.turns, spec.inner_turns)
 
 
+@pytest.mark.parametrize("variant", list(synth.VARIANTS))
 @pytest.mark.parametrize("turns", [1.0, 0.5, -2.0, 0.0])
-def test_turns_ratio_below_window_refused(design, turns):
-    _, canonical, _ = design
+def test_turns_ratio_below_window_refused(variant, turns):
+    _, canonical, _ = variant_design(variant)
     with pytest.raises(synth.TurnsRatioError, match="turns ratio"):
-        synth.norton_values(canonical, turns)
+        norton_of(variant, canonical, turns)
+
+
+@pytest.mark.parametrize("end", ["port-end", "inner-end"])
+@pytest.mark.parametrize("turns", [1.0, 0.5, -2.0, 0.0])
+def test_turns_ratio_below_window_names_its_end(end, turns):
+    spec, canonical, _ = variant_design("brand60")
+    ratios = {"port-end": spec.turns, "inner-end": spec.inner_turns, end: turns}
+    words = f"{end} turns ratio N = {turns:g} lies outside the window"
+
+    with pytest.raises(synth.TurnsRatioError, match=words):
+        synth.unequal_norton_values(canonical, ratios["port-end"], ratios["inner-end"])
+
+    arguments = {"turns": ratios["port-end"], "inner_turns": ratios["inner-end"]}
+    with pytest.raises(synth.TurnsRatioError, match=words):
+        synth.FilterSpec(**{**synth.VARIANTS["brand60"].spec, **arguments})
 
 
 def test_turns_ratio_above_window_makes_lx_negative(design):
@@ -183,14 +213,19 @@ def test_turns_ratio_above_window_makes_lx_negative(design):
         synth.norton_values(canonical, 6.0)
 
 
-def test_wide_band_makes_lx_negative():
-    spec = synth.FilterSpec(f_low=10e9, f_high=60e9)
-    with pytest.raises(synth.NegativeElementError, match="LX comes out negative"):
+@pytest.mark.parametrize("variant, words", [
+    ("brand", "LX comes out negative"),
+    ("brand60", "LX1 comes out negative .* port-end Norton section"),
+])
+def test_wide_band_makes_lx_negative(variant, words):
+    spec = synth.FilterSpec(**{**synth.VARIANTS[variant].spec, "f_low": 10e9, "f_high": 60e9})
+    with pytest.raises(synth.NegativeElementError, match=words):
         synth.synthesize(spec)
 
 
-def test_negative_element_check_covers_canonical_form(design):
-    _, canonical, _ = design
+@pytest.mark.parametrize("variant", list(synth.VARIANTS))
+def test_negative_element_check_covers_canonical_form(variant):
+    _, canonical, _ = variant_design(variant)
     with pytest.raises(synth.NegativeElementError, match="L2 comes out negative"):
         synth.check_positive(replace(canonical, l2=-canonical.l2))
 
