@@ -197,8 +197,9 @@ The other targets are listed below. Their results are committed in
 | `make wake-high` | the same with the reference on a 3.3 V domain and a 5 us power-down before each wake-up (`doc/results/wake_high.txt`) |
 | `make plots` | the plots in `doc/plots` from the last sign-off run, `doc/results/nf_sweep.txt` and the GDS |
 
-`python3 -m brand.synth` prints the filter synthesis and rewrites
-`spice/brand_values.spice`.
+`python3 -m brand.synth` prints the filter synthesis of every variant and
+rewrites `spice/brand_values.spice` and `spice/brand60_values.spice`
+(`--variant brand60` limits it to one). `make values` checks both.
 
 ## 3. Tools
 
