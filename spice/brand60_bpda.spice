@@ -12,14 +12,19 @@
 *                    LP            LP              Rp
 *                   VDD           VDD              VSS
 
-* First cut: the symmetric Norton form of brand60_values.spice, with the
-* base-line LP and LX a few percent long for the RF grounds.
+* Each line runs from the port end at 50 ohm to the inner end at 52.5 ohm,
+* where cell B's base with Rt1 and cell A's collector with Rt2 sit. Values
+* start from the Norton form of brand60_values.spice and were tuned in
+* circuit over the five corners, holding tt and the fast corners above
+* 8.25 dB and mu above 1.10 while raising the slow corners. Each LP came out
+* 18 % long because its RF ground is still capacitive at 60 GHz, and each LX
+* 12 % short, which takes up the feed inductance of C2'.
 .subckt brand60_bpda RFIN RFOUT IREF TRIM1 TRIM0 EN VDD VSS
-+ ls_base=26.7p  lp_base=27.2p  lx_base=70.2p
-+ ls_coll=26.7p  lp_coll=27.2p  lx_coll=70.2p
-+ c2_base=5.43u  c2_coll=5.43u  cdc=12u
-+ rs_w=99u       rp_l=1.38u
-+ le_a=1.5p      le_b=1.5p      fq={synth60_f0}
++ ls_port=26.5p  lp_port=31.2p  lx_port=63.6p
++ ls_inner=28.5p lp_inner=32.0p lx_inner=63.1p
++ c2=5.64u       cdc=12.5u
++ rs_w=107u      rp_l=1.49u
++ le_a=2p        le_b=2p        fq={synth60_fq}
 
 * ----------------------------------------------------------------------------
 * Base line
@@ -27,13 +32,13 @@
 
 XCIN   RFIN a1    VSS cap_rfcmim w={cdc} l={cdc} wfeed=5u
 
-XLSB1  a1   nb1       brand_coil l={ls_base} fq={fq}
-XLPB1  nb1  gb1       brand_coil l={lp_base} fq={fq}
-XLXB1  nb1  mb1       brand_coil l={lx_base} fq={fq}
-XC2B   mb1  mb2   VSS cap_rfcmim w={c2_base} l={c2_base} wfeed=5u
-XLXB2  mb2  nb2       brand_coil l={lx_base} fq={fq}
-XLPB2  nb2  gb2       brand_coil l={lp_base} fq={fq}
-XLSB2  nb2  b1        brand_coil l={ls_base} fq={fq}
+XLSB1  a1   nb1       brand_coil l={ls_port}  fq={fq}
+XLPB1  nb1  gb1       brand_coil l={lp_port}  fq={fq}
+XLXB1  nb1  mb1       brand_coil l={lx_port}  fq={fq}
+XC2B   mb1  mb2   VSS cap_rfcmim w={c2} l={c2} wfeed=5u
+XLXB2  mb2  nb2       brand_coil l={lx_inner} fq={fq}
+XLPB2  nb2  gb2       brand_coil l={lp_inner} fq={fq}
+XLSB2  nb2  b1        brand_coil l={ls_inner} fq={fq}
 
 * RF grounds of 10 um plates, because a 20 um plate is past its series
 * resonance at 60 GHz
@@ -54,15 +59,17 @@ XTIN   b1   VSS       brand60_term_in
 
 XTOUT  a2   VDD   VSS brand60_term_out
 
-XLSC1  a2   nc1       brand_coil l={ls_coll} fq={fq}
-XLPC1  nc1  VDD       brand_coil l={lp_coll} fq={fq}
-XLXC1  nc1  mc1       brand_coil l={lx_coll} fq={fq}
-XC2C   mc1  mc2   VSS cap_rfcmim w={c2_coll} l={c2_coll} wfeed=5u
-XLXC2  mc2  nc2       brand_coil l={lx_coll} fq={fq}
-XLPC2  nc2  VDD       brand_coil l={lp_coll} fq={fq}
-XLSC2  nc2  b2        brand_coil l={ls_coll} fq={fq}
+XLSC1  a2   nc1       brand_coil l={ls_inner} fq={fq}
+XLPC1  nc1  VDD       brand_coil l={lp_inner} fq={fq}
+XLXC1  nc1  mc1       brand_coil l={lx_inner} fq={fq}
+XC2C   mc1  mc2   VSS cap_rfcmim w={c2} l={c2} wfeed=5u
+XLXC2  mc2  nc2       brand_coil l={lx_port}  fq={fq}
+XLPC2  nc2  VDD       brand_coil l={lp_port}  fq={fq}
+XLSC2  nc2  b2        brand_coil l={ls_port}  fq={fq}
 
-* Output damping
+* Output damping, about 2.3 ohm in series and 450 ohm to VSS. It holds mu
+* above 1.1 where the lines turn reactive near 200 GHz, and the Cmu loop at
+* fast_cold, which reaches |S12 S21| = 0.7 near 62 GHz without it.
 XRS    b2   od    VSS rppd w={rs_w} l=0.5u
 XCOUT  od   RFOUT VSS cap_rfcmim w={cdc} l={cdc} wfeed=5u
 XRP    RFOUT VSS  VSS rppd w=1u l={rp_l}
@@ -74,7 +81,8 @@ XRP    RFOUT VSS  VSS rppd w=1u l={rp_l}
 XA     a1   a2   vb   ea   VSS brand60_cell_a
 XB     b1   b2   vb   eb   VSS brand60_cell_b
 
-* Emitter returns, estimated before drawing
+* Emitter returns, estimated before drawing at 2 pH each, about the plane
+* that the K-band cells draw. Each pH costs about 0.3 dB of S21 at 60 GHz.
 XLEA   ea   VSS       brand_coil l={le_a} fq={fq}
 XLEB   eb   VSS       brand_coil l={le_b} fq={fq}
 XRVEA  ea   VSS   VSS rppd w=50u l=0.5u

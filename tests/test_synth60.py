@@ -29,22 +29,22 @@ def design():
 
 def test_design_point(design):
     spec, _, _ = design
-    assert spec.f0 == pytest.approx(59.81e9, abs=0.005e9)
+    assert spec.f0 == pytest.approx(59.16e9, abs=0.005e9)
     assert spec.z0 == 50.0
-    assert spec.z_inner == pytest.approx(72.0, rel=1e-12)
-    assert (spec.turns, spec.inner_turns) == (2.0, 2.4)
+    assert spec.z_inner == pytest.approx(52.53125, rel=1e-12)
+    assert (spec.turns, spec.inner_turns) == (2.0, 2.05)
 
 
 @pytest.mark.parametrize("name, expected, unit, digits", [
-    ("c1", 132.6, FEMTO, 0.05),
-    ("ls1", 26.7, PICO, 0.05),
-    ("lp1", 26.7, PICO, 0.05),
-    ("lx1", 69.5, PICO, 0.05),
-    ("c2", 42.7, FEMTO, 0.05),
-    ("lx2", 64.2, PICO, 0.05),
-    ("lp2", 32.0, PICO, 0.05),
-    ("ls2", 44.8, PICO, 0.05),
-    ("c3", 92.1, FEMTO, 0.05),
+    ("c1", 136.6, FEMTO, 0.05),
+    ("ls1", 26.5, PICO, 0.05),
+    ("lp1", 26.5, PICO, 0.05),
+    ("lx1", 72.1, PICO, 0.05),
+    ("c2", 42.4, FEMTO, 0.05),
+    ("lx2", 71.5, PICO, 0.05),
+    ("lp2", 27.1, PICO, 0.05),
+    ("ls2", 28.5, PICO, 0.05),
+    ("c3", 130.0, FEMTO, 0.05),
 ])
 def test_norton_values(design, name, expected, unit, digits):
     assert getattr(design[2], name) / unit == pytest.approx(expected, abs=digits)
@@ -155,9 +155,9 @@ def test_mismatched_load_shows_the_level(design):
 
 @pytest.mark.parametrize("port_turns, inner_turns, words", [
     (2.0, 8.0, "LX2 comes out negative .* inner-end Norton section of this band needs "
-               r"1 < N < 7\.21 and N = 8"),
+               r"1 < N < 7\.448 and N = 8"),
     (8.0, 2.4, "LX1 comes out negative .* port-end Norton section of this band needs "
-               r"1 < N < 7\.21 and N = 8"),
+               r"1 < N < 7\.448 and N = 8"),
 ])
 def test_turns_ratio_above_window_makes_lx_negative(port_turns, inner_turns, words):
     spec = synth.FilterSpec(**{**VARIANT.spec, "turns": port_turns, "inner_turns": inner_turns})
@@ -166,8 +166,8 @@ def test_turns_ratio_above_window_makes_lx_negative(port_turns, inner_turns, wor
 
 
 def test_inner_end_alone_beyond_its_window():
-    # At 30 to 70 GHz both windows end at 2.31, between the two ratios
-    spec = synth.FilterSpec(**{**VARIANT.spec, "f_low": 30e9, "f_high": 70e9})
+    # At 30 to 70 GHz both windows end at 2.31, between the ratios 2 and 2.4
+    spec = synth.FilterSpec(**{**VARIANT.spec, "f_low": 30e9, "f_high": 70e9, "inner_turns": 2.4})
     canonical = synth.canonical_values(spec)
     assert synth.turns_window(canonical)[1] == pytest.approx(2.3125, rel=1e-12)
     with pytest.raises(synth.NegativeElementError,

@@ -240,31 +240,20 @@ N -160 -110 -160 -130 {lab=VB}
 C {lab_pin.sym} -160 -130 0 1 {name=l64 sig_type=std_logic lab=VB}
 N -160 -50 -160 -30 {lab=IN}
 C {lab_pin.sym} -160 -30 0 1 {name=l65 sig_type=std_logic lab=IN}
-C {sg13g2_pr/cap_rfcmim.sym} -300 120 0 0 {name=C1
-model=cap_rfcmim
-w=3.9u
-l=3.9u
-wfeed=5u
-spiceprefix=X}
-N -300 90 -300 70 {lab=IN}
-C {lab_pin.sym} -300 70 0 1 {name=l66 sig_type=std_logic lab=IN}
-N -300 150 -300 170 {lab=VSS}
-C {lab_pin.sym} -300 170 0 1 {name=l67 sig_type=std_logic lab=VSS}
-N -330 120 -350 120 {lab=VSS}
-C {lab_pin.sym} -350 120 0 0 {name=l68 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_rfcmim.sym} -300 320 0 0 {name=C2
 model=cap_rfcmim
-w=5.4u
-l=5.4u
+w=5.36u
+l=5.36u
 wfeed=5u
 spiceprefix=X}
 N -300 290 -300 270 {lab=OUT}
-C {lab_pin.sym} -300 270 0 1 {name=l69 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} -300 270 0 1 {name=l66 sig_type=std_logic lab=OUT}
 N -300 350 -300 370 {lab=VSS}
-C {lab_pin.sym} -300 370 0 1 {name=l70 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -300 370 0 1 {name=l67 sig_type=std_logic lab=VSS}
 N -330 320 -350 320 {lab=VSS}
-C {lab_pin.sym} -350 320 0 0 {name=l71 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -350 320 0 0 {name=l68 sig_type=std_logic lab=VSS}
 T {Nine npn13G2 Nx 1 units, 0.65 mA each at 27 C} -400 -240 0 0 0.25 0.25 {}
 T {Ballast 40 x 0.5 um rppd, 5 ohm per unit, unbypassed} 0 240 0 0 0.25 0.25 {}
 T {Base feed 1.57 kohm, a ninth of the unit feed} -420 -200 0 0 0.25 0.25 {}
-T {Pads, first cut from the cell capacitance at 60 GHz} -260 420 0 0 0.25 0.25 {}
+T {Output pad, about 47 fF at 60 GHz
+The input has none, because the cell and the body of Rt1 already fill C3.} -260 420 0 0 0.25 0.25 {}

@@ -34,4 +34,5 @@ N 60 -30 60 -50 {lab=VDD}
 C {lab_pin.sym} 60 -50 0 1 {name=l5 sig_type=std_logic lab=VDD}
 N 60 30 60 50 {lab=IN}
 C {lab_pin.sym} 60 50 0 1 {name=l6 sig_type=std_logic lab=IN}
-T {Rt2 2 x 121 ohm = 61 ohm, first cut} 120 -60 0 0 0.25 0.25 {}
+T {Rt2 2 x 120 ohm = 60 ohm
+In parallel with cell A's own output conductance it loads the inner end near its level.} 120 -60 0 0 0.25 0.25 {}
