@@ -4,6 +4,7 @@
 import math
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -34,9 +35,55 @@ EDGE_TOLERANCE = 1e-6
 # A zero transmission is reported as -300 dB rather than -inf.
 FLOOR = 1e-15
 
-FIGURES = ("s21_min_db", "s21_min_freq_ghz", "s11_max_db", "s22_max_db",
-           "rejection_10g_db", "rejection_50g_db", "mu_min", "mu_min_freq_ghz",
-           "ripple_db", "s21_26g_db", "rejection_below_db", "rejection_below_freq_ghz")
+
+# ----------------------------------------------------------------------------
+# Variants
+# ----------------------------------------------------------------------------
+
+# Ranges and points of each design, chosen by --variant. The ripple is taken
+# over the band.
+@dataclass(frozen=True)
+class Variant:
+    name: str
+    band: tuple
+    sweep: tuple
+    centre: float
+    rejection_points: dict
+    spot: float
+    high: tuple
+    below_band: tuple = None
+    band_step: float = BAND_STEP
+    sweep_step: float = SWEEP_STEP
+    high_step: float = HIGH_STEP
+
+    @property
+    def spot_name(self):
+        return f"s21_{self.spot / GHZ:g}g_db"
+
+    @property
+    def figures(self):
+        names = ("s21_min_db", "s21_min_freq_ghz", "s11_max_db", "s22_max_db",
+                 *self.rejection_points, "mu_min", "mu_min_freq_ghz", "ripple_db", self.spot_name)
+        if self.below_band:
+            names += ("rejection_below_db", "rejection_below_freq_ghz")
+        return names
+
+    def file(self, mode=None):
+        return self.name + {None: ".s2p", "--high": "_high.s2p", "--isolation": "_off.s2p"}[mode]
+
+
+KBAND = Variant(
+    name="brand", band=BAND, sweep=SWEEP, centre=CENTRE, rejection_points=REJECTION_POINTS,
+    spot=SPOT, high=HIGH, below_band=BELOW_BAND)
+
+BRAND60 = Variant(
+    name="brand60", band=(57 * GHZ, 64 * GHZ), sweep=(1 * GHZ, 200 * GHZ), centre=60.5 * GHZ,
+    rejection_points={"rejection_24g_db": 24 * GHZ, "rejection_120g_db": 120 * GHZ},
+    spot=60 * GHZ, high=(200 * GHZ, 400 * GHZ))
+
+VARIANTS = {variant.name: variant for variant in (KBAND, BRAND60)}
+
+FIGURES = KBAND.figures
 HIGH_FIGURES = ("mu_min_high", "mu_min_high_freq_ghz", "s11_max_high", "s22_max_high")
 ISOLATION_FIGURES = ("pd_isolation_db", "pd_isolation_freq_ghz")
 
@@ -71,7 +118,7 @@ def _data_rows(path):
     return count
 
 
-def load(path, high=False, band_only=False):
+def load(path, high=False, band_only=False, variant=KBAND):
     path = Path(path)
     if not path.is_file():
         raise SparamError(f"{path} does not exist")
@@ -98,12 +145,12 @@ def load(path, high=False, band_only=False):
         raise SparamError(f"{path} is not referred to {REFERENCE_OHM:g} ohm at both ports")
 
     if high:
-        _check_cover(freq, *HIGH, HIGH_STEP, "sweep above the band")
+        _check_cover(freq, *variant.high, variant.high_step, "sweep above the band")
     elif band_only:
-        _check_cover(freq, *BAND, BAND_STEP, "band")
+        _check_cover(freq, *variant.band, variant.band_step, "band")
     else:
-        _check_cover(freq, *SWEEP, SWEEP_STEP, "stability sweep")
-        _check_cover(freq, *BAND, BAND_STEP, "band")
+        _check_cover(freq, *variant.sweep, variant.sweep_step, "stability sweep")
+        _check_cover(freq, *variant.band, variant.band_step, "band")
     return network
 
 
@@ -143,20 +190,20 @@ def _window(freq, low, high):
     return (freq >= low * (1 - EDGE_TOLERANCE)) & (freq <= high * (1 + EDGE_TOLERANCE))
 
 
-def figures(network):
+def figures(network, variant=KBAND):
     freq = network.f
     s = network.s
     s11_db, s21_db, s22_db = db(s[:, 0, 0]), db(s[:, 1, 0]), db(s[:, 1, 1])
 
-    band = _window(freq, *BAND)
+    band = _window(freq, *variant.band)
     band_freq = freq[band]
     worst = np.argmin(s21_db[band])
 
-    sweep = _window(freq, *SWEEP)
+    sweep = _window(freq, *variant.sweep)
     mu = edwards_sinsky_mu(s[sweep])
     least = np.argmin(mu)
 
-    centre_db = np.interp(CENTRE, freq, s21_db)
+    centre_db = np.interp(variant.centre, freq, s21_db)
     result = {
         "s21_min_db": s21_db[band][worst],
         "s21_min_freq_ghz": band_freq[worst] / GHZ,
@@ -165,25 +212,27 @@ def figures(network):
         "mu_min": mu[least],
         "mu_min_freq_ghz": freq[sweep][least] / GHZ,
         "ripple_db": np.max(s21_db[band]) - np.min(s21_db[band]),
-        "s21_26g_db": np.interp(SPOT, freq, s21_db),
+        variant.spot_name: np.interp(variant.spot, freq, s21_db),
     }
-    for name, point in REJECTION_POINTS.items():
+    for name, point in variant.rejection_points.items():
         result[name] = centre_db - np.interp(point, freq, s21_db)
 
-    below = _window(freq, *BELOW_BAND)
-    spur = np.argmax(s21_db[below])
-    result["rejection_below_db"] = centre_db - s21_db[below][spur]
-    result["rejection_below_freq_ghz"] = freq[below][spur] / GHZ
+    if variant.below_band:
+        below = _window(freq, *variant.below_band)
+        spur = np.argmax(s21_db[below])
+        result["rejection_below_db"] = centre_db - s21_db[below][spur]
+        result["rejection_below_freq_ghz"] = freq[below][spur] / GHZ
 
-    undefined = [name for name in FIGURES if math.isnan(result[name])]
+    names = variant.figures
+    undefined = [name for name in names if math.isnan(result[name])]
     if undefined:
         raise SparamError(f"{', '.join(undefined)} came out undefined (NaN)")
-    return {name: float(result[name]) for name in FIGURES}
+    return {name: float(result[name]) for name in names}
 
 
-def high_figures(network):
+def high_figures(network, variant=KBAND):
     """Stability above the specification's sweep, with |S11| and |S22| as ratios."""
-    inside = _window(network.f, *HIGH)
+    inside = _window(network.f, *variant.high)
     s = network.s[inside]
     mu = edwards_sinsky_mu(s)
     least = np.argmin(mu)
@@ -199,9 +248,9 @@ def high_figures(network):
     return {name: float(result[name]) for name in HIGH_FIGURES}
 
 
-def isolation_figures(network):
+def isolation_figures(network, variant=KBAND):
     """Greatest S21 in band, with the amplifier powered down."""
-    inside = _window(network.f, *BAND)
+    inside = _window(network.f, *variant.band)
     s21_db = db(network.s[inside, 1, 0])
     worst = np.argmax(s21_db)
     result = {
@@ -226,33 +275,50 @@ def default_path(name="brand.s2p"):
 
 
 MODES = {
-    None: ("brand.s2p", FIGURES),
-    "--high": ("brand_high.s2p", HIGH_FIGURES),
-    "--isolation": ("brand_off.s2p", ISOLATION_FIGURES),
+    "--high": HIGH_FIGURES,
+    "--isolation": ISOLATION_FIGURES,
 }
+
+
+def parse(arguments):
+    """Variant, mode and file of a command line, in any order."""
+    variant, mode, files = KBAND, None, []
+    remaining = list(arguments)
+    while remaining:
+        argument = remaining.pop(0)
+        if argument == "--variant" or argument.startswith("--variant="):
+            name = argument.partition("=")[2] if "=" in argument else (remaining.pop(0) if remaining else "")
+            if name not in VARIANTS:
+                raise SparamError(f"unknown variant {name!r}, one of {', '.join(VARIANTS)}")
+            variant = VARIANTS[name]
+        elif argument in MODES:
+            if mode:
+                raise SparamError("takes one of --high and --isolation, not both")
+            mode = argument
+        else:
+            files.append(argument)
+    if len(files) > 1:
+        raise SparamError("takes at most one argument, the Touchstone file, after --high or "
+                          "--isolation if given")
+    return variant, mode, (Path(files[0]) if files else None)
 
 
 def main(argv=None):
     arguments = sys.argv[1:] if argv is None else list(argv)
-    mode = arguments[0] if arguments and arguments[0] in MODES else None
-    if mode:
-        arguments = arguments[1:]
-    file_name, names = MODES[mode]
     try:
-        if len(arguments) > 1:
-            raise SparamError("takes at most one argument, the Touchstone file, after --high or "
-                              "--isolation if given")
-        path = Path(arguments[0]) if arguments else default_path(file_name)
+        variant, mode, path = parse(arguments)
+        path = path or default_path(variant.file(mode))
         if mode == "--high":
-            values = high_figures(load(path, high=True))
+            values = high_figures(load(path, high=True, variant=variant), variant)
         elif mode == "--isolation":
-            values = isolation_figures(load(path, band_only=True))
+            values = isolation_figures(load(path, band_only=True, variant=variant), variant)
         else:
-            values = figures(load(path))
+            values = figures(load(path, variant=variant), variant)
     except SparamError as error:
         print(f"brand.sparams: {error}", file=sys.stderr)
         return 1
 
+    names = variant.figures if mode is None else MODES[mode]
     for name in names:
         value = values[name]
         print(f"{name} = {value:.4f}" if math.isfinite(value) else f"{name} = {value}")

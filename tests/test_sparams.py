@@ -534,3 +534,163 @@ def test_isolation_refuses_garbled_line(tmp_path, capsys):
     path.write_text("\n".join(lines) + "\n")
     assert sparams.main(["--isolation", str(path)]) != 0
     assert capsys.readouterr().err.strip()
+
+
+# ----------------------------------------------------------------------------
+# 60 GHz variant
+# ----------------------------------------------------------------------------
+
+GRID60 = np.linspace(0.5 * GHZ, 200 * GHZ, 1996)
+OFF_GRID60 = 0.5 * GHZ + 0.07 * GHZ * np.arange(2852)
+HIGH_GRID60 = np.linspace(200 * GHZ, 400 * GHZ, 201)
+
+
+def figures60_of(tmp_path, freq, s, name="brand60.s2p"):
+    path = write_touchstone(tmp_path / name, freq, s)
+    return sparams.figures(sparams.load(path, variant=sparams.BRAND60), sparams.BRAND60)
+
+
+def flat_top60_db(freq):
+    below = 10 - 1 * (50 * GHZ - freq) / GHZ
+    above = 10 - 0.5 * (freq - 70 * GHZ) / GHZ
+    return np.minimum(10, np.minimum(below, above))
+
+
+def test_variant_figure_names():
+    assert sparams.BRAND60.figures == (
+        "s21_min_db", "s21_min_freq_ghz", "s11_max_db", "s22_max_db",
+        "rejection_24g_db", "rejection_120g_db", "mu_min", "mu_min_freq_ghz",
+        "ripple_db", "s21_60g_db")
+    assert sparams.KBAND.figures == sparams.FIGURES
+
+
+def test_variant_matched_pi_pad(tmp_path):
+    ratio = 10 ** (6.0 / 20)
+    values = figures60_of(tmp_path, GRID60, two_port(GRID60, s21=1 / ratio, s12=1 / ratio))
+    assert values["s21_min_db"] == pytest.approx(-6.0, abs=1e-3)
+    assert values["s21_60g_db"] == pytest.approx(-6.0, abs=1e-3)
+    assert values["ripple_db"] == pytest.approx(0, abs=1e-3)
+    assert values["mu_min"] == pytest.approx(ratio**2, rel=1e-4)
+
+
+@pytest.mark.parametrize("low_depth, high_depth, where", [(2.0, 1.0, 57.0), (1.0, 2.0, 64.0)])
+def test_variant_s21_minimum_at_either_band_edge(tmp_path, low_depth, high_depth, where):
+    s21_db = (10 - low_depth * bump(GRID60, 57 * GHZ, 0.3 * GHZ)
+              - high_depth * bump(GRID60, 64 * GHZ, 0.3 * GHZ)
+              - 6 * bump(GRID60, 56.5 * GHZ, 0.1 * GHZ) - 6 * bump(GRID60, 64.5 * GHZ, 0.1 * GHZ))
+    values = figures60_of(tmp_path, GRID60, two_port(GRID60, s21=from_db(s21_db)))
+    assert values["s21_min_db"] == pytest.approx(8.0, abs=1e-3)
+    assert values["s21_min_freq_ghz"] == pytest.approx(where, abs=1e-6)
+    assert values["ripple_db"] == pytest.approx(2.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("port", ["s11", "s22"])
+def test_variant_reflection_maximum_ignores_the_k_band(tmp_path, port):
+    # A peak in the K-band's band, outside the variant's, and a lower one at 64 GHz
+    reflection = from_db(-20 + 17 * bump(GRID60, 25 * GHZ, 1 * GHZ) + 6 * bump(GRID60, 64 * GHZ, 0.3 * GHZ))
+    other = from_db(np.full(len(GRID60), -30.0))
+    s = two_port(GRID60, s21=2.0, s11=reflection if port == "s11" else other,
+                 s22=reflection if port == "s22" else other)
+    values = figures60_of(tmp_path, GRID60, s)
+    assert values[f"{port}_max_db"] == pytest.approx(-14.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("freq", [GRID60, OFF_GRID60], ids=["on-grid", "off-grid"])
+@pytest.mark.parametrize("shape, rejection_24g, rejection_120g, spot", [
+    (flat_top60_db, 26.0, 25.0, 10.0),
+    (sloped_db, 0.2 * (60.5 - 24), 0.2 * (60.5 - 120), 0.2 * 60),
+], ids=["flat-top", "sloped"])
+def test_variant_rejection_and_spot_value(tmp_path, freq, shape, rejection_24g, rejection_120g, spot):
+    values = figures60_of(tmp_path, freq, two_port(freq, s21=from_db(shape(freq))))
+    assert values["rejection_24g_db"] == pytest.approx(rejection_24g, abs=1e-3)
+    assert values["rejection_120g_db"] == pytest.approx(rejection_120g, abs=1e-3)
+    assert values["s21_60g_db"] == pytest.approx(spot, abs=1e-3)
+
+
+@pytest.mark.parametrize("where", [1.0, 150.0, 200.0])
+def test_variant_mu_dip_over_its_sweep(tmp_path, where):
+    # S12 = 0, so mu = 1 / |S22|, and the deeper dip at 0.6 GHz lies below the sweep
+    s22 = 0.3 + 0.6 * bump(GRID60, where * GHZ, 0.5 * GHZ) + 0.65 * bump(GRID60, 0.6 * GHZ, 0.1 * GHZ)
+    values = figures60_of(tmp_path, GRID60, two_port(GRID60, s21=3.0, s22=s22))
+    assert values["mu_min"] == pytest.approx(1 / 0.9, rel=1e-5)
+    assert values["mu_min_freq_ghz"] == pytest.approx(where, abs=1e-6)
+
+
+def test_variant_high_sweep_starts_at_200_ghz(tmp_path):
+    # A dip at 150 GHz is the main sweep's, so the high figures leave it out
+    freq = np.linspace(80 * GHZ, 400 * GHZ, 321)
+    s22 = 0.3 + 0.6 * bump(freq, 150 * GHZ, 3 * GHZ) + 0.5 * bump(freq, 300 * GHZ, 3 * GHZ)
+    path = write_touchstone(tmp_path / "brand60_high.s2p", freq, two_port(freq, s21=0.1, s22=s22))
+    variant = sparams.high_figures(sparams.load(path, high=True, variant=sparams.BRAND60), sparams.BRAND60)
+    kband = sparams.high_figures(sparams.load(path, high=True))
+    assert variant["mu_min_high"] == pytest.approx(1 / 0.8, rel=1e-5)
+    assert variant["mu_min_high_freq_ghz"] == pytest.approx(300, abs=1e-6)
+    assert kband["mu_min_high"] == pytest.approx(1 / 0.9, rel=1e-5)
+
+
+@pytest.mark.parametrize("freq, message", [
+    (GRID, "does not cover the stability sweep"),
+    (np.unique(np.concatenate([np.arange(0.5, 200.01, 0.5), [60.5]]) * GHZ), "step in the band"),
+    (np.linspace(0.5 * GHZ, 200 * GHZ, 200), "step in the stability sweep"),
+], ids=["k-band-grid", "coarse-band", "coarse-sweep"])
+def test_variant_refuses_a_grid_short_of_its_ranges(tmp_path, capsys, freq, message):
+    path = write_touchstone(tmp_path / "brand60.s2p", freq, two_port(freq, s21=3.0))
+    assert sparams.main(["--variant", "brand60", str(path)]) != 0
+    assert message in capsys.readouterr().err
+
+
+def test_variant_high_refuses_a_grid_short_of_400_ghz(tmp_path, capsys):
+    freq = np.linspace(200 * GHZ, 380 * GHZ, 181)
+    path = write_touchstone(tmp_path / "brand60_high.s2p", freq, two_port(freq, s21=0.1))
+    assert sparams.main(["--variant", "brand60", "--high", str(path)]) != 0
+    assert "does not cover the sweep above the band" in capsys.readouterr().err
+
+
+def test_variant_prints_its_figures(tmp_path, capsys):
+    path = write_touchstone(tmp_path / "brand60.s2p", GRID60, two_port(GRID60, s21=3.0, s22=0.2))
+    assert sparams.main(["--variant=brand60", str(path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == list(sparams.BRAND60.figures)
+
+
+def test_variant_reads_its_own_files_from_signoff_dir(tmp_path, run_module):
+    write_touchstone(tmp_path / "brand.s2p", GRID, two_port(GRID, s21=2.0))
+    write_touchstone(tmp_path / "brand60.s2p", GRID60, two_port(GRID60, s21=4.0))
+    write_touchstone(tmp_path / "brand60_high.s2p", HIGH_GRID60, two_port(HIGH_GRID60, s22=0.5, s21=0.1))
+    result = run_module("brand.sparams", "--variant", "brand60", env={"SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode == 0, result.stderr
+    assert "s21_min_db = 12.0412" in result.stdout.splitlines()
+    result = run_module("brand.sparams", "--high", "--variant", "brand60", env={"SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode == 0, result.stderr
+    assert "mu_min_high = 2.0000" in result.stdout.splitlines()
+
+
+def test_variant_fails_without_its_file(tmp_path, run_module):
+    write_touchstone(tmp_path / "brand.s2p", GRID, two_port(GRID, s21=2.0))
+    result = run_module("brand.sparams", "--variant", "brand60", env={"SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "brand60.s2p does not exist" in result.stderr
+
+
+@pytest.mark.parametrize("arguments", [["--variant", "brand61"], ["--variant"], ["--variant=brand 60"]])
+def test_refuses_an_unknown_variant(good_file, capsys, arguments):
+    assert sparams.main(arguments + [str(good_file)]) != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "unknown variant" in captured.err
+
+
+def test_variant_reads_ngspice_wrs2p_output(tmp_path, run_ngspice, run_module):
+    case = "wrs2p_brand60_pi_pad.cir"
+    shutil.copy(CASES / case, tmp_path / case)
+    run_ngspice(tmp_path / case, tmp_path)
+    for mode, expected in ((None, {"s21_min_db": -6.0, "s21_60g_db": -6.0, "rejection_24g_db": 0.0,
+                                   "rejection_120g_db": 0.0, "mu_min": 10**0.6}),
+                           ("--high", {"mu_min_high": 10**0.6})):
+        result = run_module("brand.sparams", "--variant", "brand60", *([mode] if mode else []),
+                            env={"SIGNOFF_DIR": str(tmp_path)})
+        assert result.returncode == 0, result.stderr
+        printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+        for name, value in expected.items():
+            assert float(printed[name]) == pytest.approx(value, abs=1e-3), name
