@@ -5,6 +5,7 @@ import math
 import os
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 TOTAL = "onoise_spectrum"
@@ -25,6 +26,23 @@ LINE = re.compile(r"^(\S.*?) = (\S+)$")
 
 class NoiseError(ValueError):
     pass
+
+
+# ----------------------------------------------------------------------------
+# Variants
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Variant:
+    name: str
+    spot: float
+    band: tuple
+
+
+KBAND = Variant(name="brand", spot=SPOT, band=BAND)
+BRAND60 = Variant(name="brand60", spot=60 * GHZ, band=(57 * GHZ, 64 * GHZ))
+
+VARIANTS = {variant.name: variant for variant in (KBAND, BRAND60)}
 
 
 def load(path):
@@ -69,9 +87,14 @@ def noise_figure_db(total, source):
     return 20 * math.log10(total / source)
 
 
-def figures(values):
+def figures(values, variant=KBAND):
+    # The listing's own frequency, where it gives one, must be the spot that
+    # the figure is named after
+    if SCALE in values and abs(values[SCALE] - variant.spot) > variant.spot * 1e-6:
+        raise NoiseError(f"the listing is at {values[SCALE] / GHZ:g} GHz, not at the "
+                         f"{variant.spot / GHZ:g} GHz of {variant.name}")
     total = values[TOTAL]
-    result = {"nf_26g_db": noise_figure_db(total, values[SOURCE])}
+    result = {point_name(variant.spot): noise_figure_db(total, values[SOURCE])}
     shares = {name: 100 * (density / total) ** 2 for name, density in device_totals(values).items()}
     rest = 0.0
     for name, share in sorted(shares.items(), key=lambda item: -item[1]):
@@ -121,22 +144,23 @@ def point_name(frequency):
     return f"nf_{text}g_db"
 
 
-def sweep_figures(rows):
+def sweep_figures(rows, variant=KBAND):
     result = {}
     spot = None
     band = []
+    low, high = variant.band
     for frequency, total, source in rows:
         nf = noise_figure_db(total, source)
         result[point_name(frequency)] = nf
-        if abs(frequency - SPOT) <= SPOT * 1e-6:
+        if abs(frequency - variant.spot) <= variant.spot * 1e-6:
             spot = nf
-        if BAND[0] * (1 - 1e-6) <= frequency <= BAND[1] * (1 + 1e-6):
+        if low * (1 - 1e-6) <= frequency <= high * (1 + 1e-6):
             band.append(nf)
     if spot is None:
-        raise NoiseError("the sweep has no point at 26 GHz")
+        raise NoiseError(f"the sweep has no point at {variant.spot / GHZ:g} GHz")
     if not band:
-        raise NoiseError("the sweep has no point from 22 to 29 GHz")
-    result["nf_26g_db"] = spot
+        raise NoiseError(f"the sweep has no point from {low / GHZ:g} to {high / GHZ:g} GHz")
+    result[point_name(variant.spot)] = spot
     result["nf_band_max_db"] = max(band)
     return result
 
@@ -145,21 +169,40 @@ def sweep_figures(rows):
 # Command line
 # ----------------------------------------------------------------------------
 
+def parse(arguments):
+    """Variant, sweep flag and file of a command line, in any order."""
+    variant, sweep, files = KBAND, False, []
+    remaining = list(arguments)
+    while remaining:
+        argument = remaining.pop(0)
+        if argument == "--variant" or argument.startswith("--variant="):
+            name = argument.partition("=")[2] if "=" in argument else (remaining.pop(0) if remaining else "")
+            if name not in VARIANTS:
+                raise NoiseError(f"unknown variant {name!r}, one of {', '.join(VARIANTS)}")
+            variant = VARIANTS[name]
+        elif argument == "--sweep":
+            sweep = True
+        else:
+            files.append(argument)
+    if len(files) > 1:
+        raise NoiseError("takes at most one argument, the noise listing")
+    return variant, sweep, (Path(files[0]) if files else None)
+
+
 def main(argv=None):
-    argv = list(sys.argv[1:] if argv is None else argv)
-    sweep = bool(argv) and argv[0] == "--sweep"
-    if sweep:
-        argv = argv[1:]
-    if argv:
-        path = Path(argv[0])
-    else:
+    try:
+        variant, sweep, path = parse(sys.argv[1:] if argv is None else argv)
+    except NoiseError as error:
+        print(f"noise: {error}", file=sys.stderr)
+        return 2
+    if path is None:
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
             print("noise: no file given and SIGNOFF_DIR unset", file=sys.stderr)
             return 2
         path = Path(folder) / (SWEEP_FILE if sweep else "noise.txt")
     try:
-        result = sweep_figures(load_sweep(path)) if sweep else figures(load(path))
+        result = sweep_figures(load_sweep(path), variant) if sweep else figures(load(path), variant)
     except NoiseError as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1

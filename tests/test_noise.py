@@ -2,10 +2,12 @@
 # test_noise.py    Noise figure and shares from a known noise listing
 # ----------------------------------------------------------------------------
 import math
+import shutil
 
 import pytest
 
 from brand import noise
+from conftest import CASES
 
 
 def write(tmp_path, lines):
@@ -159,3 +161,72 @@ def test_sweep_command_fails_without_output(tmp_path, run_module):
     result = run_module("brand.noise", "--sweep", env={"SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode != 0
     assert "no noise output" in result.stderr
+
+
+# ----------------------------------------------------------------------------
+# 60 GHz variant
+# ----------------------------------------------------------------------------
+
+# Total over source of 3 at 60 GHz, with the generator names of an rppd
+LISTING60 = CASES / "brand60_noise.txt"
+
+
+def test_variant_names_its_figure_at_60_ghz():
+    result = noise.figures(noise.load(LISTING60), noise.BRAND60)
+    assert result["nf_60g_db"] == pytest.approx(20 * math.log10(3.0), abs=1e-9)
+    assert "nf_26g_db" not in result
+
+
+def test_variant_shares_of_the_listing():
+    result = noise.figures(noise.load(LISTING60), noise.BRAND60)
+    assert result["share_q_xdut_xa_xq1_qnpn13g2_pct"] == pytest.approx(25.0)
+    assert result["share_n_xdut_xtin_xr1_nr1_pct"] == pytest.approx(16.0)
+    assert result["share_rsrc_pct"] == pytest.approx(100 / 9)
+    assert result["share_rest_pct"] == pytest.approx(0.04)
+
+
+def test_variant_refuses_a_listing_at_another_frequency(tmp_path):
+    with pytest.raises(noise.NoiseError, match="26 GHz, not at the 60 GHz"):
+        noise.figures(noise.load(write(tmp_path, KNOWN)), noise.BRAND60)
+
+
+def test_k_band_refuses_a_listing_at_60_ghz():
+    with pytest.raises(noise.NoiseError, match="60 GHz, not at the 26 GHz"):
+        noise.figures(noise.load(LISTING60))
+
+
+@pytest.mark.parametrize("arguments", [["--variant", "brand60"], ["--variant=brand60"]])
+def test_variant_command_reads_signoff_dir(tmp_path, run_module, arguments):
+    shutil.copy(LISTING60, tmp_path / "noise.txt")
+    result = run_module("brand.noise", *arguments, env={"SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[0] == "nf_60g_db = 9.54243"
+
+
+def test_command_refuses_an_unknown_variant(tmp_path, run_module):
+    shutil.copy(LISTING60, tmp_path / "noise.txt")
+    result = run_module("brand.noise", "--variant", "brand61", env={"SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "unknown variant" in result.stderr
+
+
+# Pad of 6 dB at 290 K, whose noise figure is its loss
+def test_variant_reads_an_ngspice_noise_listing(tmp_path, run_ngspice, run_module):
+    case = "noise_brand60_pi_pad.cir"
+    shutil.copy(CASES / case, tmp_path / case)
+    run_ngspice(tmp_path / case, tmp_path)
+    result = run_module("brand.noise", "--variant", "brand60", env={"SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(printed["nf_60g_db"]) == pytest.approx(20 * math.log10(10 ** (6 / 20)), abs=2e-3)
+    assert float(printed["share_rsrc_pct"]) == pytest.approx(100 / 10 ** 0.6, abs=0.05)
+
+
+def test_variant_sweep_needs_60_ghz(tmp_path):
+    rows = [(57e9, 3e-9, 1e-9), (60e9, 2e-9, 1e-9), (64e9, 4e-9, 1e-9), (70e9, 8e-9, 1e-9)]
+    result = noise.sweep_figures(noise.load_sweep(write_sweep(tmp_path, rows)), noise.BRAND60)
+    assert result["nf_60g_db"] == pytest.approx(20 * math.log10(2), abs=1e-9)
+    assert result["nf_band_max_db"] == pytest.approx(20 * math.log10(4), abs=1e-9)
+    with pytest.raises(noise.NoiseError, match="no point at 60 GHz"):
+        noise.sweep_figures(noise.load_sweep(write_sweep(tmp_path, SWEEP)), noise.BRAND60)
