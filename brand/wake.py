@@ -4,6 +4,7 @@
 import math
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -36,6 +37,28 @@ FIGURES = ("wake_first_1db_ns", "wake_second_1db_ns", "wake_1db_ns",
 
 class WakeError(ValueError):
     pass
+
+
+# ----------------------------------------------------------------------------
+# Variants
+# ----------------------------------------------------------------------------
+
+# Each variant reads its own tone over windows of 1 ns
+@dataclass(frozen=True)
+class Variant:
+    name: str
+    tone_hz: float
+    window_periods: int
+
+    @property
+    def window(self):
+        return self.window_periods / self.tone_hz
+
+
+KBAND = Variant(name="brand", tone_hz=TONE_HZ, window_periods=WINDOW_PERIODS)
+BRAND60 = Variant(name="brand60", tone_hz=60e9, window_periods=60)
+
+VARIANTS = {variant.name: variant for variant in (KBAND, BRAND60)}
 
 
 # ----------------------------------------------------------------------------
@@ -98,22 +121,23 @@ def amplitude(time, signal, start, stop, freq=TONE_HZ):
     return 2 * math.hypot(sine, cosine) / (stop - start)
 
 
-def window_gains(data, start, stop):
+def window_gains(data, start, stop, variant=KBAND):
     """Centres and gains in dB of the whole windows from start to stop.
 
     The reference is the available power of the source, half its open-circuit
     amplitude into the matched port.
     """
-    count = int(math.floor((stop - start) / WINDOW + 1e-9))
+    window = variant.window
+    count = int(math.floor((stop - start) / window + 1e-9))
     if count < 1:
-        raise WakeError(f"no whole window of {WINDOW / NS:g} ns fits between "
+        raise WakeError(f"no whole window of {window / NS:g} ns fits between "
                         f"{start / NS:g} and {stop / NS:g} ns")
     centres, gains = [], []
     for index in range(count):
-        low = start + index * WINDOW
-        high = low + WINDOW
-        source = amplitude(data["time"], data["source"], low, high)
-        output = amplitude(data["time"], data["output"], low, high)
+        low = start + index * window
+        high = low + window
+        source = amplitude(data["time"], data["source"], low, high, variant.tone_hz)
+        output = amplitude(data["time"], data["output"], low, high, variant.tone_hz)
         if source <= 0:
             raise WakeError(f"the source holds no tone from {low / NS:g} to {high / NS:g} ns")
         centres.append(0.5 * (low + high))
@@ -168,12 +192,12 @@ def wake_time(centres, gains, rise, final):
     return centres[last] + fraction * (centres[last + 1] - centres[last]) - rise
 
 
-def figures(data):
+def figures(data, variant=KBAND):
     result = {}
     finals = []
     wakes = []
     for name, (rise, end) in zip(("first", "second"), on_intervals(data)):
-        centres, gains = window_gains(data, rise, end)
+        centres, gains = window_gains(data, rise, end, variant)
         final = gains[-1]
         tail = gains[centres >= centres[-1] - SETTLE_SPAN]
         if centres[-1] - centres[0] < SETTLE_SPAN:
@@ -204,13 +228,29 @@ def default_path():
     return Path(folder) / FILE
 
 
+def parse(arguments):
+    """Variant and file of a command line, in any order."""
+    variant, files = KBAND, []
+    remaining = list(arguments)
+    while remaining:
+        argument = remaining.pop(0)
+        if argument == "--variant" or argument.startswith("--variant="):
+            name = argument.partition("=")[2] if "=" in argument else (remaining.pop(0) if remaining else "")
+            if name not in VARIANTS:
+                raise WakeError(f"unknown variant {name!r}, one of {', '.join(VARIANTS)}")
+            variant = VARIANTS[name]
+        else:
+            files.append(argument)
+    if len(files) > 1:
+        raise WakeError("takes at most one argument, the waveform file")
+    return variant, (Path(files[0]) if files else None)
+
+
 def main(argv=None):
     arguments = sys.argv[1:] if argv is None else list(argv)
     try:
-        if len(arguments) > 1:
-            raise WakeError("takes at most one argument, the waveform file")
-        path = Path(arguments[0]) if arguments else default_path()
-        values = figures(load(path))
+        variant, path = parse(arguments)
+        values = figures(load(path or default_path()), variant)
     except WakeError as error:
         print(f"brand.wake: {error}", file=sys.stderr)
         return 1

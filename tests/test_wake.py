@@ -231,3 +231,81 @@ def test_refuses_an_empty_file(tmp_path, capsys):
     path.write_text("")
     assert wake.main([str(path)]) != 0
     assert "empty" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# 60 GHz variant
+# ----------------------------------------------------------------------------
+
+STEP60 = 1.7e-12
+
+
+def waveforms60(time, gain_db, enable_level, phase=0.7):
+    tone = wake.BRAND60.tone_hz
+    source = SOURCE * np.sin(2 * math.pi * tone * time)
+    output = SOURCE / 2 * 10 ** (gain_db / 20) * np.sin(2 * math.pi * tone * time + phase)
+    return {"time": time, "source": source, "output": output, "enable": enable_level,
+            "supply": np.full_like(time, VDD)}
+
+
+def two_wakes60(first_tau=10 * NS, second_tau=10 * NS, final=8.0, rises=(10 * NS, 130 * NS), on=100 * NS):
+    time = np.arange(0, rises[1] + on, STEP60)
+    falls = (rises[0] + on,)
+    gain = np.where(time < rises[1],
+                    settling_db(time, rises[0] + 0.05 * NS, falls[0] + 0.2 * NS, final, first_tau),
+                    settling_db(time, rises[1] + 0.05 * NS, time[-1] + 1, final, second_tau))
+    return waveforms60(time, gain, enable(time, rises, falls))
+
+
+def test_variant_windows_are_1_ns():
+    assert wake.BRAND60.window == pytest.approx(1 * NS)
+    assert wake.KBAND.window == pytest.approx(wake.WINDOW)
+
+
+def test_variant_amplitude_at_60_ghz():
+    time = np.arange(0, 3 * NS, STEP60)
+    signal = 0.3 * np.cos(2 * math.pi * 60e9 * time + 1.1) + 0.2 * np.sin(2 * math.pi * 26e9 * time)
+    assert wake.amplitude(time, signal, 1 * NS, 2 * NS, 60e9) == pytest.approx(0.3, rel=2e-3)
+
+
+@pytest.mark.parametrize("gain_db", [8.0, -15.0])
+def test_variant_window_gain(gain_db):
+    time = np.arange(0, 5 * NS, STEP60)
+    data = waveforms60(time, np.full_like(time, gain_db), np.zeros_like(time))
+    centres, gains = wake.window_gains(data, 0.3 * NS, 4.4 * NS, wake.BRAND60)
+    assert len(gains) == 4
+    assert centres[0] == pytest.approx(0.8 * NS)
+    assert gains == pytest.approx(gain_db, abs=2e-3)
+
+
+def test_variant_wake_time_of_an_exponential_envelope():
+    values = wake.figures(two_wakes60(first_tau=10 * NS, second_tau=5 * NS), wake.BRAND60)
+    assert values["wake_first_1db_ns"] == pytest.approx(10 * math.log(20), abs=0.3)
+    assert values["wake_second_1db_ns"] == pytest.approx(5 * math.log(20), abs=0.3)
+    assert values["wake_1db_ns"] == pytest.approx(10 * math.log(20), abs=0.3)
+    assert values["wake_first_final_db"] == pytest.approx(8.0, abs=3e-3)
+
+
+def test_variant_refuses_a_gain_still_moving():
+    with pytest.raises(wake.WakeError, match="moved by"):
+        wake.figures(two_wakes60(second_tau=40 * NS), wake.BRAND60)
+
+
+@pytest.mark.parametrize("arguments", [["--variant", "brand60"], ["--variant=brand60"]])
+def test_variant_reads_signoff_dir(tmp_path, run_module, arguments):
+    write(tmp_path / wake.FILE, two_wakes60(rises=(5 * NS, 70 * NS), on=60 * NS,
+                                            first_tau=4 * NS, second_tau=3 * NS))
+    result = run_module("brand.wake", *arguments, env={"SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert list(printed) == list(wake.FIGURES)
+    assert float(printed["wake_1db_ns"]) == pytest.approx(4 * math.log(20), abs=0.3)
+    assert float(printed["wake_second_final_db"]) == pytest.approx(8.0, abs=3e-3)
+
+
+def test_refuses_an_unknown_variant(tmp_path, short_run, capsys):
+    path = write(tmp_path / wake.FILE, short_run)
+    assert wake.main(["--variant", "brand61", str(path)]) != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "unknown variant" in captured.err
