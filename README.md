@@ -176,7 +176,7 @@ Two commands do all the set-up and checks.
 | Command | Does |
 |---|---|
 | `make` | builds the netlists from the schematics, draws the blocks, extracts the bias block, checks the synthesised values, and prints every bench at tt side by side (1 min 35 s from a clean clone on 8 cores) |
-| `make test` | runs the unit tests and `signoff run` on each configuration in `signoff/` (all at once, one log each), then prints `signoff/pending` |
+| `make test` | runs the unit tests and `signoff run` on each configuration in `signoff/` but the 60 GHz variant's (all at once, one log each), then prints `signoff/pending` |
 
 The other targets are listed below. Their results are committed in
 `doc/results` with the run that made them.
@@ -184,7 +184,8 @@ The other targets are listed below. Their results are committed in
 | Target | Does |
 |---|---|
 | `make layout` | runs `layout/brand_layout.py` in KLayout and writes `build/gds/CELL.gds` for every drawn block, and beside it the block's LEF abstract `build/lef/CELL.lef` |
-| `make crossings` | the shortest bench of each block at the eight crossings of the ranges (`doc/results/crossings.txt`) |
+| `make crossings` | the shortest bench of each block at the eight crossings of the ranges (`doc/results/crossings.txt`), then the 60 GHz variant's sparam, noise, power and function benches at the same crossings (`make crossings60`, `doc/results/brand60_crossings.txt`) |
+| `make typical60` | every bench of the 60 GHz variant at tt side by side, on its schematics |
 | `make mismatch` | S21 and NF over two hundred seeds at tt and slow_hot, and fifty seeds at tt with the reference's mismatch on and off (`doc/results/mismatch.txt`) |
 | `make cell-y21` | the cell transadmittance against current at every corner (`doc/results/cell_y21.txt`) |
 | `make trim-corners` | the trim bench at every corner |
@@ -228,5 +229,5 @@ checks that the machine tools are on `PATH`, and runs `make test`.
 | `benches/` | ngspice testbenches of the amplifier and of each drawn block, and the decks of the model bench |
 | `brand/` | synthesis, S-parameter, noise, mismatch and wake-up figures, the model fit and its bench, the bias block's MOS fingers joined in its extracted netlist, tables of the recorded runs, plots |
 | `tests/` | unit tests, `tests/cases` for inputs the project writes, `tests/faults` for planted faults |
-| `signoff/` | configurations (amplifier, crossings, one for each drawn block), the shared library, bench and corner files, the copy of the locked limits, pending list, and under `signoff/records/` the configurations of recorded runs, which CI does not run |
+| `signoff/` | configurations (amplifier, crossings, one for each drawn block, and the 60 GHz variant's own two, `brand60.toml` and `brand60_crossings.toml`, run by hand), the shared library, bench and corner files and the variant's own, the copy of the locked limits, pending list, and under `signoff/records/` the configurations of recorded runs, which CI does not run |
 | `doc/` | design review table, design notes, plots, recorded results |
