@@ -91,21 +91,30 @@ resume
 * ----------------------------------------------------------------------------
 
 * Windows of 5 ns (300 tone periods), one before the tone and one ending the
-* run. The last one runs under the tone and includes the few tenths of a
-* percent of collector current that the tone rectifies.
-let tpre  = tstart - 300/ftone
-let tlast = tstop - 300/ftone
-meas tran cell_a_pre  avg i(l.xdut.xlea.l1) from=$&tpre  to=$&tstart
-meas tran cell_b_pre  avg i(l.xdut.xleb.l1) from=$&tpre  to=$&tstart
-meas tran cell_a_last avg i(l.xdut.xlea.l1) from=$&tlast to=$&tstop
-meas tran cell_b_last avg i(l.xdut.xleb.l1) from=$&tlast to=$&tstop
+* run, and one of 10 ns that ends 15 ns before the tone. Settling is judged on
+* the two windows without the tone, because at -40 C with fast HBTs the tone
+* rectifies about 1 % of cell A's current (0.002 % with the tone at -60 dBm,
+* slow MOS, fast HBT cold crossing, by hand). The early window is 10 ns long
+* because meas avg fails on a window that holds a single coarse step.
+let tearly = tstart - 25n
+let tdrift = tstart - 15n
+let tpre   = tstart - 300/ftone
+let tlast  = tstop - 300/ftone
+meas tran cell_a_early avg i(l.xdut.xlea.l1) from=$&tearly to=$&tdrift
+meas tran cell_b_early avg i(l.xdut.xleb.l1) from=$&tearly to=$&tdrift
+meas tran cell_a_pre   avg i(l.xdut.xlea.l1) from=$&tpre   to=$&tstart
+meas tran cell_b_pre   avg i(l.xdut.xleb.l1) from=$&tpre   to=$&tstart
+meas tran cell_a_last  avg i(l.xdut.xlea.l1) from=$&tlast  to=$&tstop
+meas tran cell_b_last  avg i(l.xdut.xleb.l1) from=$&tlast  to=$&tstop
 
 let i_cell_a_ma         = 1e3*cell_a_pre
 let i_cell_b_ma         = 1e3*cell_b_pre
 let i_cell_a_tone_ma    = 1e3*cell_a_last
 let i_cell_b_tone_ma    = 1e3*cell_b_last
-let i_cell_a_settle_pct = 100*abs(cell_a_pre/cell_a_last - 1)
-let i_cell_b_settle_pct = 100*abs(cell_b_pre/cell_b_last - 1)
+let i_cell_a_tone_pct   = 100*(cell_a_last/cell_a_pre - 1)
+let i_cell_b_tone_pct   = 100*(cell_b_last/cell_b_pre - 1)
+let i_cell_a_settle_pct = 100*abs(cell_a_early/cell_a_pre - 1)
+let i_cell_b_settle_pct = 100*abs(cell_b_early/cell_b_pre - 1)
 let settled             = (i_cell_a_settle_pct lt 1) & (i_cell_b_settle_pct lt 1)
 
 * ----------------------------------------------------------------------------
@@ -142,7 +151,7 @@ let step_count       = length(time)
 * Figures
 * ----------------------------------------------------------------------------
 
-print i_cell_a_ma i_cell_b_ma i_cell_a_tone_ma i_cell_b_tone_ma
+print i_cell_a_ma i_cell_b_ma i_cell_a_tone_ma i_cell_b_tone_ma i_cell_a_tone_pct i_cell_b_tone_pct
 print i_cell_a_settle_pct i_cell_b_settle_pct settled
 print gain_window1_db gain_window2_db gain_windows_delta_db tone_step_max_ps step_count
 
