@@ -27,7 +27,7 @@ BRAND 60 GHz wake-up bench
 * the first 90 ns of a wake-up at tt, the 1 dB time came 0.35 ns early and the
 * settled gain 0.07 dB low (hand runs of this deck cut to that stretch).
 * Steps of 1.7 ps, the K-band bench's 4 ps scaled to the tone, read it
-* 0.12 dB low and saved about a seventh of the CPU time.
+* 0.12 dB low and saved about a tenth of the CPU time.
 .param tstep = 1.4p
 .param ftone = 60g
 .param ptone = -30
