@@ -280,9 +280,10 @@ iip3-circuit: setup
 	grep '^Not a sign-off' build/iip3_circuit.log | sed 's/^/\# /'; } > build/iip3_circuit.txt
 	@cp build/iip3_circuit.txt doc/results/iip3_circuit.txt && cat doc/results/iip3_circuit.txt
 
-# Datasheet plots from the last signoff run and the records above
+# Datasheet plots from the last signoff runs and the records above
 plots:
 	$(PYTHON) -m brand.plots
+	$(PYTHON) -m brand.plots --variant brand60
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -15,6 +15,7 @@ import skrf  # noqa: E402
 from brand import mismatch, records, sparams, wake  # noqa: E402
 
 RUN = Path("build/signoff/brand/spec/sparam")
+RUN60 = Path("build/signoff/brand60/spec/sparam")
 MODEL_RUN = Path("build/signoff/brand/spec/model")
 WAKE_RUN = Path("build/signoff/brand/spec/wake")
 WAKE_CORNERS = ("tt", "slow_cold", "fast_hot")
@@ -112,6 +113,44 @@ def plot_sparam_corners():
     axes[0].legend(fontsize=7, loc="lower center", handlelength=1.2)
     figure.suptitle(f"S-parameters over corners ({NOTE})", fontsize=9)
     save(figure, "sparam_corners.png")
+
+
+def plot_brand60():
+    """S-parameters of the 60 GHz variant over corners, with mu up to 400 GHz."""
+    variant = sparams.BRAND60
+    figure, axes = plt.subplots(1, 4, figsize=(8, 3.6), dpi=100)
+    panels = (("S21", (1, 0), (-10, 14), GAIN_MIN_DB),
+              ("S11", (0, 0), (-30, 0), MATCH_MAX_DB),
+              ("S22", (1, 1), (-30, 0), MATCH_MAX_DB))
+    for corner in CORNERS:
+        data = sparams.load(RUN60 / corner / "brand60.s2p", variant=variant)
+        high = sparams.load(RUN60 / corner / "brand60_high.s2p", high=True, variant=variant)
+        for axis, (_, (row, column), _, _) in zip(axes, panels):
+            axis.plot(data.f / 1e9, sparams.db(data.s[:, row, column]), label=corner, linewidth=0.9)
+        inside = data.f >= 1e9
+        axes[3].plot(data.f[inside] / 1e9, sparams.edwards_sinsky_mu(data.s[inside]), linewidth=0.9)
+        axes[3].plot(high.f / 1e9, sparams.edwards_sinsky_mu(high.s), linewidth=0.9,
+                     color=axes[3].lines[-1].get_color())
+    for axis, (label, _, span, bound) in zip(axes, panels):
+        axis.axvspan(57, 64, color="0.92", zorder=0)
+        axis.grid(True, color="0.8", linewidth=0.5)
+        axis.set_xlabel("Frequency (GHz)", fontsize=8)
+        limit(axis, bound)
+        axis.set_xlim(30, 100)
+        axis.set_ylim(*span)
+        axis.set_title(f"{label} (dB)", fontsize=9)
+        axis.tick_params(labelsize=8)
+    axes[3].grid(True, color="0.8", linewidth=0.5)
+    limit(axes[3], MU_MIN)
+    axes[3].set_xscale("log")
+    axes[3].set_xlim(1, 400)
+    axes[3].set_ylim(0.9, 3)
+    axes[3].set_xlabel("Frequency (GHz)", fontsize=8)
+    axes[3].set_title("mu", fontsize=9)
+    axes[3].tick_params(labelsize=8)
+    axes[0].legend(fontsize=7, loc="lower center", handlelength=1.2)
+    figure.suptitle("60 GHz variant over corners (signoff run of signoff/brand60.toml, schematic)", fontsize=9)
+    save(figure, "brand60_sparam_corners.png")
 
 
 def plot_mu():
@@ -256,8 +295,19 @@ def plot_layout():
     plt.close(figure)
 
 
-def main():
+def main(argv=None):
+    arguments = sys.argv[1:] if argv is None else list(argv)
     OUT.mkdir(parents=True, exist_ok=True)
+    if arguments == ["--variant", "brand60"]:
+        try:
+            plot_brand60()
+        except sparams.SparamError as error:
+            print(f"plots: {error}; run `signoff run signoff/brand60.toml` first", file=sys.stderr)
+            return 1
+        return 0
+    if arguments:
+        print("plots: takes no argument, or --variant brand60", file=sys.stderr)
+        return 1
     try:
         plot_typical()
         plot_corners()
