@@ -79,12 +79,12 @@ class Variant:
 VARIANTS = {
     "brand": Variant(VALUES_FILE, "synth_", {}),
     "brand60": Variant(SPICE / "brand60_values.spice", "synth60_", {
-        "f_low":       48.65e9,
-        "f_high":      71.95e9,
+        "f_low":       48.7e9,
+        "f_high":      76.1e9,
         "z0":          50.0,
         "g":           (1.0, 2.0, 1.0, 1.0),
         "turns":       2.0,
-        "inner_turns": 2.05,
+        "inner_turns": 1.92,
     }),
 }
 

@@ -12,18 +12,18 @@
 *                    LP            LP              Rp
 *                   VDD           VDD              VSS
 
-* Each line runs from the port end at 50 ohm to the inner end at 52.5 ohm,
+* Each line runs from the port end at 50 ohm to the inner end at 46 ohm,
 * where cell B's base with Rt1 and cell A's collector with Rt2 sit. Values
 * start from the Norton form of brand60_values.spice and were tuned in
-* circuit over the five corners, holding tt and the fast corners above
-* 8.25 dB and mu above 1.10 while raising the slow corners. Each LP came out
-* 18 % long because its RF ground is still capacitive at 60 GHz, and each LX
-* 12 % short, which takes up the feed inductance of C2'.
+* circuit over the five corners and the two crossings of fast HBTs with wcs
+* passives at -40 C, with mu held above 1.09 at all seven. Each LP came out
+* 30 % long because its RF ground is still capacitive at 60 GHz, and each LX
+* 19 % short and C2' 34 % large, which take up the feed inductance of C2'.
 .subckt brand60_bpda RFIN RFOUT IREF TRIM1 TRIM0 EN VDD VSS
-+ ls_port=26.5p  lp_port=31.2p  lx_port=63.6p
-+ ls_inner=28.5p lp_inner=32.0p lx_inner=63.1p
-+ c2=5.64u       cdc=12.5u
-+ rs_w=107u      rp_l=1.49u
++ ls_port=29.4p  lp_port=38.4p  lx_port=46.9p
++ ls_inner=26.0p lp_inner=36.9p lx_inner=47.8p
++ c2=6.59u       cdc=12.5u
++ rs_w=104u      rp_l=1.30u
 + le_a=2p        le_b=2p        fq={synth60_fq}
 
 * ----------------------------------------------------------------------------
@@ -67,9 +67,8 @@ XLXC2  mc2  nc2       brand_coil l={lx_port}  fq={fq}
 XLPC2  nc2  VDD       brand_coil l={lp_port}  fq={fq}
 XLSC2  nc2  b2        brand_coil l={ls_port}  fq={fq}
 
-* Output damping, about 2.3 ohm in series and 450 ohm to VSS. It holds mu
-* above 1.1 where the lines turn reactive near 200 GHz, and the Cmu loop at
-* fast_cold, which reaches |S12 S21| = 0.7 near 62 GHz without it.
+* Output damping, about 2.4 ohm in series and 400 ohm to VSS. It holds mu
+* above 1.1 where the lines turn reactive near 200 GHz.
 XRS    b2   od    VSS rppd w={rs_w} l=0.5u
 XCOUT  od   RFOUT VSS cap_rfcmim w={cdc} l={cdc} wfeed=5u
 XRP    RFOUT VSS  VSS rppd w=1u l={rp_l}

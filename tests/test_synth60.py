@@ -29,22 +29,22 @@ def design():
 
 def test_design_point(design):
     spec, _, _ = design
-    assert spec.f0 == pytest.approx(59.16e9, abs=0.005e9)
+    assert spec.f0 == pytest.approx(60.88e9, abs=0.005e9)
     assert spec.z0 == 50.0
-    assert spec.z_inner == pytest.approx(52.53125, rel=1e-12)
-    assert (spec.turns, spec.inner_turns) == (2.0, 2.05)
+    assert spec.z_inner == pytest.approx(46.08, rel=1e-12)
+    assert (spec.turns, spec.inner_turns) == (2.0, 1.92)
 
 
 @pytest.mark.parametrize("name, expected, unit, digits", [
-    ("c1", 136.6, FEMTO, 0.05),
-    ("ls1", 26.5, PICO, 0.05),
-    ("lp1", 26.5, PICO, 0.05),
-    ("lx1", 72.1, PICO, 0.05),
-    ("c2", 42.4, FEMTO, 0.05),
-    ("lx2", 71.5, PICO, 0.05),
-    ("lp2", 27.1, PICO, 0.05),
-    ("ls2", 28.5, PICO, 0.05),
-    ("c3", 130.0, FEMTO, 0.05),
+    ("c1", 116.2, FEMTO, 0.05),
+    ("ls1", 29.4, PICO, 0.05),
+    ("lp1", 29.4, PICO, 0.05),
+    ("lx1", 57.9, PICO, 0.05),
+    ("c2", 47.1, FEMTO, 0.05),
+    ("lx2", 59.1, PICO, 0.05),
+    ("lp2", 28.2, PICO, 0.05),
+    ("ls2", 26.0, PICO, 0.05),
+    ("c3", 126.1, FEMTO, 0.05),
 ])
 def test_norton_values(design, name, expected, unit, digits):
     assert getattr(design[2], name) / unit == pytest.approx(expected, abs=digits)
@@ -155,9 +155,9 @@ def test_mismatched_load_shows_the_level(design):
 
 @pytest.mark.parametrize("port_turns, inner_turns, words", [
     (2.0, 8.0, "LX2 comes out negative .* inner-end Norton section of this band needs "
-               r"1 < N < 7\.448 and N = 8"),
+               r"1 < N < 5\.936 and N = 8"),
     (8.0, 2.4, "LX1 comes out negative .* port-end Norton section of this band needs "
-               r"1 < N < 7\.448 and N = 8"),
+               r"1 < N < 5\.936 and N = 8"),
 ])
 def test_turns_ratio_above_window_makes_lx_negative(port_turns, inner_turns, words):
     spec = synth.FilterSpec(**{**VARIANT.spec, "turns": port_turns, "inner_turns": inner_turns})

@@ -266,8 +266,8 @@ N -160 -50 -160 -30 {lab=IN}
 C {lab_pin.sym} -160 -30 0 1 {name=l71 sig_type=std_logic lab=IN}
 C {sg13g2_pr/cap_rfcmim.sym} -300 120 0 0 {name=C1
 model=cap_rfcmim
-w=4.04u
-l=4.04u
+w=3.79u
+l=3.79u
 wfeed=5u
 spiceprefix=X}
 N -300 90 -300 70 {lab=IN}
@@ -278,8 +278,8 @@ N -330 120 -350 120 {lab=VSS}
 C {lab_pin.sym} -350 120 0 0 {name=l74 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_rfcmim.sym} -300 320 0 0 {name=C2
 model=cap_rfcmim
-w=4.3u
-l=4.3u
+w=4.28u
+l=4.28u
 wfeed=5u
 spiceprefix=X}
 N -300 290 -300 270 {lab=OUT}
@@ -293,6 +293,6 @@ The reference units' current and ballast, so brand_bias serves this cell too.
 Each unit adds Cmu to the loop that sets mu at fast_cold, so the row stays at ten.} -400 -240 0 0 0.25 0.25 {}
 T {Ballast 40 x 0.5 um rppd, 5 ohm per unit, unbypassed} 0 240 0 0 0.25 0.25 {}
 T {Base feed 1.41 kohm, a tenth of the unit feed} -420 -200 0 0 0.25 0.25 {}
-T {Pads, about 26 fF in and 30 fF out at 60 GHz
+T {Pads, about 23 fF in and 29 fF out at 60 GHz
 The cell gives about 98 fF in and 54 fF out in circuit. The pads bring the port end
-toward C1 = 136.6 fF and the inner end toward C3 = 130 fF, tuned over the corners.} -260 420 0 0 0.25 0.25 {}
+toward C1 = 116 fF and the inner end toward C3 = 126 fF, tuned over the corners.} -260 420 0 0 0.25 0.25 {}

@@ -242,8 +242,8 @@ N -160 -50 -160 -30 {lab=IN}
 C {lab_pin.sym} -160 -30 0 1 {name=l65 sig_type=std_logic lab=IN}
 C {sg13g2_pr/cap_rfcmim.sym} -300 320 0 0 {name=C2
 model=cap_rfcmim
-w=5.36u
-l=5.36u
+w=5.35u
+l=5.35u
 wfeed=5u
 spiceprefix=X}
 N -300 290 -300 270 {lab=OUT}

@@ -11,7 +11,7 @@ C {iopin.sym} -380 -380 0 0 {name=p1 lab=IN}
 C {iopin.sym} -380 -350 0 0 {name=p2 lab=VSS}
 C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=R1
 w=10u
-l=6.01u
+l=3.4u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -23,7 +23,7 @@ N 0 -70 0 -50 {lab=GROUND}
 C {lab_pin.sym} 0 -50 0 1 {name=l4 sig_type=std_logic lab=GROUND}
 C {sg13g2_pr/rppd.sym} 60 -100 0 0 {name=R2
 w=10u
-l=6.01u
+l=3.4u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -33,9 +33,9 @@ N 60 -130 60 -150 {lab=IN}
 C {lab_pin.sym} 60 -150 0 1 {name=l5 sig_type=std_logic lab=IN}
 N 60 -70 60 -50 {lab=GROUND}
 C {lab_pin.sym} 60 -50 0 1 {name=l6 sig_type=std_logic lab=GROUND}
-T {Rt1 2 x 166 ohm = 83 ohm
-Above the 52.5 ohm of the inner end, for noise as in the K-band design.
-S11 stays below -11 dB at every corner.} 120 -160 0 0 0.25 0.25 {}
+T {Rt1 2 x 95 ohm = 48 ohm
+Near the 46 ohm of the inner end. A higher Rt1 took mu below 1 in band
+with fast HBTs and wcs resistors at -40 C.} 120 -160 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_rfcmim.sym} 0 100 0 0 {name=C1
 model=cap_rfcmim
 w=10u
