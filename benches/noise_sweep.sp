@@ -36,6 +36,6 @@ noise v(rfout) VIN lin 19 18e9 36e9 1
 setplot noise1
 set wr_singlescale
 set wr_vecnames
-wrdata noise_sweep.txt onoise_spectrum onoise_rsrc
+wrdata noise_sweep.txt onoise_spectrum onoise_rsrc inoise_spectrum
 .endc
 .end

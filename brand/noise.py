@@ -10,8 +10,14 @@ from pathlib import Path
 
 TOTAL = "onoise_spectrum"
 SOURCE = "onoise_rsrc"
+REFERRED = "inoise_spectrum"
 PREFIX = "onoise_"
 SCALE = "frequency"
+
+# The noise figure is referred to a 50 ohm source at 290 K
+BOLTZMANN = 1.380649e-23
+SOURCE_KELVIN = 290.0
+SOURCE_OHM = 50.0
 
 GHZ = 1e9
 SPOT = 26 * GHZ
@@ -60,7 +66,7 @@ def load(path):
             values[match.group(1)] = float(match.group(2))
         except ValueError:
             raise NoiseError(f"{path}:{number}: not a number {match.group(2)!r}") from None
-    for name in (TOTAL, SOURCE):
+    for name in (TOTAL, SOURCE, REFERRED):
         if name not in values:
             raise NoiseError(f"{path}: {name} missing")
     return values
@@ -79,12 +85,23 @@ def device_totals(values):
     return totals
 
 
-def noise_figure_db(total, source):
-    if not (total > 0 and source > 0) or not all(map(math.isfinite, (total, source))):
+def noise_figure_db(total, source, referred):
+    """Noise figure with the source's own noise taken at 290 K.
+
+    ngspice 45 sets a resistor's noise temperature from its temp parameter
+    plus TNOM, so the benches' source with temp=16.85 is simulated at 317 K,
+    not 290 K, and total over source would read about 0.3 dB low. The
+    source's part is therefore replaced by 4 k T0 R through the bench's own
+    gain, total over referred.
+    """
+    if not all(value > 0 and math.isfinite(value) for value in (total, source, referred)):
         raise NoiseError("noise densities must be positive and finite")
     if source > total * (1 + 1e-9):
         raise NoiseError("source noise exceeds the total")
-    return 20 * math.log10(total / source)
+    gain = total / referred
+    available = 4 * BOLTZMANN * SOURCE_KELVIN * SOURCE_OHM * gain**2
+    excess = max(total**2 - source**2, 0.0)
+    return 10 * math.log10((excess + available) / available)
 
 
 def figures(values, variant=KBAND):
@@ -94,7 +111,7 @@ def figures(values, variant=KBAND):
         raise NoiseError(f"the listing is at {values[SCALE] / GHZ:g} GHz, not at the "
                          f"{variant.spot / GHZ:g} GHz of {variant.name}")
     total = values[TOTAL]
-    result = {point_name(variant.spot): noise_figure_db(total, values[SOURCE])}
+    result = {point_name(variant.spot): noise_figure_db(total, values[SOURCE], values[REFERRED])}
     shares = {name: 100 * (density / total) ** 2 for name, density in device_totals(values).items()}
     rest = 0.0
     for name, share in sorted(shares.items(), key=lambda item: -item[1]):
@@ -111,7 +128,7 @@ def figures(values, variant=KBAND):
 # ----------------------------------------------------------------------------
 
 def load_sweep(path):
-    """Frequency, total and source densities from wrdata with one scale column."""
+    """Frequency, total, source and referred densities from wrdata with one scale column."""
     path = Path(path)
     if not path.is_file():
         raise NoiseError(f"{path}: no noise output")
@@ -119,10 +136,10 @@ def load_sweep(path):
     if not lines:
         raise NoiseError(f"{path}: empty")
     header = lines[0]
-    for name in (SCALE, TOTAL, SOURCE):
+    for name in (SCALE, TOTAL, SOURCE, REFERRED):
         if name not in header:
             raise NoiseError(f"{path}: no column {name}")
-    columns = [header.index(name) for name in (SCALE, TOTAL, SOURCE)]
+    columns = [header.index(name) for name in (SCALE, TOTAL, SOURCE, REFERRED)]
     rows = []
     for number, fields in enumerate(lines[1:], 2):
         if len(fields) != len(header):
@@ -149,8 +166,8 @@ def sweep_figures(rows, variant=KBAND):
     spot = None
     band = []
     low, high = variant.band
-    for frequency, total, source in rows:
-        nf = noise_figure_db(total, source)
+    for frequency, total, source, referred in rows:
+        nf = noise_figure_db(total, source, referred)
         result[point_name(frequency)] = nf
         if abs(frequency - variant.spot) <= variant.spot * 1e-6:
             spot = nf

@@ -10,6 +10,12 @@ from brand import noise
 from conftest import CASES
 
 
+# Input-referred density that puts a source density of `source` at 290 K,
+# so that the noise figure is total over source
+def referred(total, source):
+    return total * math.sqrt(4 * noise.BOLTZMANN * 290 * 50) / source
+
+
 def write(tmp_path, lines):
     path = tmp_path / "noise.txt"
     path.write_text("\n".join(lines) + "\n")
@@ -19,6 +25,7 @@ def write(tmp_path, lines):
 KNOWN = [
     "frequency = 2.6000000000e+10",
     "onoise_spectrum = 2.0e-09",
+    f"inoise_spectrum = {referred(2.0e-09, 1.0e-09):.10e}",
     "onoise_rsrc = 1.0e-09",
     "onoise_rsrc_thermal = 1.0e-09",
     "onoise_q.xdut.xa.xq1.qnpn13g2 = 1.5e-09",
@@ -37,12 +44,30 @@ def test_figure_is_total_over_source(tmp_path):
 
 def test_factor_of_two_in_source_is_seen(tmp_path):
     lines = [line.replace("onoise_rsrc = 1.0e-09", "onoise_rsrc = 0.5e-09") for line in KNOWN]
+    lines = [f"inoise_spectrum = {referred(2.0e-09, 0.5e-09):.10e}" if line.startswith("inoise") else line
+             for line in lines]
     result = noise.figures(noise.load(write(tmp_path, lines)))
     assert result["nf_26g_db"] == pytest.approx(20 * math.log10(4.0), abs=1e-9)
 
 
+# A source simulated at 317 K (temp=16.85 read from TNOM) is taken back to 290 K
+def test_hot_source_is_taken_to_290_kelvin(tmp_path):
+    scale = math.sqrt(317.0 / 290.0)
+    lines = [line.replace("onoise_rsrc = 1.0e-09", f"onoise_rsrc = {scale * 1e-9:.10e}") for line in KNOWN]
+    result = noise.figures(noise.load(write(tmp_path, lines)))
+    expected = 10 * math.log10((4.0 - scale**2 + 1.0) / 1.0)
+    assert result["nf_26g_db"] == pytest.approx(expected, abs=1e-9)
+    assert result["nf_26g_db"] > 20 * math.log10(2.0 / scale)
+
+
+def test_missing_referred_density_fails(tmp_path):
+    lines = [line for line in KNOWN if not line.startswith("inoise")]
+    with pytest.raises(noise.NoiseError, match="inoise_spectrum missing"):
+        noise.load(write(tmp_path, lines))
+
+
 def test_swapped_total_and_source_fail(tmp_path):
-    lines = ["onoise_spectrum = 1.0e-09", "onoise_rsrc = 2.0e-09"]
+    lines = ["onoise_spectrum = 1.0e-09", "onoise_rsrc = 2.0e-09", "inoise_spectrum = 1.0e-09"]
     with pytest.raises(noise.NoiseError, match="exceeds"):
         noise.figures(noise.load(write(tmp_path, lines)))
 
@@ -96,7 +121,7 @@ def test_main_exits_non_zero_without_file(tmp_path, capsys):
 # Sweep
 # ----------------------------------------------------------------------------
 
-def write_sweep(tmp_path, rows, header="frequency onoise_spectrum onoise_rsrc"):
+def write_sweep(tmp_path, rows, header="frequency onoise_spectrum onoise_rsrc inoise_spectrum"):
     path = tmp_path / "noise_sweep.txt"
     lines = [f" {header}"] + [" " + "  ".join(f"{value:.10e}" for value in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
@@ -104,8 +129,9 @@ def write_sweep(tmp_path, rows, header="frequency onoise_spectrum onoise_rsrc"):
 
 
 # Total over source at 22, 26 and 29 GHz: 3, 2 and 4 (power 9, 4 and 16)
-SWEEP = [(20e9, 5e-9, 1e-9), (22e9, 3e-9, 1e-9), (26e9, 2e-9, 1e-9),
-         (29e9, 4e-9, 1e-9), (30e9, 8e-9, 1e-9)]
+SWEEP = [(frequency, total, source, referred(total, source))
+         for frequency, total, source in [(20e9, 5e-9, 1e-9), (22e9, 3e-9, 1e-9), (26e9, 2e-9, 1e-9),
+                                          (29e9, 4e-9, 1e-9), (30e9, 8e-9, 1e-9)]]
 
 
 def test_sweep_figure_at_each_point(tmp_path):
@@ -132,7 +158,7 @@ def test_sweep_without_26_ghz_fails(tmp_path):
 
 
 def test_sweep_missing_source_column_fails(tmp_path):
-    path = write_sweep(tmp_path, [row[:2] for row in SWEEP], header="frequency onoise_spectrum")
+    path = write_sweep(tmp_path, [row[:2] + row[3:] for row in SWEEP], header="frequency onoise_spectrum inoise_spectrum")
     with pytest.raises(noise.NoiseError, match="onoise_rsrc"):
         noise.load_sweep(path)
 
@@ -145,7 +171,7 @@ def test_sweep_short_row_fails(tmp_path):
 
 
 def test_sweep_swapped_columns_fail(tmp_path):
-    path = write_sweep(tmp_path, SWEEP, header="frequency onoise_rsrc onoise_spectrum")
+    path = write_sweep(tmp_path, SWEEP, header="frequency onoise_rsrc onoise_spectrum inoise_spectrum")
     with pytest.raises(noise.NoiseError, match="exceeds"):
         noise.sweep_figures(noise.load_sweep(path))
 
@@ -224,7 +250,9 @@ def test_variant_reads_an_ngspice_noise_listing(tmp_path, run_ngspice, run_modul
 
 
 def test_variant_sweep_needs_60_ghz(tmp_path):
-    rows = [(57e9, 3e-9, 1e-9), (60e9, 2e-9, 1e-9), (64e9, 4e-9, 1e-9), (70e9, 8e-9, 1e-9)]
+    rows = [(frequency, total, source, referred(total, source))
+            for frequency, total, source in [(57e9, 3e-9, 1e-9), (60e9, 2e-9, 1e-9), (64e9, 4e-9, 1e-9),
+                                             (70e9, 8e-9, 1e-9)]]
     result = noise.sweep_figures(noise.load_sweep(write_sweep(tmp_path, rows)), noise.BRAND60)
     assert result["nf_60g_db"] == pytest.approx(20 * math.log10(2), abs=1e-9)
     assert result["nf_band_max_db"] == pytest.approx(20 * math.log10(4), abs=1e-9)
