@@ -172,9 +172,10 @@ crossings: setup
 	@$(MAKE) --no-print-directory crossings60
 
 # The same for the 60 GHz variant, with its own record. signoff sim exits
-# non-zero where a row is missed, which the variant's first cut does at most
-# crossings, so the record is written with the rows' verdicts, and the target
-# fails where a bench printed no figures or a row was not measured.
+# non-zero where a row is missed, as the variant's S21, NF and transient gain
+# rows are at several crossings (signoff/pending), so the record is written
+# with the rows' verdicts, and the target fails where a bench printed no
+# figures or a row was not measured.
 crossings60: netlists
 	@mkdir -p doc/results
 	@signoff sim signoff/brand60_crossings.toml $(CROSSING_BENCHES60) --corner $(subst $(space),$(comma),$(CROSSINGS)) \

@@ -8,6 +8,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from brand.arguments import take_variant
+
 TOTAL = "onoise_spectrum"
 SOURCE = "onoise_rsrc"
 REFERRED = "inoise_spectrum"
@@ -188,19 +190,9 @@ def sweep_figures(rows, variant=KBAND):
 
 def parse(arguments):
     """Variant, sweep flag and file of a command line, in any order."""
-    variant, sweep, files = KBAND, False, []
-    remaining = list(arguments)
-    while remaining:
-        argument = remaining.pop(0)
-        if argument == "--variant" or argument.startswith("--variant="):
-            name = argument.partition("=")[2] if "=" in argument else (remaining.pop(0) if remaining else "")
-            if name not in VARIANTS:
-                raise NoiseError(f"unknown variant {name!r}, one of {', '.join(VARIANTS)}")
-            variant = VARIANTS[name]
-        elif argument == "--sweep":
-            sweep = True
-        else:
-            files.append(argument)
+    variant, remaining = take_variant(arguments, VARIANTS, KBAND, NoiseError)
+    sweep = "--sweep" in remaining
+    files = [argument for argument in remaining if argument != "--sweep"]
     if len(files) > 1:
         raise NoiseError("takes at most one argument, the noise listing")
     return variant, sweep, (Path(files[0]) if files else None)

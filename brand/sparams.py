@@ -10,6 +10,8 @@ from pathlib import Path
 import numpy as np
 import skrf
 
+from brand.arguments import take_variant
+
 GHZ = 1e9
 REFERENCE_OHM = 50.0
 
@@ -282,16 +284,10 @@ MODES = {
 
 def parse(arguments):
     """Variant, mode and file of a command line, in any order."""
-    variant, mode, files = KBAND, None, []
-    remaining = list(arguments)
-    while remaining:
-        argument = remaining.pop(0)
-        if argument == "--variant" or argument.startswith("--variant="):
-            name = argument.partition("=")[2] if "=" in argument else (remaining.pop(0) if remaining else "")
-            if name not in VARIANTS:
-                raise SparamError(f"unknown variant {name!r}, one of {', '.join(VARIANTS)}")
-            variant = VARIANTS[name]
-        elif argument in MODES:
+    variant, remaining = take_variant(arguments, VARIANTS, KBAND, SparamError)
+    mode, files = None, []
+    for argument in remaining:
+        if argument in MODES:
             if mode:
                 raise SparamError("takes one of --high and --isolation, not both")
             mode = argument

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from brand.arguments import take_variant
+
 NS = 1e-9
 TONE_HZ = 26e9
 WINDOW_PERIODS = 26
@@ -230,17 +232,7 @@ def default_path():
 
 def parse(arguments):
     """Variant and file of a command line, in any order."""
-    variant, files = KBAND, []
-    remaining = list(arguments)
-    while remaining:
-        argument = remaining.pop(0)
-        if argument == "--variant" or argument.startswith("--variant="):
-            name = argument.partition("=")[2] if "=" in argument else (remaining.pop(0) if remaining else "")
-            if name not in VARIANTS:
-                raise WakeError(f"unknown variant {name!r}, one of {', '.join(VARIANTS)}")
-            variant = VARIANTS[name]
-        else:
-            files.append(argument)
+    variant, files = take_variant(arguments, VARIANTS, KBAND, WakeError)
     if len(files) > 1:
         raise WakeError("takes at most one argument, the waveform file")
     return variant, (Path(files[0]) if files else None)

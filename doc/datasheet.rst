@@ -22,7 +22,8 @@ device ratio from an external PTAT current IREF, so the transconductance
 holds over temperature, and a 2-bit trim scales it in steps of about 8 %.
 A static enable pin EN switches the whole amplifier off between radar
 frames, and it wakes up within 76 ns at every corner and crossing
-(Section 11).
+(Section 11). A 60 GHz variant with the same pins and bias block is
+described in Section 12.
 
 The key figures are listed below. Each is the worst over the five corners
 of Section 3. Every figure in this datasheet names its run and corner.
@@ -40,7 +41,7 @@ S11, greatest from 22 to 29 GHz    ≤ -8 dB      -9.39 dB    signoff run, extra
 S22, greatest from 22 to 29 GHz    ≤ -8 dB      -12.54 dB   signoff run, extracted, fast_hot
 Rejection at 10 GHz                ≥ 20 dB      31.87 dB    signoff run, extracted, slow_hot
 Rejection at 50 GHz                ≥ 20 dB      23.24 dB    signoff run, extracted, fast_hot
-Noise figure at 26 GHz             ≤ 7 dB       5.41 dB     signoff run, extracted, fast_hot
+Noise figure at 26 GHz             ≤ 7 dB       5.69 dB     signoff run, extracted, fast_hot
 Stability factor mu, 1 to 80 GHz   ≥ 1.05       1.161       signoff run, extracted, slow_hot
 Supply power                       ≤ 21 mW      19.98 mW    signoff run, extracted, tt
 Model S21 against the circuit      ≤ 1 dB       0.101 dB    signoff run, model, fast_cold
@@ -219,7 +220,7 @@ Rejection at 50 GHz                     ≥ 20        24.88   26.53      26.52  
 Rejection below the band (project)      ≥ 15        21.01   21.31      20.71     21.08      20.66     dB
 mu, least from 1 to 80 GHz              ≥ 1.05      1.169   1.163      1.161     1.187      1.182
 mu, least from 80 to 400 GHz (project)  ≥ 1.05      1.131   1.138      1.136     1.128      1.125
-Noise figure at 26 GHz                  ≤ 7         4.44    3.85       5.34      3.95       5.41      dB
+Noise figure at 26 GHz                  ≤ 7         4.70    4.08       5.62      4.18       5.69      dB
 Supply power                            ≤ 21        19.98   \-         \-        \-         \-        mW
 Transient gain at 26 GHz                ≥ 8         11.00   10.46      9.81      12.20      11.47     dB
 In-band ripple, 22 to 29 GHz            ≤ 1.5       0.66    0.65       1.23      0.81       0.66      dB
@@ -286,14 +287,14 @@ extracted core (``doc/results/crossings.txt``), with the limits of 4.1.
 ======================  =====  ======  ======  =====  ========  ====  =========  ========
 Crossing                S21    S11     S22     mu     mu, high  NF    Tran gain  Trim err
 ======================  =====  ======  ======  =====  ========  ====  =========  ========
-fast_hot_low            11.19  -13.40  -12.64  1.181  1.125     5.42  11.32      0.28
-slow_cold_high          10.51  -9.78   -14.03  1.163  1.138     3.84  10.60      0.41
-slowdev_fastpass_hot    8.59   -13.08  -12.26  1.177  1.128     6.18  8.64       0.76
-slowdev_fastpass_cold   9.33   -15.19  -12.75  1.179  1.129     4.65  9.41       0.26
-fastdev_slowpass_cold   13.14  -9.44   -12.06  1.087  1.137     3.07  13.13      0.09
-fastdev_slowpass_hot    12.44  -8.89   -13.68  1.163  1.134     4.40  12.51      0.83
-slowmos_fasthbt_cold    12.76  -9.76   -12.15  1.105  1.136     3.10  12.84      0.04
-fastmos_slowhbt_hot     8.74   -12.98  -12.23  1.177  1.128     6.18  8.79       0.87
+fast_hot_low            11.19  -13.40  -12.64  1.181  1.125     5.70  11.32      0.28
+slow_cold_high          10.51  -9.78   -14.03  1.163  1.138     4.07  10.60      0.41
+slowdev_fastpass_hot    8.59   -13.08  -12.26  1.177  1.128     6.48  8.64       0.76
+slowdev_fastpass_cold   9.33   -15.19  -12.75  1.179  1.129     4.91  9.41       0.26
+fastdev_slowpass_cold   13.14  -9.44   -12.06  1.087  1.137     3.27  13.13      0.09
+fastdev_slowpass_hot    12.44  -8.89   -13.68  1.163  1.134     4.65  12.51      0.83
+slowmos_fasthbt_cold    12.76  -9.76   -12.15  1.105  1.136     3.30  12.84      0.04
+fastmos_slowhbt_hot     8.74   -12.98  -12.23  1.177  1.128     6.48  8.79       0.87
 ======================  =====  ======  ======  =====  ========  ====  =========  ========
 
 S21 is the least from 22 to 29 GHz, S11 and S22 the greatest there, all in
@@ -314,7 +315,7 @@ below VDD (slowdev_fastpass_hot).
 The rows that failed at a crossing in the first cut or stand near their
 limit there, and mu at the stability crossing, are held by ``signoff run
 signoff/crossings.toml`` on the extracted core, which passes. Its worst
-figures are S21 8.59 dB, NF 6.18 dB and transient gain 8.64 dB at
+figures are S21 8.59 dB, NF 6.48 dB and transient gain 8.64 dB at
 slowdev_fastpass_hot, trim error 0.87 % at fastmos_slowhbt_hot, mu 1.087
 at fastdev_slowpass_cold, S21 over fifty seeds 8.16 dB as mean less three
 sigma at slowdev_fastpass_hot, the wake-up 76.1 ns at slowmos_fasthbt_cold
@@ -341,9 +342,9 @@ recorded runs that each caption names.
    noise-sweep, extracted, ``doc/results/nf_sweep.txt``).
 
 The noise figure is specified at 26 GHz only. Toward the band edges it
-rises, and at slow_hot it reaches 7.05 dB at 22 GHz and 7.72 dB at 29 GHz
+rises, and at slow_hot it reaches 7.37 dB at 22 GHz and 8.04 dB at 29 GHz
 (make noise-sweep, extracted, slow_hot). Across 22 to 29 GHz it stays at
-6.37 dB or less at the other corners.
+6.67 dB or less at the other corners.
 
 .. figure:: plots/mu_frequency.png
 
@@ -1097,3 +1098,120 @@ The settling runs from VDD reaching 90 % of its ramp until the cell current
 of an amplifier with both pins open stays within 1 % of code 2 (power-up
 bench, signoff run, extracted), since the pulls must first charge the
 pins' gate and wiring capacitance. It is a figure, not a row.
+
+12. 60 GHz variant
+------------------
+
+12.1 Description
+~~~~~~~~~~~~~~~~
+
+brand60_bpda serves the 57 to 64 GHz radar band with the topology, pins,
+supply, corners and bias block of the K-band design. Its base and
+collector lines are third-order Butterworth band-pass filters for a 48.7 to
+76.1 GHz design band, centred at 60.9 GHz, in a dual Norton form whose two
+sections have unequal turns ratios: 2 at the port end and 1.92 at the inner
+end, where cell B's base with Rt1 and cell A's collector with Rt2 sit at
+46 ohm. Cell A is again a row of ten npn13G2 Nx 1 units and cell B a row of
+nine, at the reference units' current of 0.65 mA and with the same 5 ohm
+ballast, so brand_bias serves both designs unchanged. The coils are lumped
+models with Q of 15 at the variant's own centre. The variant is not drawn
+yet, so every figure in this section is from ``signoff run
+signoff/brand60.toml`` on the schematics ("signoff run, schematic"), with a
+2 pH emitter return in each cell as estimated before drawing.
+
+The variant misses its S21 row at tt and at the slow corners, and its noise
+figure row at tt and at the hot corners, by the margins of Section 12.3.
+The two-cell line at 60 GHz is bounded by two ends of one spread: S21 at
+slow_hot, where the wcs HBT at 105 C loses about 3 dB against tt, and the
+stability factor at the crossings of fast HBTs with wcs passives at -40 C,
+which carry about 6 dB more gain. The budget and the levers tried are in
+the design notes, Section 10.
+
+12.2 Leaf blocks
+~~~~~~~~~~~~~~~~
+
+The variant's own leaf blocks are xschem schematics. They are listed below.
+
+================  ================  =====================================================
+Block             Pins              Contents
+================  ================  =====================================================
+brand60_cell_a    IN OUT VB VE VSS  ten npn13G2 Nx 1 units with their ballasts, 1.41 kohm
+                                    rhigh feed, pads of about 23 fF at IN and 29 fF at OUT
+                                    (at 60 GHz)
+brand60_cell_b    IN OUT VB VE VSS  nine units, 1.57 kohm feed, a pad of about 47 fF at
+                                    OUT and none at IN
+brand60_term_in   IN VSS            Rt1, two rppd bars of 95 ohm in parallel, on four
+                                    10 um cap_rfcmim plates
+brand60_term_out  IN VDD VSS        Rt2, two rppd bars of 104 ohm in parallel, to VDD
+================  ================  =====================================================
+
+12.3 At every corner
+~~~~~~~~~~~~~~~~~~~~
+
+The rows of the variant are the project's own and carry the K-band limits
+over the 57 to 64 GHz band. Each figure below is from the signoff run,
+schematic, at the corner of its column. A figure outside its limit is
+marked with an asterisk, and its row stands in ``signoff/pending``.
+
+======================================  =========  ======  =========  ========  =========  ========  =====
+Parameter                               Limit      tt      slow_cold  slow_hot  fast_cold  fast_hot  Unit
+======================================  =========  ======  =========  ========  =========  ========  =====
+S21, least from 57 to 64 GHz            ≥ 8        7.73*   6.96*      4.96*     9.42       8.00      dB
+S21 at 60 GHz                                      7.76    7.20       5.54      9.60       8.10      dB
+S11, greatest from 57 to 64 GHz         ≤ -8       -13.61  -16.40     -12.04    -13.91     -10.99    dB
+S22, greatest from 57 to 64 GHz         ≤ -8       -13.78  -14.67     -16.20    -11.39     -12.41    dB
+Rejection at 24 GHz                     ≥ 20       46.22   44.92      43.14     48.57      47.15     dB
+Rejection at 120 GHz                    ≥ 20       25.70   26.29      25.37     25.71      24.77     dB
+mu, least from 1 to 200 GHz             ≥ 1.05     1.158   1.155      1.149     1.172      1.163
+mu, least from 200 to 400 GHz           ≥ 1.05     1.137   1.142      1.138     1.137      1.133
+Noise figure at 60 GHz                  ≤ 7        7.10*   6.55       8.75*     6.20       8.01*     dB
+Supply power                            ≤ 21       19.97   \-         \-        \-         \-        mW
+Transient gain at 60 GHz                ≥ 8        7.76*   7.19*      5.53*     9.59       8.10      dB
+Wake-up to within 1 dB                  ≤ 150      28.3    39.3       25.0      32.4       20.7      ns
+In-band ripple (stretch)                ≤ 1.5      0.07    0.33       0.68      0.19       0.18      dB
+======================================  =========  ======  =========  ========  =========  ========  =====
+
+Rejection is S21 at 60.5 GHz less S21 at 24 or 120 GHz. The least in-band
+S21 lies at 64 GHz at tt and the slow corners and at 57 GHz at the fast
+corners. The least mu from 1 to 200 GHz falls at 200 GHz, the end of that
+sweep, at every corner. The noise figure comes from ``.noise`` with the
+source's noise taken at 290 K (design notes Section 3.9). Over fifty
+mismatch seeds at tt the least S21 has a mean less three sigma of 7.42 dB
+(row s21_mismatch_50, limit 8 dB), and the supply power at tt counts the
+reference.
+
+12.4 Crossings
+~~~~~~~~~~~~~~
+
+The variant's sparam, noise, power and function benches were run at the
+eight crossings of Section 4.3, and ``signoff/brand60_crossings.toml``
+holds S21, NF, mu and the transient gain there, and the wake-up at the
+crossing of slow MOS with fast HBTs at -40 C. The figures are listed below
+(signoff run of that configuration, schematic).
+
+======================  ======  ======  =====  =========
+Crossing                S21     NF      mu     Tran gain
+======================  ======  ======  =====  =========
+fast_hot_low            7.85    8.02    1.163  7.96
+slow_cold_high          7.12    6.54    1.155  7.35
+slowdev_fastpass_hot    3.74    9.36    1.160  3.96
+slowdev_fastpass_cold   5.34    7.42    1.169  5.56
+fastdev_slowpass_cold   11.11   5.10    1.104  11.22
+fastdev_slowpass_hot    9.58    6.94    1.151  9.76
+slowmos_fasthbt_cold    10.85   5.15    1.111  10.96
+fastmos_slowhbt_hot     3.90    9.36    1.160  4.12
+======================  ======  ======  =====  =========
+
+S21 is the least from 57 to 64 GHz and NF is at 60 GHz, both in dB, and mu
+is the least from 1 to 200 GHz. The two crossings of fast HBTs with wcs
+passives at -40 C hold mu at 1.10 and 1.11, which set the variant's
+terminations (design notes Section 10.6). The wake-up at the crossing of
+slow MOS with fast HBTs took 40.4 ns.
+
+12.5 Curves
+~~~~~~~~~~~
+
+.. figure:: plots/brand60_sparam_corners.png
+
+   S21, S11 and S22 from 30 to 100 GHz and mu from 1 to 400 GHz at every
+   corner, the 57 to 64 GHz band shaded, signoff run, schematic.

@@ -174,6 +174,24 @@ Section 5.
    pulls of 9.9 and 9.13, 284 fingers are joined into 22 devices (make
    setup), and the new devices move the seeds' draws again (9.9).
 
+3.9 Source noise at 317 K
+   The noise benches hold their 50 ohm source at 290 K with ``temp=16.85``
+   on the resistor. ngspice 45 takes that temperature from TNOM rather
+   than from 0 C, so the source was simulated at 317 K: a bare 50 ohm
+   source with ``temp=16.85`` gives 4.678e-10 V/sqrt(Hz) into a 50 ohm
+   load against 4.474e-10 at 290 K, at a circuit temperature of 27 or
+   105 C, and 290 K only with ``temp=-10.15`` or ``.options tnom=0``
+   (hand runs of a three-line deck). The source's density in the listing
+   was 4.55 % high at every corner, so total over source read the noise
+   figure about 0.25 to 0.3 dB low. ``brand.noise`` now replaces the
+   source's part with 4 k T0 R at 290 K through the bench's own gain
+   (total over the input-referred density), which holds whatever
+   temperature the source is simulated at, and a listing without the
+   input-referred density is refused. At tt the K-band design's noise
+   figure went from 4.44 to 4.70 dB and at fast_hot from 5.41 to 5.69 dB
+   (the listings of the same signoff run read both ways). Every other
+   figure is unchanged.
+
 4. Decisions
 ------------
 
@@ -864,3 +882,193 @@ two-tone test.
    target now adds each crossing's row figures from the bench's own run log
    and fails if a log holds none.
 
+
+10. 60 GHz variant
+------------------
+
+The variant, brand60_bpda, keeps the two-cell dual Norton form, the pins, the
+supply, the corners and the bias block of the K-band design. Its budget was
+worked before the tuning, from the cell figures of ``make cell60`` (the
+bench ``brand60_cell``: units in parallel with their ballast, a 2 pH
+emitter return, PTAT unit currents, every corner) and from tuning runs of
+the amplifier, which here are ngspice runs of a scratch copy of the sparam
+bench's circuit with every element a parameter.
+
+10.1 Gain budget
+   Both cells together give 218 mS of \|Y21\| at 60 GHz at tt and 198 mS
+   at slow_hot (ten and nine units at 0.65 mA each at 27 C, ``make
+   cell60``). The line items of the least S21 from 57 to 64 GHz are
+   listed below for the first circuit tuned over the five corners
+   (attempt 3 of 10.4, inner ends at 52.5 ohm).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Line item
+        - tt
+        - slow_hot
+        - Source
+      * - Both cells, \|Y21\| Z0 / 2
+        - 14.7 dB
+        - 13.9 dB
+        - ``make cell60``
+      * - Coil loss at Q 15
+        - -2.9 dB
+        - -3.6 dB
+        - tuning run with Q 1000 against Q 15
+      * - Cell A's own input loss, 20 log(1 + g Z0 / 2)
+        - -1.3 dB
+        - -1.9 dB
+        - g = 6.4 and 9.6 mS, ``make cell60``
+      * - RFOUT damping, cell B's output loss, emitter returns, DC blocks,
+          band shape
+        - -2.2 dB
+        - -3.2 dB
+        - the remainder
+      * - Least S21
+        - 8.3 dB
+        - 5.3 dB
+        - tuning run
+
+   The plan's hand budget gave 8.6 and 6.7 dB. At slow_hot a unit's own
+   input loss is 50 % higher than at tt (0.96 against 0.64 mS), and in
+   tuning runs that changed one model set at a time the wcs HBT took
+   2.2 dB and 105 C another 1.0 dB off the symmetric form. The hot
+   corners bind.
+
+10.2 Stability budget
+   The Cmu loop, \|S12 S21\| without the RFOUT damping, reaches 0.50 at tt
+   and 0.75 at fast_cold between 60 and 72 GHz, and mu without the damping
+   falls to 0.88 at fast_cold inside the band (tuning runs of attempt 3,
+   Rs shorted and Rp removed). With the damping, mu at
+   fast_cold was 1.10 at 62 GHz. The crossings of fast HBTs with wcs
+   resistors and capacitors at -40 C have about 2 dB more gain than
+   fast_cold, because the wcs rppd raises Rt1 and Rt2, and there the same
+   circuit gave mu of 0.67 and 0.69 at 58 GHz (10.6). The design is
+   therefore bounded by two ends of one spread: S21 at slow_hot and mu at
+   the fast-HBT cold crossings, about 6 dB of gain apart.
+
+10.3 Levers and the choice
+   Each lever of the plan was run as a tuning run.
+
+   * Node impedance. Inner ends (cell B's base with Rt1, cell A's
+     collector with Rt2) raised to 72 ohm by unequal turns ratios (2 at the
+     port end, 2.4 at the inner end) gave 8.8 dB at tt before tuning, but
+     mu at fast_cold fell to 0.30 at 74 GHz. At 63 ohm, tuned with mu held
+     at 1.12 (three corners, 1.5 pH returns), it gave 8.06 dB at tt and
+     3.81 dB at slow_hot against 7.90 and 4.58 dB of the symmetric form.
+     Left free in the final tuning with the stability crossings included,
+     the inner ends moved below 50 ohm, to 46 ohm.
+   * Unit density. Thirteen and twelve units at 0.5 mA (a reference of
+     their own, stood in for by IREF at 0.77 of its value) give 14 % more
+     \|Y21\| per milliampere (``make cell60``) and gave 8.35 dB at tt, but
+     25 units carry 30 % more Cmu, and mu at fast_cold fell to 0.61 at
+     58 GHz. It was dropped, so brand_bias serves both designs at the same
+     unit current and ballast, and no second reference is needed.
+   * Design band. Cell A's input already takes 98 fF of C1 (116 to 137 fF
+     over the bands tried), so the band cannot narrow without larger pads
+     and more coil loss. The final tuning widened it to 48.7 to 76.1 GHz.
+   * Emitter returns of 1.0, 1.5 and 2.0 pH gave 8.14, 7.90 and 7.60 dB at
+     tt. The top level carries 2 pH, about the plane that the K-band cells
+     draw, and the drawn cells must hold it.
+   * Halving Rs or doubling Rp bought 0.2 to 0.3 dB and took mu to 1.08 to
+     1.09. Neither helps at the stability crossings, whose dip lies in band.
+   * Three cells on fifth-order lines were not simulated. With the supply
+     power fixed they share the same nineteen units, so the gain line
+     changes only through cell A's input loss, which an end cell of about
+     four units would cut by about 0.8 dB at tt, while the middle cell of
+     about eleven units keeps the Cmu loop and its stability bound.
+   * Neutralising Cmu with a coil and a DC block from collector to base
+     (350 to 1000 pH) was tried beyond the plan. It moved the band up and
+     lowered the peak gain, and was dropped.
+
+   The choice is the two-cell form with the unequal Norton transform left
+   free, the shared bias and ten and nine units, tuned over the five
+   corners and the two fast-HBT cold crossings with mu held above 1.09 at
+   all seven, for the best mean S21 of tt, slow_cold and slow_hot.
+
+10.4 Attempts on S21 and NF
+   The rows s21 (at least 8 dB at every corner) and nf (at most 7 dB at
+   every corner) are missed. Four tuned designs were recorded as tuning
+   runs over the five corners.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - S21 tt, slow_cold, slow_hot, fast_cold, fast_hot
+        - NF at the same corners
+      * - 1, symmetric form, tuned for the least S21 of any corner
+        - 7.64, 6.87, 4.62, 9.89, 8.12 dB
+        - 8.23, 7.50, 9.57, 7.28, 9.19 dB
+      * - 2, unit density 0.5 mA, 25 units, tuned at three corners
+        - 8.35, 6.98, 3.44, 10.85 (mu 0.61), 8.85 dB
+        - 8.13, 7.73, 10.37, 7.17, 9.09 dB
+      * - 3, inner ends at 52.5 ohm, tt and fast corners held above
+          8.25 dB
+        - 8.30, 7.53, 5.25, 10.05, 8.77 dB (mu 0.67 at two crossings)
+        - 8.03, 7.41, 9.50, 7.10, 8.96 dB
+      * - 4, inner ends at 46 ohm, stable at the crossings (the design)
+        - 7.76, 7.00, 5.00, 9.46, 8.03 dB
+        - 7.16, 6.61, 8.78, 6.28, 8.06 dB
+
+   Attempt 4 is the design. Its sign-off figures are in 10.10. The NF of
+   the tuning runs takes the source at 290 K, as ``brand.noise`` now does
+   (3.9). At tt the two cells give 56 % of the output noise, Rt1 12 % and
+   the base-line coils 7 % (shares of the noise bench's listing, signoff
+   run), so the noise figure follows the gain ahead of the collector line,
+   which the budget does not have at the hot corners.
+
+10.5 RF grounds past their resonance
+   The K-band design's RF grounds and DC blocks are 20 to 36 um
+   cap_rfcmim plates. At 60 GHz a 15 um plate reads 810 fF and a 20 um
+   plate is already inductive (an AC run of the PDK model alone at tt),
+   so every RF ground of the variant is made of 10 um plates (about
+   190 fF each at 60 GHz) and the DC blocks are 12.5 um.
+
+10.6 Oscillation at the fast-HBT cold crossings
+   Attempt 3 met every row at fast_cold, but tuning runs of the eight
+   crossings gave mu of 0.67 at 58 GHz with fast HBTs and wcs
+   passives at -40 C and 0.69 with slow MOS, fast HBTs and wcs passives,
+   with S22 at -7.2 dB. The resistor corner sets it: with those HBTs at
+   -40 C, bcs resistors gave mu 1.11 and wcs resistors 0.68 (tuning runs
+   that changed the resistor and capacitor corners apart). Rt1 and Rt2
+   were lowered from 83 and 60 ohm to 48 and 52 ohm and the circuit was
+   tuned again with both crossings in the set. That cost 0.5 dB of S21
+   at tt, and the NF at tt fell from 8.0 to 7.2 dB.
+
+10.7 Cell bench servo
+   The first cell bench held its base with an unbounded servo, and its
+   operating point failed at slow_hot for eight units. The servo is now
+   bounded with tanh, and every size converges at every corner.
+
+10.8 Settling under a 60 GHz tone
+   At the crossing of slow MOS with fast HBTs at -40 C the -30 dBm tone
+   rectifies about 1 % of cell A's current, so a settling check that
+   compared a window under the tone with one before it withheld the gain
+   although the bias had settled (with the tone at -60 dBm the shift is
+   0.002 %). The function bench judges settling on two windows before the
+   tone, and prints the shift under it.
+
+10.9 Cost of the wake-up bench
+   The wake-up bench needs the same steps per period as the K-band bench,
+   so its steps are 1.4 ps with the truncation error relaxed, and a run
+   takes about 4 minutes of CPU a corner. Against 0.425 ps steps over the
+   first 90 ns of a wake-up at tt, its 1 dB time came 0.35 ns early and its
+   settled gain 0.07 dB low (runs of the deck cut to that stretch).
+
+10.10 Sign-off of the variant
+   ``signoff run signoff/brand60.toml`` on the schematics ends SIGNOFF OPEN,
+   with these rows missed and listed in ``signoff/pending``: s21 (7.73,
+   6.96 and 4.96 dB at tt, slow_cold and slow_hot, 9.42 and 8.00 dB at the
+   fast corners), nf (7.10, 8.75 and 8.01 dB at tt, slow_hot and fast_hot,
+   6.55 and 6.20 dB at the cold corners), the transient gain at tt and at
+   the slow corners, which follows S21, and S21 over fifty seeds at tt
+   (7.42 dB as mean less three sigma). Every other row is met at every
+   corner, with mu at least 1.149 and the wake-up at most 39.3 ns.
+   ``signoff run signoff/brand60_crossings.toml`` holds mu at least 1.104
+   at the eight crossings and the wake-up at 40.4 ns at the crossing of
+   slow MOS with fast HBTs at -40 C. Its S21, NF and transient gain rows
+   are missed where the slow HBTs are (pending list). The planted fault,
+   the base line's port-end coil left at the K-band value of 71.8 pH, is
+   caught by the row s11.

@@ -246,7 +246,8 @@ The drawn and extracted core was run again at ten crossings, over fifty
 seeds at the worst one and with a transistor two-tone, and the plan of the
 power-down mode and of the 60 GHz variant was read against the built
 design. The eight findings below followed. DR-26 and DR-29 concern the
-60 GHz variant, which is not built yet.
+60 GHz variant, and their last column gives the runs of the variant as
+built.
 
 .. list-table::
    :header-rows: 1
@@ -303,7 +304,15 @@ design. The eight findings below followed. DR-26 and DR-29 concern the
        6.7 dB at slow_hot.
      - The variant starts with its budget and a recorded choice among its
        levers.
-     - not yet covered: the 60 GHz variant is not built.
+     - ``make cell60`` (\|Y21\|, capacitance and own input loss at 60 GHz
+       over unit count and density, every corner), the budget and the
+       recorded choice in design notes Sections 10.1 to 10.4, and rows
+       ``s21`` and ``nf`` of ``signoff/brand60.toml`` at every corner. The
+       two-cell form reaches 7.73 dB at tt and 4.96 dB at slow_hot
+       (signoff run, schematic), below the plan's 8.6 and 6.7 dB, because
+       the stability of the fast-HBT cold crossings bounds the gain (design
+       notes Section 10.2). Both rows are missed after four tuned designs
+       and stand in ``signoff/pending``.
    * - DR-27
      - moderate
      - A clamp on the IREF pin makes the pin a load: with the benches'
@@ -330,7 +339,12 @@ design. The eight findings below followed. DR-26 and DR-29 concern the
      - At 60 GHz the Cmu loop is about 0.7 at the upper band edge, so
        undamped mu would be near 0.8 to 0.9.
      - A stability line beside the gain line in the variant's budget.
-     - not yet covered: the 60 GHz variant is not built.
+     - design notes Section 10.2: undamped mu 0.88 at fast_cold in band,
+       \|S12 S21\| 0.75. Rows ``mu`` and ``mu_high`` of
+       ``signoff/brand60.toml`` at every corner (1.149 and 1.133, signoff
+       run, schematic) and ``mu`` of ``signoff/brand60_crossings.toml`` at
+       the eight crossings (1.104 at fastdev_slowpass_cold), which the
+       first tuning missed with 0.67 (design notes Section 10.6).
 
 5. Findings of the runs of the power-down mode as built
 -------------------------------------------------------

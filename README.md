@@ -24,6 +24,16 @@ collector current, base current, base charge and Cmu. The amplifier built
 from it meets the extracted circuit's S21 within 0.11 dB at 26 GHz, and its
 IIP3 lies within 0.45 dB of the transistors' at every corner.
 
+A second product, brand60_bpda, serves the 57 to 64 GHz radar band with
+the same topology, pins, supply, corners and bias block. Its lines are
+synthesised for 48.7 to 76.1 GHz with unequal turns ratios, so the cells'
+inner nodes sit at 46 ohm, and its cells are again rows of ten and nine
+units. It is built on its schematics and signed off at every corner and
+crossing, and it is not drawn yet. It misses its S21 row at tt and the
+slow corners and its noise figure row at tt and the hot corners (Section
+1.1), because the gain that slow_hot would need takes mu below 1 at the
+crossings of fast HBTs with wcs passives at -40 C.
+
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure
 at each corner, the trim, the supply power, the model and its parameters,
 the power-down mode, and what changed from the canonical design, and why.
@@ -93,7 +103,7 @@ and compares the amplifier built from it with the extracted circuit.
 | Rejection at 10 GHz | at least 20 dB | 31.9 dB | slow_hot | signoff run, extracted | met |
 | Rejection at 50 GHz | at least 20 dB | 23.2 dB | fast_hot | signoff run, extracted | met |
 | Stability factor mu, 1 to 80 GHz | at least 1.05 | 1.161 | slow_hot | signoff run, extracted | met |
-| Noise figure at 26 GHz | at most 7 dB | 5.41 dB | fast_hot | signoff run, extracted | met |
+| Noise figure at 26 GHz | at most 7 dB | 5.69 dB | fast_hot | signoff run, extracted | met |
 | Supply power | at most 21 mW | 19.98 mW | tt | signoff run, extracted | met |
 | Transient gain at 26 GHz, tt | at least 8 dB | 11.00 dB | tt | signoff run, extracted | met |
 | Transient gain at 26 GHz | at least 8 dB | 9.81 dB | slow_hot | signoff run, extracted | met |
@@ -130,7 +140,7 @@ on the same extracted core. Its worst figures follow.
 |---|---|---|---|---|
 | S21, least from 22 to 29 GHz | at least 8 dB | 8.59 dB | slow devices, fast passives, 105 C | met |
 | S21 over fifty seeds, mean less three sigma (project row) | at least 8 dB | 8.16 dB | slow devices, fast passives, 105 C | met |
-| Noise figure at 26 GHz | at most 7 dB | 6.18 dB | slow devices, fast passives, 105 C | met |
+| Noise figure at 26 GHz | at most 7 dB | 6.48 dB | slow devices, fast passives, 105 C | met |
 | Transient gain at 26 GHz | at least 8 dB | 8.64 dB | slow devices, fast passives, 105 C | met |
 | Trim codes against their design values | at most 2 % | 0.87 % | fast MOS, slow HBT, 105 C | met |
 | Stability factor mu, 1 to 80 GHz | at least 1.05 | 1.087 | fast devices, slow passives, -40 C | met |
@@ -150,6 +160,41 @@ a layout slip moves), and each ends
 | brand_term_in | real part at 22 and 29 GHz | 71.5 and 70.4 ohm | 3 % |
 | brand_term_out | real part at 22 and 29 GHz | 60.0 and 59.2 ohm | 3 % |
 
+### 1.1 60 GHz variant
+
+The variant's rows are the project's own, with the K-band limits over 57 to
+64 GHz, in `signoff/brand60.toml` (five corners) and
+`signoff/brand60_crossings.toml` (the eight crossings). Every figure below
+is the worst of its corners from `signoff run` of those configurations on
+the schematics, marked "schematic", since the variant is not drawn yet.
+Each cell carries an estimated 2 pH emitter return. The rows that are
+missed stand in `signoff/pending` with their reasons, and the runs
+therefore end `SIGNOFF OPEN`.
+
+| Row | Limit | Worst | Where | Run | Status |
+|---|---|---|---|---|---|
+| S21, least from 57 to 64 GHz | at least 8 dB | 4.96 dB | slow_hot | signoff run, schematic | missed at tt (7.73), slow_cold and slow_hot |
+| S11, greatest from 57 to 64 GHz | at most -8 dB | -10.99 dB | fast_hot | signoff run, schematic | met |
+| S22, greatest from 57 to 64 GHz | at most -8 dB | -11.39 dB | fast_cold | signoff run, schematic | met |
+| Rejection at 24 GHz | at least 20 dB | 43.1 dB | slow_hot | signoff run, schematic | met |
+| Rejection at 120 GHz | at least 20 dB | 24.8 dB | fast_hot | signoff run, schematic | met |
+| Noise figure at 60 GHz | at most 7 dB | 8.75 dB | slow_hot | signoff run, schematic | missed at tt (7.10), slow_hot and fast_hot |
+| Stability factor mu, 1 to 200 GHz | at least 1.05 | 1.149 | slow_hot | signoff run, schematic | met |
+| Stability factor mu, 200 to 400 GHz | at least 1.05 | 1.133 | fast_hot | signoff run, schematic | met |
+| Supply power | at most 21 mW | 19.97 mW | tt | signoff run, schematic | met |
+| Transient gain at 60 GHz, tt | at least 8 dB | 7.76 dB | tt | signoff run, schematic | missed |
+| Transient gain at 60 GHz | at least 8 dB | 5.53 dB | slow_hot | signoff run, schematic | missed at tt, slow_cold and slow_hot |
+| S21 over fifty seeds, mean less three sigma | at least 8 dB | 7.42 dB | tt | signoff run, schematic | missed |
+| Wake-up to within 1 dB | at most 150 ns | 39.3 ns | slow_cold | signoff run, schematic | met |
+| In-band ripple (stretch) | at most 1.5 dB | 0.68 dB | slow_hot | signoff run, schematic | met |
+| Stability factor mu at the crossings | at least 1.05 | 1.104 | fast devices, slow passives, -40 C | signoff run, schematic | met |
+| Wake-up at the slow-MOS, fast-HBT cold crossing | at most 150 ns | 40.4 ns | slow MOS, fast HBT, -40 C | signoff run, schematic | met |
+
+The variant's block diagram is the K-band one above with the blocks
+brand60_cell_a, brand60_cell_b, brand60_term_in and brand60_term_out. Its
+planted fault, `tests/faults/brand60_base_coil_kband.patch`, leaves the
+base line's port-end coil at its K-band value, and the row s11 catches it.
+
 The plots in `doc/plots` are made by `make plots`. Each names the run
 that it shows.
 
@@ -164,6 +209,7 @@ that it shows.
 | `model_s21.png` | S21 from 22 to 29 GHz of the extracted circuit and of the model amplifier, every corner | signoff run, model |
 | `wake.png` | gain of a 26 GHz tone after EN rises, at tt, slow_cold and fast_hot | signoff run, extracted |
 | `layout.png` | the drawn blocks | `make layout` |
+| `brand60_sparam_corners.png` | the 60 GHz variant's S21, S11, S22 and mu over the corners | signoff run of `signoff/brand60.toml`, schematic |
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. The
 run ends `SIGNOFF OPEN` while any row or part stands in
@@ -176,7 +222,7 @@ Two commands do all the set-up and checks.
 | Command | Does |
 |---|---|
 | `make` | builds the netlists from the schematics, draws the blocks, extracts the bias block, checks the synthesised values, and prints every bench at tt side by side (1 min 35 s from a clean clone on 8 cores) |
-| `make test` | runs the unit tests and `signoff run` on each configuration in `signoff/` but the 60 GHz variant's (all at once, one log each), then prints `signoff/pending` |
+| `make test` | runs the unit tests and `signoff run` on each configuration in `signoff/` (all at once, one log each), then prints `signoff/pending` |
 
 The other targets are listed below. Their results are committed in
 `doc/results` with the run that made them.
@@ -188,6 +234,7 @@ The other targets are listed below. Their results are committed in
 | `make typical60` | every bench of the 60 GHz variant at tt side by side, on its schematics |
 | `make mismatch` | S21 and NF over two hundred seeds at tt and slow_hot, and fifty seeds at tt with the reference's mismatch on and off (`doc/results/mismatch.txt`) |
 | `make cell-y21` | the cell transadmittance against current at every corner (`doc/results/cell_y21.txt`) |
+| `make cell60` | the 60 GHz cell budget: \|Y21\|, capacitance in circuit and own input and output loss at 60 GHz for 6 to 12 units at 0.5, 0.65 and 0.85 mA a unit, every corner (`doc/results/brand60_cell.txt`) |
 | `make trim-corners` | the trim bench at every corner |
 | `make trim-s21` | S21, S11, S22 and supply current at tt for each trim code 0 to 3 (`doc/results/trim_s21.txt`) |
 | `make noise-sweep` | the noise figure from 18 to 36 GHz in 1 GHz steps at every corner (`doc/results/nf_sweep.txt`) |
@@ -223,12 +270,12 @@ checks that the machine tools are on `PATH`, and runs `make test`.
 
 | Folder | Holds |
 |---|---|
-| `xschem/` | leaf blocks and symbols: `brand_cell_a`, `brand_cell_b`, `brand_bias`, `brand_term_in`, `brand_term_out` |
-| `spice/` | top level `brand_bpda.spice`, coil model, synthesised values (generated) |
+| `xschem/` | leaf blocks and symbols: `brand_cell_a`, `brand_cell_b`, `brand_bias`, `brand_term_in`, `brand_term_out`, and the 60 GHz variant's `brand60_cell_a`, `brand60_cell_b`, `brand60_term_in`, `brand60_term_out` |
+| `spice/` | top levels `brand_bpda.spice` and `brand60_bpda.spice`, coil model with its Q frequency set by each instance, synthesised values of both designs (generated) |
 | `layout/` | `brand_layout.py`, the KLayout script that draws the five leaf blocks |
 | `veriloga/` | `brand_cell.va`, the gain-cell model |
 | `benches/` | ngspice testbenches of the amplifier and of each drawn block, and the decks of the model bench |
 | `brand/` | synthesis, S-parameter, noise, mismatch and wake-up figures, the model fit and its bench, the bias block's MOS fingers joined in its extracted netlist, tables of the recorded runs, plots |
 | `tests/` | unit tests, `tests/cases` for inputs the project writes, `tests/faults` for planted faults |
-| `signoff/` | configurations (amplifier, crossings, one for each drawn block, and the 60 GHz variant's own two, `brand60.toml` and `brand60_crossings.toml`, run by hand), the shared library, bench and corner files and the variant's own, the copy of the locked limits, pending list, and under `signoff/records/` the configurations of recorded runs, which CI does not run |
+| `signoff/` | configurations (amplifier, crossings, one for each drawn block, and the 60 GHz variant's own two, `brand60.toml` and `brand60_crossings.toml`), the shared library, bench and corner files and the variant's own, the copy of the locked limits, pending list, and under `signoff/records/` the configurations of recorded runs, which CI does not run |
 | `doc/` | design review table, design notes, plots, recorded results |
