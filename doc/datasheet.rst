@@ -258,8 +258,8 @@ S21, least (dB)  tt        50     10.83  0.38    9.70           \-     \-       
 S21, least (dB)  tt        200    10.84  0.32    9.89           9.66   11.44      make mismatch, extracted
 S21, least (dB)  slow_hot  200    9.11   0.092   8.84           8.81   9.37       make mismatch, extracted
 S21, least (dB)  crossing  50     8.61   0.15    8.16           \-     \-         signoff run, extracted
-NF (dB)          tt        200    4.43   0.088   4.69           4.14   4.63       make mismatch, extracted
-NF (dB)          slow_hot  200    5.33   0.059   5.50           5.15   5.47       make mismatch, extracted
+NF (dB)          tt        200    4.68   0.091   4.95           4.39   4.89       make mismatch, extracted
+NF (dB)          slow_hot  200    5.60   0.061   5.79           5.42   5.75       make mismatch, extracted
 ===============  ========  =====  =====  ======  =============  =====  =========  ==========================
 
 The 3-sigma bound is the mean less three sigma for S21 and the mean plus
