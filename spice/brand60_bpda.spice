@@ -67,7 +67,7 @@ XLXC2  mc2  nc2       brand_coil l={lx_port}  fq={fq}
 XLPC2  nc2  VDD       brand_coil l={lp_port}  fq={fq}
 XLSC2  nc2  b2        brand_coil l={ls_port}  fq={fq}
 
-* Output damping, about 2.4 ohm in series and 400 ohm to VSS. It holds mu
+* Output damping, about 2 ohm in series and 400 ohm to VSS. It holds mu
 * above 1.1 where the lines turn reactive near 200 GHz.
 XRS    b2   od    VSS rppd w={rs_w} l=0.5u
 XCOUT  od   RFOUT VSS cap_rfcmim w={cdc} l={cdc} wfeed=5u
