@@ -2,6 +2,7 @@
 # conftest.py    Shared ngspice and kit fixtures for the tests
 # ----------------------------------------------------------------------------
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -58,6 +59,29 @@ def run_ngspice(ngspice):
         return log
 
     return run
+
+
+@pytest.fixture
+def read_params(run_ngspice, tmp_path):
+    """Values of .param names as ngspice reads them from include files."""
+
+    def read(includes, names):
+        lines = ["include value check"] + [f".include {path}" for path in includes]
+        for index, name in enumerate(names):
+            lines += [f"B{index} n{index} 0 V={{{name}}}", f"R{index} n{index} 0 1"]
+        lines += [".control", "set num_threads=1", "op",
+                  "print " + " ".join(f"v(n{index})" for index in range(len(names))),
+                  ".endc", ".end"]
+        deck = tmp_path / "values.cir"
+        deck.write_text("\n".join(lines) + "\n")
+
+        log = run_ngspice(deck, tmp_path)
+        printed = dict(re.findall(r"^v\(n(\d+)\)\s*=\s*(\S+)", log, re.MULTILINE))
+        if len(printed) != len(names):
+            pytest.fail(f"ngspice printed {len(printed)} of {len(names)} values:\n{log}")
+        return {name: float(printed[str(index)]) for index, name in enumerate(names)}
+
+    return read
 
 
 @pytest.fixture

@@ -267,7 +267,7 @@ def test_include_holds_exactly_the_parameters():
     assert names == PARAMETERS
 
 
-def test_include_values_in_ngspice(design, run_ngspice, tmp_path):
+def test_include_values_in_ngspice(design, read_params):
     spec, canonical, norton = design
     expected = {
         "synth_f0": spec.f0, "synth_z0": spec.z0, "synth_c1": norton.c1,
@@ -276,17 +276,6 @@ def test_include_values_in_ngspice(design, run_ngspice, tmp_path):
         "synth_c2_canonical": canonical.c2,
     }
 
-    lines = ["include value check", f".include {synth.VALUES_FILE}"]
-    for index, name in enumerate(expected):
-        lines += [f"B{index} n{index} 0 V={{{name}}}", f"R{index} n{index} 0 1"]
-    lines += [".control", "set num_threads=1", "op",
-              "print " + " ".join(f"v(n{index})" for index in range(len(expected))),
-              ".endc", ".end"]
-    deck = tmp_path / "values.cir"
-    deck.write_text("\n".join(lines) + "\n")
-
-    log = run_ngspice(deck, tmp_path)
-    printed = dict(re.findall(r"^v\(n(\d+)\)\s*=\s*(\S+)", log, re.MULTILINE))
-    assert len(printed) == len(expected), log
-    for index, (name, value) in enumerate(expected.items()):
-        assert float(printed[str(index)]) == pytest.approx(value, rel=1e-5), name
+    values = read_params([synth.VALUES_FILE], list(expected))
+    for name, value in expected.items():
+        assert values[name] == pytest.approx(value, rel=1e-5), name

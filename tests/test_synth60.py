@@ -238,22 +238,11 @@ def test_includes_have_no_common_parameter():
     assert not kband & set(pattern.findall(VARIANT.file.read_text()))
 
 
-def test_include_values_in_ngspice(design, run_ngspice, tmp_path):
+def test_include_values_in_ngspice(design, read_params):
     # Both includes are read in one deck, so that a clash of names would show
     expected = expected_values(*design)
     expected["synth_lx"] = synth.synthesize(synth.FilterSpec())[1].lx
 
-    lines = ["include value check", f".include {synth.VALUES_FILE}", f".include {VARIANT.file}"]
-    for index, name in enumerate(expected):
-        lines += [f"B{index} n{index} 0 V={{{name}}}", f"R{index} n{index} 0 1"]
-    lines += [".control", "set num_threads=1", "op",
-              "print " + " ".join(f"v(n{index})" for index in range(len(expected))),
-              ".endc", ".end"]
-    deck = tmp_path / "values.cir"
-    deck.write_text("\n".join(lines) + "\n")
-
-    log = run_ngspice(deck, tmp_path)
-    printed = dict(re.findall(r"^v\(n(\d+)\)\s*=\s*(\S+)", log, re.MULTILINE))
-    assert len(printed) == len(expected), log
-    for index, (name, value) in enumerate(expected.items()):
-        assert float(printed[str(index)]) == pytest.approx(value, rel=1e-5), name
+    values = read_params([synth.VALUES_FILE, VARIANT.file], list(expected))
+    for name, value in expected.items():
+        assert values[name] == pytest.approx(value, rel=1e-5), name
