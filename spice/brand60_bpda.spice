@@ -30,6 +30,8 @@
 * Base line
 * ----------------------------------------------------------------------------
 
+* DC block, about -7 ohm of reactance at 60 GHz (an AC run of the PDK model
+* alone), small beside the 50 ohm port
 XCIN   RFIN a1    VSS cap_rfcmim w={cdc} l={cdc} wfeed=5u
 
 XLSB1  a1   nb1       brand_coil l={ls_port}  fq={fq}
@@ -84,6 +86,8 @@ XB     b1   b2   vb   eb   VSS brand60_cell_b
 * that the K-band cells draw. Each pH costs about 0.3 dB of S21 at 60 GHz.
 XLEA   ea   VSS       brand_coil l={le_a} fq={fq}
 XLEB   eb   VSS       brand_coil l={le_b} fq={fq}
+* A 4 ohm rppd across each return, kept from the K-band design, where it
+* damps the return's resonance with the cell's emitter plane near 230 GHz
 XRVEA  ea   VSS   VSS rppd w=50u l=0.5u
 XRVEB  eb   VSS   VSS rppd w=50u l=0.5u
 
@@ -93,6 +97,10 @@ XBIAS  IREF TRIM1 TRIM0 EN vb VDD VSS brand_bias
 * Supply decoupling
 * ----------------------------------------------------------------------------
 
+* The K-band design's decoupling. Its 20 um plates sit near their series
+* resonance at 60 GHz, so with the damping branch below VDD stays at 0.06 to
+* 0.2 ohm from 50 to 70 GHz (an AC run of this network alone), the RF ground
+* of the collector line's LP legs.
 XDEC1  VDD  VSS   VSS cap_rfcmim w=20u l=20u wfeed=10u
 XDEC2  VDD  VSS   VSS cap_rfcmim w=20u l=20u wfeed=10u
 XDEC3  VDD  VSS   VSS cap_rfcmim w=20u l=20u wfeed=10u
@@ -102,6 +110,8 @@ XDEC6  VDD  VSS   VSS cap_rfcmim w=20u l=20u wfeed=10u
 XDEC7  VDD  VSS   VSS cap_rfcmim w=20u l=20u wfeed=10u
 XDEC8  VDD  VSS   VSS cap_rfcmim w=20u l=20u wfeed=10u
 
+* 8 ohm with 17 pF damps the resonance of the decoupling with the supply
+* feed near 4 GHz, as in the K-band design
 XDMPR  VDD  vdmp  VSS rppd w=25u l=0.5u
 XDMPC1 vdmp VSS   VSS cap_rfcmim w=75u l=75u wfeed=10u
 XDMPC2 vdmp VSS   VSS cap_rfcmim w=75u l=75u wfeed=10u
