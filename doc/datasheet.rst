@@ -1137,7 +1137,7 @@ Block             Pins              Contents
 ================  ================  =====================================================
 brand60_cell_a    IN OUT VB VE VSS  ten npn13G2 Nx 1 units with their ballasts, 1.41 kohm
                                     rhigh feed, pads of about 23 fF at IN and 29 fF at OUT
-                                    (at 60 GHz)
+                                    (at 60 GHz, AC runs of the PDK model alone)
 brand60_cell_b    IN OUT VB VE VSS  nine units, 1.57 kohm feed, a pad of about 47 fF at
                                     OUT and none at IN
 brand60_term_in   IN VSS            Rt1, two rppd bars of 95 ohm in parallel, on four

@@ -192,6 +192,15 @@ Section 5.
    (the listings of the same signoff run read both ways). Every other
    figure is unchanged.
 
+3.10 A failed record run emptied its record
+   The record targets piped their output through ``tee`` straight into
+   ``doc/results``, so a run that stopped part way left a truncated record
+   in the working tree. ``make mismatch`` stopped so when the readings were
+   edited under it, and ``doc/results/mismatch.txt`` kept only its first
+   line until it was restored from git. Each record is now written under
+   ``build/`` and copied into ``doc/results`` only when the whole target
+   has passed, and a failed target prints what it had written.
+
 4. Decisions
 ------------
 
@@ -1023,8 +1032,12 @@ bench's circuit with every element a parameter.
    The K-band design's RF grounds and DC blocks are 20 to 36 um
    cap_rfcmim plates. At 60 GHz a 15 um plate reads 810 fF and a 20 um
    plate is already inductive (an AC run of the PDK model alone at tt),
-   so every RF ground of the variant is made of 10 um plates (about
-   190 fF each at 60 GHz) and the DC blocks are 12.5 um.
+   so the base line's RF grounds and Rt1's RF ground are made of 10 um
+   plates (about 190 fF each at 60 GHz), and the DC blocks are 12.5 um,
+   about -7 ohm at 60 GHz. The VDD decoupling keeps the K-band design's
+   eight 20 um plates and its damping branch, since together they sit near
+   series resonance and hold VDD at 0.06 to 0.2 ohm from 50 to 70 GHz (an
+   AC run of that network alone).
 
 10.6 Oscillation at the fast-HBT cold crossings
    Attempt 3 met every row at fast_cold, but tuning runs of the eight
@@ -1071,4 +1084,7 @@ bench's circuit with every element a parameter.
    slow MOS with fast HBTs at -40 C. Its S21, NF and transient gain rows
    are missed where the slow HBTs are (pending list). The planted fault,
    the base line's port-end coil left at the K-band value of 71.8 pH, is
-   caught by the row s11.
+   caught by the row s11 (S11 of -3.6 to -4.4 dB in tuning runs). Its
+   first form left the first LX at its K-band 128.5 pH, which attempt 3
+   showed as -5.8 dB of S11 at fast_cold but the final design only as
+   -8.9 dB at worst (tuning runs), so the fault was moved to LS.
