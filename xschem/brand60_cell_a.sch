@@ -294,5 +294,5 @@ Each unit adds Cmu to the loop that sets mu at fast_cold, so the row stays at te
 T {Ballast 40 x 0.5 um rppd, 5 ohm per unit, unbypassed} 0 240 0 0 0.25 0.25 {}
 T {Base feed 1.41 kohm, a tenth of the unit feed} -420 -200 0 0 0.25 0.25 {}
 T {Pads, about 23 fF in and 29 fF out at 60 GHz
-The cell gives about 98 fF in and 54 fF out in circuit. The pads bring the port end
+The cell gives about 98 fF in and 54 fF out in circuit (make cell60). The pads bring the port end
 toward C1 = 116 fF and the inner end toward C3 = 126 fF, tuned over the corners.} -260 420 0 0 0.25 0.25 {}

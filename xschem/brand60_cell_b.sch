@@ -256,4 +256,4 @@ T {Nine npn13G2 Nx 1 units, 0.65 mA each at 27 C} -400 -240 0 0 0.25 0.25 {}
 T {Ballast 40 x 0.5 um rppd, 5 ohm per unit, unbypassed} 0 240 0 0 0.25 0.25 {}
 T {Base feed 1.57 kohm, a ninth of the unit feed} -420 -200 0 0 0.25 0.25 {}
 T {Output pad, about 47 fF at 60 GHz
-The input has none, because the cell and the body of Rt1 already fill C3.} -260 420 0 0 0.25 0.25 {}
+The input has none, since the tuning asked for about 11 fF there, below the 3 um plate (about 14 fF) that the tuning took as the least pad.} -260 420 0 0 0.25 0.25 {}
